@@ -1,0 +1,46 @@
+# cutwater-ldo: build, run and sign off.
+#   make typ     the regulator bench at tt and its plot, docs/typ.png
+#   make test    the project's own tests, then signoff run on signoff/ldo.toml
+SHELL  := /bin/bash
+CFG    := signoff/ldo.toml
+PYTHON ?= python3
+RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
+
+.PHONY: all cosim probes check-probes unit typ test clean
+
+all: cosim
+
+# ---- the logic in ngspice: Icarus object for d_cosim ----
+# rtl/cal_ctrl.sv compiled by Icarus for ngspice's d_cosim (simulation="ivlng"); sim/cal_ctrl.spice
+# loads it from $ROOT/build/cal_ctrl.vvp.
+cosim: build/cal_ctrl.vvp
+
+build/cal_ctrl.vvp: rtl/cal_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o build/cal_ctrl.vvp rtl/cal_ctrl.sv
+
+# ---- generated lv-stress probes of the regulator bench (committed; scripts/lvprobe.py) ----
+probes:
+	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc
+
+# the committed probes must be what the generator makes of today's netlists
+check-probes:
+	mkdir -p build/probes
+	$(PYTHON) scripts/lvprobe.py benches/regulator.sp build/probes/save.inc build/probes/peak.inc
+	diff -q build/probes/save.inc benches/regulator_lvsave.inc
+	diff -q build/probes/peak.inc benches/regulator_lvpeak.inc
+
+# ---- the project's own tests (its scripts; never signoff's checks) ----
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# ---- the whole run at typical, and its plot ----
+typ: cosim
+	signoff sim $(CFG) regulator --corner tt --samples 0
+	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt docs/typ.png
+
+test: cosim check-probes unit
+	signoff run $(CFG)
+
+clean:
+	rm -rf build

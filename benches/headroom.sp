@@ -1,0 +1,37 @@
+headroom: the first stage's tail at low VIN, its V_SD less its saturation voltage
+* cutwater-ldo, the headroom bench (plain ngspice deck), run at VIN = {vdd} (the row sets 1.5 V at
+* the slow corner). Steady state by transient from power-up (static controls, statics.inc), 1 mA
+* in a 1.2 kOhm load, then the tail device's V_SD and V_DSsat (the kit's PSP
+* operating-point values vds and vdss of the instance xdut.xea.xt).
+* Figures: tail_margin_mv, tail_vsd_mv, tail_vdsat_mv, vout_ss_v.
+
+.include ip/ldo.spice
+.include benches/statics.inc
+Vvin vin_s 0 PWL(0 0 10u {vdd})
+Rvin vin_s vin 0.5
+Vvddl vddl_s 0 PWL(0 0 10u {vddl})
+Rvddl vddl_s vddl 1
+Vref vref_s 0 0.6
+Rref vref_s vref 1k noisy=0
+Xdut vin 0 vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5 ldo
+XCL vout 0 cap_cmim w=258u l=258u
+Rload vout 0 1.2k
+
+.control
+save vout @n.xdut.xea.xt.nsg13_hv_pmos[vds] @n.xdut.xea.xt.nsg13_hv_pmos[vdss]
+tran 20n 60u 0 100n
+meas tran vout_ss_v avg v(vout) from=50u to=60u
+meas tran vds_t avg @n.xdut.xea.xt.nsg13_hv_pmos[vds] from=50u to=60u
+meas tran vdss_t avg @n.xdut.xea.xt.nsg13_hv_pmos[vdss] from=50u to=60u
+let tail_vsd_mv = abs(vds_t) * 1000
+let tail_vdsat_mv = abs(vdss_t) * 1000
+let tail_margin_mv = tail_vsd_mv - tail_vdsat_mv
+if abs(vout_ss_v - 1.2) > 0.06
+  let tail_margin_mv = -9999
+end
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "tail_vdsat_mv = $&tail_vdsat_mv"
+echo "vout_ss_v = $&vout_ss_v"
+.endc
+.end

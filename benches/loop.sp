@@ -1,0 +1,86 @@
+loop: loop gain of cutwater-ldo, broken at fb by double injection, at iload (0.1 and 10 mA)
+* cutwater-ldo, the loop bench (plain ngspice deck). The loop is broken between calsw's fb output
+* (node x, the return side) and the amplifier's fb input (node fba) with a series voltage and a
+* shunt current injection (Tian's method, two .ac runs); no ideal buffer. The blocks are wired as
+* in ip/ldo.spice, but for the break. Static controls through the kit's buffers (statics.inc).
+* Load: a resistor of 1.2 V / iload and 100 pF of cap_cmim.
+* Figures: pm_deg, gm_db, ugf_mhz (crossover), lg_dc_db, lg_10k_db, cg_pf (the g node's own
+* capacitance, from the pass device's and stage 2's devices at the operating point), vout_op_v.
+
+.include benches/statics.inc
+Vvin vin_s 0 {vdd}
+Rvin vin_s vin 0.5
+Vvddl vddl_s 0 {vddl}
+Rvddl vddl_s vddl 1
+Vref vref_s 0 0.6
+Rref vref_s vref 1k noisy=0
+
+* the blocks of ip/ldo.spice, with the loop broken at fb
+Xbias vin 0 vref pb nb cb it ok_h bias
+Xea vin 0 vref fba vd v1 g vout pb nb cb run_h ea
+Xpass vin g vout pass
+Xdiv vout tap 0 divider
+Xcalsw vin 0 vref tap x g v1 vd run_h ok_h eq calsw
+Xls vin vddl 0 run run_h run_hb lshift
+Xds vddl 0 ok_h ok dshift
+Xdac vd v1 0 it vddl t0 t1 t2 t3 t4 t5 trimdac
+Xcmp vddl 0 v1 vd cmpclk cmpout comparator
+Cw_v1 v1 0 15f
+Cw_vd vd 0 15f
+Cw_fb fba 0 10f
+Cw_vout vout 0 60f
+* the break: Vi from the return side x to the amplifier's input fba; Ii into x
+Vi x fba dc 0 ac 0
+Ii 0 x dc 0 ac 0
+
+XCL vout 0 cap_cmim w=258u l=258u
+Rload vout 0 {1.2/iload}
+
+* operating-point hints (the latches and the start-up have more than one DC solution)
+.nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(ok_h)={vdd} v(run_h)={vdd} v(g)={vdd-0.6} v(v1)=0.4 v(vd)=0.4
+
+.control
+op
+let vout_op_v = v(vout)
+set vout_op_v_s = $&vout_op_v
+reset
+let cg_pf = (abs(@n.xpass.xmp.nsg13_hv_pmos[cgg]) + 0) * 1e12
+set cg_pf_s = $&cg_pf
+alter vi acmag=1
+ac dec 40 10 1g
+alter vi acmag=0
+alter ii acmag=1
+ac dec 40 10 1g
+let vout_op_v = $vout_op_v_s
+let cg_pf = $cg_pf_s
+let ix1 = ac1.i(vi)
+let vx1 = ac1.v(x)
+let ix2 = ac2.i(vi)
+let vx2 = ac2.v(x)
+let tl = -1/(1-1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac f_ugf when tdb=0 fall=1
+meas ac ph_ugf find tph at=f_ugf
+meas ac f_180 when tph=-180 fall=1
+meas ac t_180 find tdb at=f_180
+meas ac lg_dc_db find tdb at=10
+meas ac lg_10k_db find tdb at=10k
+let pm_deg = 180 + ph_ugf
+let gm_db = -t_180
+let ugf_mhz = f_ugf / 1e6
+* an operating point off regulation voids the margins
+if abs(vout_op_v - 1.2) > 0.06
+  let pm_deg = -999
+  let gm_db = -999
+end
+echo "pm_deg = $&pm_deg"
+echo "gm_db = $&gm_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "lg_dc_db = $&lg_dc_db"
+echo "lg_10k_db = $&lg_10k_db"
+echo "vout_op_v = $&vout_op_v"
+echo "cg_pf = $&cg_pf"
+.endc
+.param iload=100u
+.end

@@ -1,0 +1,40 @@
+psrr: rejection of VIN ripple by cutwater-ldo at 10 kHz, 10 mA
+* cutwater-ldo, the psrr bench (plain ngspice deck). VIN carries the .ac stimulus through its
+* source resistance; static controls through the kit's buffers (statics.inc); a 120 Ohm load.
+* Figures: psrr_db (at 10 kHz), psrr_100_db (at 100 Hz), psrr_1m_db (at 1 MHz), vout_op_v.
+
+.include ip/ldo.spice
+.include benches/statics.inc
+Vvin vin_s 0 dc {vdd} ac 1
+Rvin vin_s vin 0.5
+Vvddl vddl_s 0 {vddl}
+Rvddl vddl_s vddl 1
+Vref vref_s 0 0.6
+Rref vref_s vref 1k noisy=0
+Xdut vin 0 vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5 ldo
+XCL vout 0 cap_cmim w=258u l=258u
+Rload vout 0 120
+
+* operating-point hints (the latches and the start-up have more than one DC solution)
+.nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.ok_h)={vdd} v(xdut.run_h)={vdd} v(xdut.g)={vdd-0.6} v(xdut.v1)=0.4 v(xdut.vd)=0.4
+
+.control
+op
+let vout_op_v = v(vout)
+set vout_op_v_s = $&vout_op_v
+reset
+ac dec 20 10 10meg
+let vout_op_v = $vout_op_v_s
+let rej = -db(v(vout)/v(vin_s))
+meas ac psrr_db find rej at=10k
+meas ac psrr_100_db find rej at=100
+meas ac psrr_1m_db find rej at=1meg
+if abs(vout_op_v - 1.2) > 0.06
+  let psrr_db = -999
+end
+echo "psrr_db = $&psrr_db"
+echo "psrr_100_db = $&psrr_100_db"
+echo "psrr_1m_db = $&psrr_1m_db"
+echo "vout_op_v = $&vout_op_v"
+.endc
+.end

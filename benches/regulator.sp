@@ -1,0 +1,171 @@
+regulator: the whole run, VIN alone, VDDL, enable, calibration, load plateaus, dropout dip, disable
+* cutwater-ldo, the regulator bench (plain ngspice deck). Every analog block as transistors; the
+* calibration logic acting through d_cosim, its outputs through the kit's buffers.
+* Time line (us): VIN 0 -> {vdd} over 0..10 with VDDL absent; VDDL 0 -> {vddl} over 20..25; clock
+* from 26; en at 30. Load plateaus: 1 mA to 100, 0.1 mA to 130, edge A 0.1 -> 5 mA (1 us, scored)
+* at 130, 5 mA to 160, edge B 5 -> 0.1 mA (1 us, scored) at 160, 0.1 mA to 190, 0.1 -> 10 mA over
+* 5 us (unscored) at 190, 10 mA to 250 with a VIN dip to 1.3 V (1 us edges, 4 us low) at 220, en
+* low at 250 (disable at 10 mA), end at 270.
+* Figures: ready_us, vout_err_mv (1 mA), step_mv and settle_pct (edges A and B), reg_pct (end of
+* every plateau), lv_peak_v (whole run); code and offset_untrimmed_mv; unscored: dip10_mv (the
+* 0.1 -> 10 mA edge) and vout_peak_dip_v (VOUT's peak after the dropout dip).
+
+.include ip/ldo.spice
+.include sim/cal_ctrl.spice
+
+* ---- supplies, through source resistances ----
+Vvin vin_s 0 PWL(0 0 10u {vdd} 220u {vdd} 221u 1.3 225u 1.3 226u {vdd} 270u {vdd})
+Rvin vin_s vin 0.5
+Vvddl vddl_s 0 PWL(0 0 20u 0 25u {vddl} 270u {vddl})
+Rvddl vddl_s vddl 1
+* noiseless 0.6 V reference through 1 kOhm
+Vref vref_s 0 0.6
+Rref vref_s vref 1k noisy=0
+
+* ---- clock (1 MHz, 5 ns edges, from 26 us) and en, through source resistances ----
+Vclk clk_s 0 PULSE(0 {vddl} 26u 5n 5n 495n 1u)
+Rclk clk_s clk 100
+Ven en_s 0 PWL(0 0 30u 0 30.01u {vddl} 250u {vddl} 250.01u 0)
+Ren en_s en 1k
+
+* ---- the regulator and its logic (the equaliser's net is eqc: 'eq' is an operator in ngspice) ----
+Xdut vin 0 vout vref vddl run eqc cmpclk cmpout ok t0 t1 t2 t3 t4 t5 ldo
+Xlogic vddl 0 clk en cmpout ok run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
+* ready's user: a kit gate, as the supplied domain's logic loads it
+Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
+
+* ---- load: 100 pF of cap_cmim (the supplied domain's decoupling) and an hv NMOS sink ----
+XCL vout 0 cap_cmim w=258u l=258u
+* sink: 1:100 hv NMOS mirror driven by a reference current (1 uA per 0.1 mA of load); the sink's
+* current is read through Vld. The reference's edges give the load's 1 us edges.
+Iref 0 nref PWL(0 10u 100u 10u 101u 1u 130u 1u 131u 50u 160u 50u 161u 1u 190u 1u 195u 100u 270u 100u)
+XMR nref nref 0 0 sg13_hv_nmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
+Vld vout vld 0
+XML vld nref 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1.038e-3 ps=1.06e-3
+
+.control
+save vout vin en ready run eqc cmpclk cmpout ok t0 t1 t2 t3 t4 t5 i(vld) xdut.g xdut.v1 xdut.vd xdut.xcmp.p2 xdut.xcmp.p1
+.include benches/regulator_lvsave.inc
+tran 50n 270u 0 20n
+* ---- waveforms for the plot of make typ (scripts/plot_typ.py), written in the run's folder ----
+let codev = (v(t0) gt vddl_c/2) + 2*(v(t1) gt vddl_c/2) + 4*(v(t2) gt vddl_c/2) + 8*(v(t3) gt vddl_c/2) + 16*(v(t4) gt vddl_c/2) + 32*(v(t5) gt vddl_c/2)
+let iload_ma_t = i(vld) * 1000
+linearize
+wrdata regulator_wave.txt v(vout) v(xdut.g) v(xdut.v1) v(xdut.vd) iload_ma_t v(en) v(ready) codev v(vin)
+setplot tran1
+* ---- plateau ends: |VOUT - 1.2 V| ----
+meas tran v_p1 find v(vout) at=99.5u
+meas tran v_p2 find v(vout) at=129.5u
+meas tran v_p3 find v(vout) at=159.5u
+meas tran v_p4 find v(vout) at=189.5u
+meas tran v_p5 find v(vout) at=219.5u
+meas tran v_p6 find v(vout) at=249.5u
+meas tran i_p1 find i(vld) at=99.5u
+meas tran i_p3 find i(vld) at=159.5u
+meas tran i_p5 find i(vld) at=249.5u
+let e1 = abs(v_p1 - 1.2)
+let e2 = abs(v_p2 - 1.2)
+let e3 = abs(v_p3 - 1.2)
+let e4 = abs(v_p4 - 1.2)
+let e5 = abs(v_p5 - 1.2)
+let e6 = abs(v_p6 - 1.2)
+let reg = e1
+if e2 > reg
+  let reg = e2
+end
+if e3 > reg
+  let reg = e3
+end
+if e4 > reg
+  let reg = e4
+end
+if e5 > reg
+  let reg = e5
+end
+if e6 > reg
+  let reg = e6
+end
+let reg_pct = reg / 1.2 * 100
+let vout_err_mv = e1 * 1000
+* ---- enable to calibrated and within 1% ----
+let verr = abs(v(vout) - 1.2)
+meas tran t_rdy when v(ready)=0.6 rise=1 from=30u
+meas tran t_band when verr=0.012 cross=last from=30u to=99.5u
+let t_cal = t_rdy
+if t_band > t_cal
+  let t_cal = t_band
+end
+let ready_us = (t_cal - 30u) * 1e6
+* ---- scored edges A (130 us) and B (160 us) ----
+meas tran va0 find v(vout) at=129.9u
+meas tran va_min min v(vout) from=130u to=140u
+meas tran va_max max v(vout) from=130u to=140u
+meas tran vb0 find v(vout) at=159.9u
+meas tran vb_min min v(vout) from=160u to=170u
+meas tran vb_max max v(vout) from=160u to=170u
+let step = va0 - va_min
+if va_max - va0 > step
+  let step = va_max - va0
+end
+if vb0 - vb_min > step
+  let step = vb0 - vb_min
+end
+if vb_max - vb0 > step
+  let step = vb_max - vb0
+end
+let step_mv = step * 1000
+meas tran sa_min min v(vout) from=140u to=159.5u
+meas tran sa_max max v(vout) from=140u to=159.5u
+meas tran sb_min min v(vout) from=170u to=189.5u
+meas tran sb_max max v(vout) from=170u to=189.5u
+let sett = abs(sa_min - 1.2)
+if abs(sa_max - 1.2) > sett
+  let sett = abs(sa_max - 1.2)
+end
+if abs(sb_min - 1.2) > sett
+  let sett = abs(sb_min - 1.2)
+end
+if abs(sb_max - 1.2) > sett
+  let sett = abs(sb_max - 1.2)
+end
+let settle_pct = sett / 1.2 * 100
+* ---- unscored: the 0.1 -> 10 mA edge, and VOUT's peak after the dropout dip ----
+meas tran d10_min min v(vout) from=190u to=215u
+let dip10_mv = (1.2 - d10_min) * 1000
+meas tran vout_peak_dip_v max v(vout) from=221u to=249u
+* ---- the code held after calibration ----
+meas tran b0 find v(t0) at=99u
+meas tran b1 find v(t1) at=99u
+meas tran b2 find v(t2) at=99u
+meas tran b3 find v(t3) at=99u
+meas tran b4 find v(t4) at=99u
+meas tran b5 find v(t5) at=99u
+let half = vddl_c / 2
+let code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half)
+* offset before trim, at VOUT: (code - 31.5) LSBs of the DAC referred to VOUT
+let offset_untrimmed_mv = (code - 31.5) * lsb_vout_c
+* ---- lv stress over the whole run ----
+.include benches/regulator_lvpeak.inc
+let lv_peak_v = lv_peak
+echo "ready_us = $&ready_us"
+echo "vout_err_mv = $&vout_err_mv"
+echo "step_mv = $&step_mv"
+echo "settle_pct = $&settle_pct"
+echo "reg_pct = $&reg_pct"
+echo "lv_peak_v = $&lv_peak_v"
+echo "lv_peak_pair = $&lv_peak_dev"
+echo "code = $&code"
+echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+echo "dip10_mv = $&dip10_mv"
+echo "vout_peak_dip_v = $&vout_peak_dip_v"
+let iload_1m_ma = i_p1 * 1000
+let iload_5m_ma = i_p3 * 1000
+let iload_10m_ma = i_p5 * 1000
+echo "iload_1m_ma = $&iload_1m_ma"
+echo "iload_5m_ma = $&iload_5m_ma"
+echo "iload_10m_ma = $&iload_10m_ma"
+.endc
+.param lsb_vout_mv=0.6
+.csparam vddl_c = {vddl}
+.csparam lsb_vout_c = {lsb_vout_mv}
+.end

@@ -1,0 +1,19 @@
+* statics.inc: the calibration logic's outputs held static, through the kit's buffers on vddl, as
+* the logic drives them after calibration: run = 1, eq = 0, cmpclk = 0, code 32 (t5 = 1, the
+* middle of the range). cmpout and ok are loaded by kit gates, as the logic's inputs load them.
+* Included by the .ac, .noise and steady-state benches (loop, noise, psrr, dropout, iq, headroom);
+* the nets run eq cmpclk t0..t5 cmpout ok vddl are the bench's.
+Vst_hi st_hi 0 {vddl}
+Rst_hi st_hi st_hi_r 1k
+Rst_lo st_lo_r 0 1k
+Xb_run run st_hi_r vddl 0 sg13g2_buf_2
+Xb_eq eq st_lo_r vddl 0 sg13g2_buf_2
+Xb_cclk cmpclk st_lo_r vddl 0 sg13g2_buf_2
+Xb_t0 t0 st_lo_r vddl 0 sg13g2_buf_2
+Xb_t1 t1 st_lo_r vddl 0 sg13g2_buf_2
+Xb_t2 t2 st_lo_r vddl 0 sg13g2_buf_2
+Xb_t3 t3 st_lo_r vddl 0 sg13g2_buf_2
+Xb_t4 t4 st_lo_r vddl 0 sg13g2_buf_2
+Xb_t5 t5 st_hi_r vddl 0 sg13g2_buf_2
+Xl_cmp cmpout_l cmpout vddl 0 sg13g2_buf_1
+Xl_ok ok_l ok vddl 0 sg13g2_buf_1
