@@ -1,12 +1,14 @@
 # cutwater-ldo: build, run and sign off.
 #   make typ     the regulator bench at tt and its plot, docs/typ.png
+#   make corners the regulator bench at slow and fast; make mismatch, over 10 samples at tt
+#   make loopfit the loop bench at tt and the poles and zeros of its loop gain
 #   make test    the project's own tests, then signoff run on signoff/ldo.toml
 SHELL  := /bin/bash
 CFG    := signoff/ldo.toml
 PYTHON ?= python3
 RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
 
-.PHONY: all cosim probes check-probes unit typ test clean
+.PHONY: all cosim probes check-probes unit typ corners mismatch loopfit test clean
 
 all: cosim
 
@@ -38,6 +40,20 @@ unit:
 typ: cosim
 	signoff sim $(CFG) regulator --corner tt --samples 0
 	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt docs/typ.png
+
+# ---- the whole run at the slow and fast corners, and over the typical mismatch run ----
+corners: cosim
+	signoff sim $(CFG) regulator --corner slow,fast --samples 0
+
+mismatch: cosim
+	signoff sim $(CFG) regulator --corner tt --samples 10
+
+# ---- poles and zeros of the loop gain at tt (the review's finding O3), by a rational fit ----
+LOOPDIR := build/signoff/ldo.sim.loop/spec/loop
+loopfit:
+	signoff sim $(CFG) loop --corner tt
+	for i in 100u 10m; do echo "== tt, iload $$i"; \
+	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
 
 test: cosim check-probes unit
 	signoff run $(CFG)

@@ -4,8 +4,10 @@ loop: loop gain of cutwater-ldo, broken at fb by double injection, at iload (0.1
 * shunt current injection (Tian's method, two .ac runs); no ideal buffer. The blocks are wired as
 * in ip/ldo.spice, but for the break. Static controls through the kit's buffers (statics.inc).
 * Load: a resistor of 1.2 V / iload and 100 pF of cap_cmim.
-* Figures: pm_deg, gm_db, ugf_mhz (crossover), lg_dc_db, lg_10k_db, cg_pf (the g node's own
-* capacitance, from the pass device's and stage 2's devices at the operating point), vout_op_v.
+* Figures: pm_deg, gm_db, ugf_mhz (crossover), lg_dc_db, lg_10k_db, cg_pf (the pass device's
+* gate capacitance cgg at the operating point, the main part of the g node's own capacitance;
+* the gate bus's estimated 0.15 pF and stage 2's drains are not in it), vout_op_v.
+* Writes loop_gain.txt (freq, re, im of the loop gain) in its run folder.
 
 .include benches/statics.inc
 Vvin vin_s 0 {vdd}
@@ -36,16 +38,18 @@ Ii 0 x dc 0 ac 0
 XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 {1.2/iload}
 
-* operating-point hints (the latches and the start-up have more than one DC solution)
-.nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(ok_h)={vdd} v(run_h)={vdd} v(g)={vdd-0.6} v(v1)=0.4 v(vd)=0.4
+* operating-point hints (the latches and the start-up have more than one DC solution; g from the
+* pass device's V_SG at the load)
+.nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(ok_h)={vdd} v(run_h)={vdd} v(g)={vdd-0.65-45*iload} v(v1)=0.4 v(vd)=0.4
 
 .control
 op
 let vout_op_v = v(vout)
 set vout_op_v_s = $&vout_op_v
-reset
-let cg_pf = (abs(@n.xpass.xmp.nsg13_hv_pmos[cgg]) + 0) * 1e12
+let cg_pf = abs(@n.xpass.xmp.nsg13_hv_pmos[cgg]) * 1e12
 set cg_pf_s = $&cg_pf
+* a fresh start for the .ac runs' own operating point
+reset
 alter vi acmag=1
 ac dec 40 10 1g
 alter vi acmag=0
@@ -59,6 +63,8 @@ let ix2 = ac2.i(vi)
 let vx2 = ac2.v(x)
 let tl = -1/(1-1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
 let tdb = db(tl)
+* the loop gain itself, for the pole-zero fit of scripts/loopfit.py (make loopfit)
+wrdata loop_gain.txt tl
 let tph = 180/pi*cph(tl)
 meas ac f_ugf when tdb=0 fall=1
 meas ac ph_ugf find tph at=f_ugf

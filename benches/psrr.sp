@@ -15,8 +15,9 @@ Xdut vin 0 vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5 ldo
 XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 120
 
-* operating-point hints (the latches and the start-up have more than one DC solution)
-.nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.ok_h)={vdd} v(xdut.run_h)={vdd} v(xdut.g)={vdd-0.6} v(xdut.v1)=0.4 v(xdut.vd)=0.4
+* operating-point hints (the latches and the start-up have more than one DC solution; g from the
+* pass device's V_SG at the load)
+.nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.ok_h)={vdd} v(xdut.run_h)={vdd} v(xdut.g)={vdd-1.1} v(xdut.v1)=0.4 v(xdut.vd)=0.4
 
 .control
 op

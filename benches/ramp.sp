@@ -3,13 +3,13 @@ ramp: en high through a slow VIN ramp; the trim must not run on a starved first 
 * rises (the datasheet allows it), the clock running; VIN ramps 0 -> {vdd} over 1 ms, as in a slow
 * power-up or a slow return from a brown-out. ok_h must hold the calibration back until the
 * first stage's tail is saturated; the code is then held. Load 1.2 kOhm (1 mA) and 100 pF.
-* Figures: vout_err_mv (|VOUT - 1.2 V| at 1.15 ms, 1 mA), okh_vin_v and ready_vin_v (VIN where
+* Figures: vout_err_mv (|VOUT - 1.2 V| at 1.05 ms, 1 mA), okh_vin_v and ready_vin_v (VIN where
 * ok_h and ready rose), code.
 
 .include ip/ldo.spice
 .include sim/cal_ctrl.spice
 
-Vvin vin_s 0 PWL(0 0 1m {vdd} 1.2m {vdd})
+Vvin vin_s 0 PWL(0 0 1m {vdd} 1.1m {vdd})
 Rvin vin_s vin 0.5
 Vvddl vddl_s 0 {vddl}
 Rvddl vddl_s vddl 1
@@ -28,18 +28,18 @@ Rload vout 0 1.2k
 
 .control
 save vout vin ready xdut.ok_h t0 t1 t2 t3 t4 t5
-tran 100n 1.2m 0 50n
-meas tran v_end find v(vout) at=1.15m
+tran 100n 1.1m 0 20n
+meas tran v_end find v(vout) at=1.05m
 meas tran t_ok when v(xdut.ok_h)=0.6 rise=1
 meas tran okh_vin_v find v(vin) at=t_ok
 meas tran t_rdy when v(ready)=0.6 rise=1
 meas tran ready_vin_v find v(vin) at=t_rdy
-meas tran b0 find v(t0) at=1.15m
-meas tran b1 find v(t1) at=1.15m
-meas tran b2 find v(t2) at=1.15m
-meas tran b3 find v(t3) at=1.15m
-meas tran b4 find v(t4) at=1.15m
-meas tran b5 find v(t5) at=1.15m
+meas tran b0 find v(t0) at=1.05m
+meas tran b1 find v(t1) at=1.05m
+meas tran b2 find v(t2) at=1.05m
+meas tran b3 find v(t3) at=1.05m
+meas tran b4 find v(t4) at=1.05m
+meas tran b5 find v(t5) at=1.05m
 let half = vddl_c / 2
 let code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half)
 let vout_err_mv = abs(v_end - 1.2) * 1000

@@ -7,6 +7,8 @@ shift_blk: lshift and dshift on their loads, through real edges
 *   43 us      lshift's vddl up; edges of a at 50, 60, 70 us    ls_tpd_ns, ls_iq_na
 *   52, 62 us  edges of dshift's a (ok_h, VIN level)            ds_tpd_ns, ds_iq_na
 *   75 us      lshift's vddl lost while a stays high            ls_lost_us, ls_y_lost_v
+*   0-100 us   a second dshift on vddl from t = 0, its a undriven
+*              (VIN absent: the bias cannot drive ok_h)          ds_float_y_v = max y
 * Every figure comes from a control-mode meas: a failed one leaves its vector undefined and the
 * let that uses it stops the run with an error.
 
@@ -40,9 +42,14 @@ vidd vddl_drv vddl_ds 0
 xds vddl_ds 0 ds_a ds_y dshift
 * y's load: the logic's input, one kit-cell gate
 xdsl dsl ds_y vddl_drv 0 sg13g2_buf_1
+* ---- dshift with a undriven (ok_h while VIN is absent): only its wire load (estimate) ----
+vdfl vddl_f 0 {vddl}
+xdsf vddl_f 0 dsf_a dsf_y dshift
+cdsf dsf_a 0 20f
+xdsfl dsfl dsf_y vddl_f 0 sg13g2_buf_1
 
 .control
-save v(vin) v(vddl_drv) v(vddl_ls) v(a) v(y) v(yb) v(ds_a) v(ds_y) i(vils) i(vidl) i(vida) i(vidd)
+save v(vin) v(vddl_drv) v(vddl_ls) v(a) v(y) v(yb) v(ds_a) v(ds_y) v(dsf_a) v(dsf_y) i(vils) i(vidl) i(vida) i(vidd)
 tran 0.2n 100u 0 20n
 let vh = vecmax(v(vin))/2
 let vl = vecmax(v(vddl_drv))/2
@@ -70,6 +77,7 @@ meas tran ds_dh avg i(vidd) from=57u to=61u
 meas tran ds_dl avg i(vidd) from=67u to=70u
 meas tran ds_ah avg i(vida) from=57u to=61u
 meas tran ds_al avg i(vida) from=67u to=70u
+meas tran ds_fy max v(dsf_y) from=0 to=100u
 
 let ls_tpd_ns = 1e9*((ls_tr gt ls_tf)*ls_tr + (ls_tr le ls_tf)*ls_tf)
 let ds_tpd_ns = 1e9*((ds_tr gt ds_tf)*ds_tr + (ds_tr le ds_tf)*ds_tf)
@@ -92,13 +100,14 @@ let ls_tr_ns = 1e9*ls_tr
 let ls_tf_ns = 1e9*ls_tf
 let ds_tr_ns = 1e9*ds_tr
 let ds_tf_ns = 1e9*ds_tf
+let ds_float_y_v = ds_fy
 let ls_iq_hi_na = 1e9*ls_qh
 let ls_iq_lo_na = 1e9*ls_ql
 let ls_iq_novddl_na = 1e9*ls_qn
 let ls_iq_lost_na = 1e9*ls_qo
 print ls_tpd_ns ls_tr_ns ls_tf_ns ds_tpd_ns ds_tr_ns ds_tf_ns
 print ls_iq_na ls_iq_hi_na ls_iq_lo_na ls_iq_novddl_na ls_iq_lost_na ds_iq_na
-print ls_y_powerup_v ls_a_novddl_v ls_y_novddl_v ls_lost_us ls_y_lost_v
+print ls_y_powerup_v ls_a_novddl_v ls_y_novddl_v ls_lost_us ls_y_lost_v ds_float_y_v
 .endc
 
 .end

@@ -98,11 +98,12 @@ cwnb nb  vss 20f
 cwcb cb  vss 30f
 cwit it  vss 10f
 cwok ok_h vss 20f
-* the flag's own short nets (a few fF each; also keep the regenerative switch-over
-* of the hysteresis loop resolvable in time)
-cwbd bd vss 2f
-cwe  e  vss 2f
-cwn1 n1 vss 2f
+* the flag's own short nets: a few fF of wire each, plus the gates they drive (bd, e and n1
+* about 10 fF with their gates, rounded up). With 2 fF, ngspice stopped on "timestep too
+* small" as e switched (regulator, tt mismatch sample 7, VIN at 1.27 V in its first ramp)
+cwbd bd vss 10f
+cwe  e  vss 10f
+cwn1 n1 vss 10f
 cwa  a  vss 2f
 cwx  x  vss 2f
 

@@ -1,27 +1,30 @@
 * dshift: vin-level a (ok_h, 0 or vin up to 2.2 V) to vddl-level y (non-inverting).
 *
-* A cross-coupled lv PMOS pair on vddl (n, nb) with two hv NMOS pull-downs:
-*   mn1, gate a: pulls n low while a is high (gate drive = vin, at least 1.5 V);
-*   mnp, a pass device with its gate at vddl between a and nb: while a is low it pulls nb to
-*   a = 0 V (V_GS = vddl); while a is high it is cut off, since nb sits at vddl = its gate.
-* So the complement of a comes for free, with no vin supply in the cell, no lv gate ever sees
-* more than vddl, and in either state every path from vddl is cut: zero static current.
-* y = not n, an lv inverter on vddl, drives the logic's kit-cell input.
+* Ratioed, with no latch: an hv NMOS mn1, gate a, pulls n low while a is high (gate drive = vin,
+* at least 1.2 V once ok_h is up); a long lv PMOS mpu, gate at vss, pulls n up otherwise.
+* y = not n, an lv inverter on vddl, drives the logic's kit-cell input. No lv gate sees more
+* than vddl; n swings only 0..vddl.
+* Fail-safe with vin absent: the state is y low whenever a is low or undriven, and nothing in
+* the cell can lift a. A first cut, a cross-coupled lv PMOS latch with an hv pass device from a
+* to the latch (zero static current), had a second DC state with vin at 0: the pass device
+* charged the undriven a to about vddl - VT (0.48 V), where mn1's leakage held n low and the
+* latch read high (ramp bench, tt, 10 mismatch samples: ok high from t = 0 in 4, so the logic
+* calibrated and raised ready with VIN at 0.04 V). mna, a weak hv NMOS gated by vddl, also holds
+* a at vss whenever its driver (the bias block, on vin) is unpowered.
+* Static current: mpu's 0.2-0.5 uA from vddl while a is high (regulating), mna's 0.1-0.3 uA from
+* ok_h's driver on vin (shift_blk ds_iq_na).
 * Junction areas: as = ad = w * 0.34u, ps = pd = 2 * (w + 0.34u) (one finger).
 * Nets are short and local: no wire-load estimate inside the cell.
-* Run (bench shift_blk, tt, slow, fast and the crossings listed in lshift): delay <= 4.3 ns,
-* leakage <= 4.6 nA (fast, 85 C).
 
 .subckt dshift vddl vss a y
 
-* hv input device, gate at vin level (hv oxide); drain swings only 0..vddl
+* hv input device, gate at vin level (hv oxide); drain swings only 0..vddl; 1u/0.45u sinks tens
+* of uA at V_GS >= 1.2 V, about 100 times mpu, so n sits within mV of vss
 xmn1 n a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* hv pass device: drain at a (up to 2.2 V), gate at vddl; about 3x the weak PMOS's current at
-* slow (V_GS = 1.14 V, hv Vth about 0.7 V) so it flips the latch
-xmnp nb vddl a vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* weak cross-coupled lv PMOS: l = 1u keeps them well below both pull-downs
-xmp1 n nb vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp2 nb n vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pull-up: long lv PMOS always on; at 0.3 uA it lifts n (about 3 fF) in 10-20 ns once a falls
+xmpu n vss vddl vddl sg13_lv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* a's holder: hv (a reaches vin), long and narrow, gated by vddl
+xmna a vddl vss vss sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * output inverter: drives one kit-cell input (about 2-3 fF) and the wire to the logic
 xmpy y n vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmny y n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -37,7 +37,7 @@ devices only.
 | trimdac | vd v1 vss it vddl t0 t1 t2 t3 t4 t5 | 6-bit binary current steering; bit k steers 2^k unit currents into v1 when t_k = 1, into vd when t_k = 0; full scale about 2 uA |
 | comparator | vddl vss inp inn clk out | StrongARM with SR latch on vddl; out goes high at a rising clk when inp > inn, and holds until the next rising clk |
 | lshift | vin vddl vss a y yb | vddl to vin, non-inverting y and inverting yb; fail-safe: y high only while a is high and vddl is present, weakly pulled low otherwise |
-| dshift | vddl vss a y | vin-level a (ok_h) to vddl-level y (ok), hv NMOS input |
+| dshift | vddl vss a y | vin-level a (ok_h) to vddl-level y (ok), hv NMOS input against a long lv PMOS pull-up (ratioed, no latch: about 0.5 uA from vddl while a is high); y low whenever a is low or undriven (VIN absent), with a weak holder on a |
 | calsw | vin vss vref tap fb g v1 vd run_h ok_h eq | sel = run_h AND ok_h (VIN domain); fb = tap when sel, else vref; g held at vin by an hv PMOS unless sel (on by default with no vddl and no bias); lv NMOS equaliser v1 to vd while eq (vddl level) is high |
 | ldo | vin vss vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5 | the analog top (ip/ldo.spice), a parent, never a listed cell |
 

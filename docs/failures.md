@@ -18,9 +18,115 @@ Attempts on a row that is still missed are numbered under that row.
   the replica is a copy of the transconductor (6/6) at a tenth of its current: 0.21 V, 190 mV
   below vd, with 0.8 nA of leakage into v1 (same deck).
 
+- **Fast-corner light-load margins short after integration.** Whole loop bench (benches/loop.sp)
+  at fast, 0.1 mA, with Cm1 6.4 pF and Cm2 3.8 pF: PM 42.8 deg, GM 9.99 dB (tt 0.1 mA had met).
+  Cause: at ff and 85 C the pass device's gmp and stage 2's gm2 both rise, so the non-dominant
+  pair moves in while the crossover (set by gm1/Cm1) moves out. Fix: Cm1 to 7.4 pF (cap_cmim
+  70u x 70u), Cm2 to 4.8 pF (56u x 56u), within the plan's Cm1 + Cm2 <= 20 pF. Loop bench,
+  schematic: fast 0.1 mA PM 48.9 deg / GM 12.2 dB, 10 mA 57.9 / 25.2; tt 0.1 mA 55.7 / 14.9,
+  10 mA 59.8 / 27.5; slow 0.1 mA 60.5 / 17.1, 10 mA 59.3 / 29.9
+  (`signoff sim signoff/ldo.toml loop --corner tt|slow|fast`).
+- **Cm1's isolation switch S2 dragged vd at disable.** With S2 (the switch that holds Cm1's plate
+  at vd while isolated) at hv 4u/0.45u, the plate's charge, thrown onto vd when run_h fell at
+  10 mA, pulled vd and an lv mirror device beyond the lv limit. Cause: a wide switch couples Cm1's
+  swing straight onto vd. Fix: S2 to hv 0.3u/8u, a weak holder that only has to keep the plate
+  near vd over a 20 us calibration (regulator bench, tt).
+
+## Bias and start-up (bias)
+
+- **cb out of its window over temperature.** cb built as an hv diode over rppd gave a cascode
+  V_DS under it of 0.29 to 0.44 V over tt -20..85 C, outside the 0.3..0.4 V convention. Cause:
+  the bias current rises 0.36 %/K and rppd is nearly flat. Fix: R_cb in rhigh (-2300 ppm/K),
+  which cancels most of the rise: 0.32..0.37 V (bias_blk cas_vs_v, tt/slow/fast).
+- **ok_h's tail detector too coarse.** A 4u detector flagged the replica tail saturated some
+  150 mV late at slow. Fix: detector w=16u, in weak inversion at the threshold sink, so ok_h rises
+  65..94 mV inside saturation (bias_blk, tt/slow/fast).
+- **"timestep too small" as ok_h switched.** The hysteresis loop of ok_h switches over
+  regeneratively; with bare nodes the switch-over was faster than ngspice could resolve. Fix: the
+  flag's short nets carry their few fF of wire load (estimates, in ip/bias.spice) (bias_blk).
+- **"timestep too small" again, as e switched.** The regulator bench's mismatch sample 7 stopped
+  at 7.07 us (VIN 1.27 V in its first ramp) with a step of 2.5e-20 s, as the tail detector's
+  inverter output e rose; any small change (10 fF on e, or gmin 1e-15) let it through, so the
+  node was simply too bare. Fix: bd, e and n1 carry 10 fF, their wire and the gates they drive
+  rounded up (regulator, tt, sample 7 run alone to 8 us).
+- **Startup bench's measures.** A measure of the dip-and-return case searched from t = 0 and found
+  the first start-up instead of the return, and one figure was printed twice under one name. Fix:
+  each case's measures start at its own time (from=), one figure a name (startup, tt).
+
+## Shifters and switches (lshift, dshift, calsw)
+
+- **lshift slow to fall after vddl is lost.** With the vddl-absent detector's diode at
+  hv 0.3u x 2u, only its subthreshold current charged nr over the last 0.1-0.2 V to the
+  inverter's trip point: 13 us at slow before y fell. Fix: the diode wide and short (2u x 0.45u):
+  y falls within 0.4 us (tt) to 4 us (slow, VIN 1.5 V) (shift_blk).
+- **g hold too weak.** The hv PMOS that holds g at vin unless sel, at 40u x 0.45u, gave 228 Ohm at
+  tt, 1.8 V, where 20 mV at 100 uA needs 200 Ohm or less (more at slow, VIN 1.5 V). Fix:
+  160u x 0.45u in 16 fingers, about 60 Ohm at tt; 7.9 mV at 103 uA at slow, VIN 1.5 V
+  (calsw_blk).
+- **Equaliser too weak at slow.** The lv NMOS v1-vd equaliser, gate at vddl, sits near threshold
+  at slow: w = 1u gave 199 kOhm, 2u 68k, 4u 22k. Fix: w = 5u, l = 0.13u, 20 kOhm or less at every
+  corner (calsw_blk). Its charge injection into v1 at eq falling is not simulated on its own; it
+  lies inside the whole regulator bench's trim result.
+
+- **dshift raised ok with VIN absent.** With vddl up and VIN at 0 (the ramp bench: en high, VIN
+  ramped over 1 ms), ok_h is undriven. The first cut, a cross-coupled lv PMOS latch with an hv
+  pass device from a to it, had a second DC state there: the pass device charged a to about
+  vddl - VT (0.48 V), mn1's leakage then held the latch high, and ok read 1 from t = 0. In 4 of
+  the 8 mismatch samples that finished, the logic calibrated and raised ready within 25 us with
+  VIN at 0.04 V (ramp, tt, 10 samples; the code was redone once ok fell and rose again, so
+  VOUT's error stayed at 1.5 mV or less, but ready had been high with no output). The block
+  bench had always driven a.
+  Attempt 1: a weak hv NMOS holder on a (0.3u x 20u, gate vddl). The block bench's new undriven
+  case passed (y 1.2 V before, 0.016 V after, shift_blk, tt), but the whole ramp bench still
+  raised ready at VIN 0.04 V in 4 of 10 samples: the holder's 0.2 uA cannot beat the latch's
+  PMOS through the pass device, so a still sat at 0.48 V (ramp, tt, sample 2 run alone).
+  Fix: dshift made ratioed with no latch: mn1 against a long always-on lv PMOS (0.3u x 20u),
+  the holder kept. Sample 2 alone: ok stays at 0 V with VIN absent; block bench: delay 7.1 to
+  10.4 ns, 0.5 to 0.6 uA from vddl and 0.1 to 0.3 uA from vin while a is high (shift_blk,
+  tt/slow/fast).
+
+## Comparator and trim DAC (comparator, trimdac)
+
+- **Latch loaded by its state.** A first cut hung the SR latch's gates directly on the StrongARM's
+  outputs xo1/xo2, which then saw a load that depended on what the latch held: a hysteresis at the
+  decision. Fix: each xo drives one small inverter, and the latch sits behind both (comparator_blk).
+- **DAC bits not binary.** Bits built as single devices of width 1u..32u gave bit 0 a sixth of its
+  share (width effect, amplified near weak inversion). Fix: equal unit fingers 0.5u x 40u, bit k
+  one device of 2^k fingers; the diode of 66 fingers, not 63, because the units' drains at 0.45 V
+  against the diode's 0.29 V added 2.7% by output conductance (full scale 2.05 uA) (trimdac_blk).
+- **Comparator p-nodes below ground.** When the tail turns on, the pair's forming channel draws
+  about 10 fC from its drains, which took the bare p1/p2 nodes (about 8 fF) to -0.46 V, 1.66 V
+  below vddl: over the lv limit. Fix: 54 fF of cap_cmim on each p node; they stay within 50 mV of
+  vss (comparator_blk, tt; regulator, tt).
+- **NAND inner nodes below ground.** The SR latch's NAND inner nodes reached -0.19 V on the same
+  edge in the whole regulator bench; fix: 24 fF on each (regulator, tt).
+
+## Logic (cal_ctrl, sim/cal_ctrl.spice)
+
+- **Unloaded buffer kick.** The d_cosim bridge's 1 ps edges into the kit's buffers rang the
+  buffers' outputs above vddl, and ready, with no load, overshot. Fix: 200 ps bridge edges and a
+  load on ready (regulator, tt).
+
 ## Benches
 
 - **Loop broken by an inductor read 43 dB at 10 Hz instead of 101 dB.** A 1 H / 1 F break passes
   the loop at 10 Hz when the loop gain is 10^5: the return current through 63 Ohm into 1 F is not
   negligible. The project's loop bench uses double injection (Tian) with no element in the loop;
   the development deck's break was raised to 1 GH / 1 MF for a cross-check.
+- **Loop bench operating point failed at slow, 10 mA.** The op fell into a state with g at vin
+  (the latches and start-up have several DC solutions). Fix: a nodeset of g from the pass
+  device's V_SG at the load, g = vdd - 0.65 - 45 iload, and a reset before the .ac runs so that
+  their operating point is the circuit's own (loop, slow).
+- **Ramp bench stopped with "timestep too small" (mismatch sample 2).** At 689.8 us of the ramp,
+  with maximum step 50 ns. Fix: the bench's maximum step to 20 ns, the run shortened to 1.1 ms
+  with VOUT read at 1.05 ms (ramp, tt; the mismatch run's result is in the README).
+
+## Missed rows: recorded attempts
+
+### lv_stress at slow and fast (regulator.lv_peak_v <= 1.3 V)
+
+- Attempt 1 (first whole run): tt 1.290 V met; slow 1.319 V, fast 1.354 V. The peaks are on
+  vddl-domain devices (the kit's buffers and the comparator) when vddl is 1.26 V at fast and the
+  logic's edges overshoot it; the fast corner leaves 40 mV to the limit before any overshoot.
+  Not yet worked: corners are the next stage of the work (`signoff run`, schematic).
+
