@@ -11,17 +11,17 @@
 * latch read high (ramp bench, tt, 10 mismatch samples: ok high from t = 0 in 4, so the logic
 * calibrated and raised ready with VIN at 0.04 V). mna, a weak hv NMOS gated by vddl, also holds
 * a at vss whenever its driver (the bias block, on vin) is unpowered.
-* Static current: mpu's 0.2-0.5 uA from vddl while a is high (regulating), mna's 0.1-0.3 uA from
-* ok_h's driver on vin (shift_blk ds_iq_na).
+* Static current: mpu's 0.47-0.60 uA from vddl while a is high (regulating), mna's 0.13-0.34 uA
+* from ok_h's driver on vin; delay 7.1-10.4 ns (shift_blk ds_dh, ds_ah, ds_tpd_ns, tt/slow/fast).
 * Junction areas: as = ad = w * 0.34u, ps = pd = 2 * (w + 0.34u) (one finger).
 * Nets are short and local: no wire-load estimate inside the cell.
 
 .subckt dshift vddl vss a y
 
 * hv input device, gate at vin level (hv oxide); drain swings only 0..vddl; 1u/0.45u sinks tens
-* of uA at V_GS >= 1.2 V, about 100 times mpu, so n sits within mV of vss
+* of uA at V_GS >= 1.2 V (hand estimate), some 100 times mpu, so n sits near vss
 xmn1 n a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* pull-up: long lv PMOS always on; at 0.3 uA it lifts n (about 3 fF) in 10-20 ns once a falls
+* pull-up: long lv PMOS always on, about 0.5 uA; it lifts n (a few fF) within 10.4 ns of a's fall
 xmpu n vss vddl vddl sg13_lv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * a's holder: hv (a reaches vin), long and narrow, gated by vddl
 xmna a vddl vss vss sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -52,6 +52,7 @@ Corners: tt (1.8 V, 27 C), slow (ss, 1.6 V, -20 C, res/cap wcs, VDDL 1.14 V), fa
 | regulates | ≤ 1 % | 0.053 | 0.046 | 0.065 | 0.065 % (fast) | schematic |
 | bias_startup | ≤ 10 us | 0.99 | 1.07 | 0.94 | 1.07 us (slow) | schematic |
 | vout_trimmed_slow_ramp (own row) | ≤ 8 mV, 10 samples | 0.13 to 1.24 | – | – | 1.24 mV (tt, sample 10) | schematic |
+| ready_after_vin (own row) | VIN ≥ 1.2 V at ready's first rise, 10 samples | 1.25 to 1.29 | – | – | 1.25 V (tt, sample 5) | schematic |
 
 Not met: lv_stress at slow and fast (signoff/pending, docs/failures.md). Printed, not bound:
 the code found (31 at every corner; 29 to 33 over the mismatch run) and the untrimmed offset
@@ -60,7 +61,7 @@ at VOUT (-0.3 mV at every corner; -1.5 to +0.9 mV over the mismatch run), the un
 (1.362 V tt, 1.305 slow, 1.457 fast), the loop's crossover (0.95 MHz tt at 0.1 mA; 0.59 to
 1.20 MHz over corners and loads), its gain at 10 kHz (38.4 to 42.6 dB) and the g node's
 capacitance (0.96 pF at 0.1 mA, 1.44 pF at 10 mA, tt); VIN at which ok_h rose in the ramp
-bench (1.21 to 1.25 V over the mismatch run), and at which ready rose (1.25 to 1.29 V).
+bench (1.21 to 1.25 V over the mismatch run).
 
 The model, the logic's bench and reset test, the logic's flow, the drawn core and the
 datasheet are not built yet; signoff/pending lists them, and CI prints that list.

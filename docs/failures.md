@@ -26,11 +26,11 @@ Attempts on a row that is still missed are numbered under that row.
   schematic: fast 0.1 mA PM 48.9 deg / GM 12.2 dB, 10 mA 57.9 / 25.2; tt 0.1 mA 55.7 / 14.9,
   10 mA 59.8 / 27.5; slow 0.1 mA 60.5 / 17.1, 10 mA 59.3 / 29.9
   (`signoff sim signoff/ldo.toml loop --corner tt|slow|fast`).
-- **Cm1's isolation switch S2 dragged vd at disable.** With S2 (the switch that holds Cm1's plate
-  at vd while isolated) at hv 4u/0.45u, the plate's charge, thrown onto vd when run_h fell at
-  10 mA, pulled vd and an lv mirror device beyond the lv limit. Cause: a wide switch couples Cm1's
-  swing straight onto vd. Fix: S2 to hv 0.3u/8u, a weak holder that only has to keep the plate
-  near vd over a 20 us calibration (regulator bench, tt).
+- **Cm1's isolation switch S2 dragged vd at disable.** With S2 (the switch that holds Cm1's free
+  plate at vd while isolated) at hv 0.5u/2u: at disable under 10 mA, VOUT collapses and drags the
+  free plate below vss, and S2 pulled vd to -0.18 V (regulator bench, tt). Cause: S2 strong
+  enough to carry that plate's charge out of vd. Fix: S2 to hv 0.3u/8u, under 1 uA out of vd
+  there, still enough to keep the plate near vd over a 20 us calibration (regulator, tt).
 
 ## Bias and start-up (bias)
 
@@ -125,8 +125,9 @@ Attempts on a row that is still missed are numbered under that row.
 
 ### lv_stress at slow and fast (regulator.lv_peak_v <= 1.3 V)
 
-- Attempt 1 (first whole run): tt 1.290 V met; slow 1.319 V, fast 1.354 V. The peaks are on
-  vddl-domain devices (the kit's buffers and the comparator) when vddl is 1.26 V at fast and the
-  logic's edges overshoot it; the fast corner leaves 40 mV to the limit before any overshoot.
-  Not yet worked: corners are the next stage of the work (`signoff run`, schematic).
-
+No design attempt yet; corners are the next stage of the work. Runs so far (`signoff run
+signoff/ldo.toml`, 2026-12-25, schematic): tt 1.290 V met (a trim DAC inverter's output, t0b,
+overshooting vddl); slow 1.319 V, v1 to vss at 8.4 us, as VIN first ramps with VDDL absent and v1
+rises towards the pair's source (about vref + 0.72 V cold); fast 1.354 V, vddl to the
+comparator's xo1, which dips below vss on a clock edge while vddl is 1.26 V. The fast corner
+leaves 40 mV between vddl and the limit for any overshoot or undershoot on vddl-domain nodes.
