@@ -1,5 +1,5 @@
 # cutwater-ldo: build, run and sign off.
-#   make typ     the regulator bench at tt and its plot, docs/typ.png
+#   make typ     the regulator bench at tt and its plot, doc/typ.png
 #   make corners the regulator bench at slow and fast; make mismatch, over 10 samples at tt
 #   make loopfit the loop bench at tt and the poles and zeros of its loop gain
 #   make test    the project's own tests, then signoff run on signoff/ldo.toml
@@ -39,7 +39,7 @@ unit:
 # ---- the whole run at typical, and its plot ----
 typ: cosim
 	signoff sim $(CFG) regulator --corner tt --samples 0
-	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt docs/typ.png
+	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt doc/typ.png
 
 # ---- the whole run at the slow and fast corners, and over the typical mismatch run ----
 corners: cosim

@@ -1,5 +1,5 @@
 * bias_blk: the bias block at {vdd} with its real loads; a slow VIN ramp for ok_h
-* Loads (docs/design.md, bias conventions): pb drives hv PMOS gates of w=90u l=2u in all
+* Loads (doc/design.md, bias conventions): pb drives hv PMOS gates of w=90u l=2u in all
 * (a unit w=2u into an hv NMOS diode, the rest w=88u into an hv NMOS diode), nb an hv NMOS
 * w=4u l=2u, cb hv NMOS cascodes of w=60u l=1u (here one, at the 1 uA/um density over an
 * nb sink), it the trim DAC's lv NMOS diode w=2u l=4u; vref is 0.6 V through 10 kOhm.

@@ -6,7 +6,7 @@
 *     1 us edges, 20 us low, and back; timed from VIN reaching 90 % on the return
 * "Bias current" is a unit pb mirror's current into its load; settled = within 10 % of
 * its final value (the value at the end of that case's window) from then on.
-* Loads as in bias_blk (docs/design.md, bias conventions).
+* Loads as in bias_blk (doc/design.md, bias conventions).
 
 .subckt bload vin pb nb cb it okh
 * pb: a unit mirror into an NMOS diode (measured by viu), and w=88u of other gates

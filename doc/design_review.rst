@@ -29,5 +29,5 @@ signoff/ldo.toml`` of 2026-12-25 (schematic): ok_h rose at VIN 1.21 to 1.25 V, r
 The same bench found a second way to calibrate on a starved stage: with VIN at 0, the vddl-side
 shifter of ok_h (dshift) had a second DC state and read ok high, so the logic calibrated and
 raised ready with VIN at 0.04 V in 4 of 10 samples. dshift is now ratioed, with no latch, and
-holds ok low whenever ok_h is undriven (docs/failures.md). The project's row ready_after_vin now
+holds ok low whenever ok_h is undriven (doc/failures.md). The project's row ready_after_vin now
 holds VIN at 1.2 V or more at ready's first rise in the same run.

@@ -1,5 +1,5 @@
 * bias: beta-multiplier bias on VIN with start-up and the ok_h flag (cutwater-ldo).
-* Ports (docs/design.md, "Blocks and ports"): vin vss vref pb nb cb it ok_h
+* Ports (doc/design.md, "Blocks and ports"): vin vss vref pb nb cb it ok_h
 *  pb   unit sg13_hv_pmos w=2u l=2u at vin carries 1 uA (typical)
 *  nb   unit sg13_hv_nmos w=1u l=2u at vss carries 1 uA (typical)
 *  cb   VGS of an sg13_hv_nmos w=1u l=1u at 1 uA (in place: source lifted, body at vss,

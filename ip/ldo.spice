@@ -1,6 +1,6 @@
 * ldo: the analog top of cutwater-ldo (hand-written). A parent: never a listed cell; each deck
 * includes it and signoff supplies the leaf blocks from ip/{cell}.spice.
-* Ports: vin vss vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5 (docs/design.md).
+* Ports: vin vss vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5 (doc/design.md).
 *   run, eq, cmpclk, t0..t5 come from the calibration logic (vddl level); cmpout and ok go to it.
 .subckt ldo vin vss vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5
 * bias: beta multiplier on vin with start-up; ok_h once the bias is up and vin keeps the tail saturated

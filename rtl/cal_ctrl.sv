@@ -1,5 +1,5 @@
 // cal_ctrl: successive-approximation sequencer of the offset trim, on sg13g2_stdcell at vddl.
-// Behaviour as docs/design.md, section "The logic":
+// Behaviour as doc/design.md, section "The logic":
 //   - reset while en is low: asserted at once (asynchronous), released on a clock edge (en passes
 //     two flops, whose output is the reset of everything else);
 //   - ok passes two flops;

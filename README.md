@@ -20,7 +20,7 @@ VREF─┼─[calsw]─ref─▶ stage 1 ─v1─▶ stage 2 ──g──┼─
      │   └ run_h ◀─[lshift]◀─ run ─ [cal_ctrl] ◀─ cmp, clk 1 MHz, en, ok ◀─[dshift]◀─ ok_h
 ```
 
-Blocks, ports and conventions: docs/design.md. One block a file in ip/ (hand-written SPICE
+Blocks, ports and conventions: doc/design.md. One block a file in ip/ (hand-written SPICE
 subcircuits), the calibration logic in rtl/cal_ctrl.sv (run in ngspice through d_cosim by
 sim/cal_ctrl.spice), the benches in benches/ (plain ngspice decks).
 
@@ -54,7 +54,7 @@ Corners: tt (1.8 V, 27 C), slow (ss, 1.6 V, -20 C, res/cap wcs, VDDL 1.14 V), fa
 | vout_trimmed_slow_ramp (own row) | ≤ 8 mV, 10 samples | 0.13 to 1.24 | – | – | 1.24 mV (tt, sample 10) | schematic |
 | ready_after_vin (own row) | VIN ≥ 1.2 V at ready's first rise, 10 samples | 1.25 to 1.29 | – | – | 1.25 V (tt, sample 5) | schematic |
 
-Not met: lv_stress at slow and fast (signoff/pending, docs/failures.md). Printed, not bound:
+Not met: lv_stress at slow and fast (signoff/pending, doc/failures.md). Printed, not bound:
 the code found (31 at every corner; 29 to 33 over the mismatch run) and the untrimmed offset
 at VOUT (-0.3 mV at every corner; -1.5 to +0.9 mV over the mismatch run), the unscored
 0.1 -> 10 mA edge's dip (59 mV tt, 59 slow, 59 fast), VOUT's peak after the dropout dip
@@ -66,14 +66,14 @@ bench (1.21 to 1.25 V over the mismatch run).
 The model, the logic's bench and reset test, the logic's flow, the drawn core and the
 datasheet are not built yet; signoff/pending lists them, and CI prints that list.
 
-![the regulator bench at tt](docs/typ.png)
+![the regulator bench at tt](doc/typ.png)
 
-docs/typ.png: the regulator bench at tt (schematic), from the run above by scripts/plot_typ.py,
+doc/typ.png: the regulator bench at tt (schematic), from the run above by scripts/plot_typ.py,
 as `make typ` makes it.
 
 ## Commands
 
-    make typ     # the whole regulator bench at tt, and its plot docs/typ.png
+    make typ     # the whole regulator bench at tt, and its plot doc/typ.png
     make test    # builds the logic's d_cosim object, runs the project's own tests, then
                  # signoff run signoff/ldo.toml (what CI runs, through .ci/run)
 
@@ -87,8 +87,8 @@ SIGNOFF OPEN while rows and parts stand on signoff/pending.
 
 ## Documents
 
-- docs/design.md: blocks, ports, bias conventions, the sequence.
-- docs/review.md: the findings of the plan's review (O1-O5, L1-L5, B1-B5), each with the bench,
+- doc/design.md: blocks, ports, bias conventions, the sequence.
+- doc/review.md: the findings of the plan's review (O1-O5, L1-L5, B1-B5), each with the bench,
   case or run that shows it.
 - doc/design_review.rst: cases from a second reading of the plan.
-- docs/failures.md: each design failure met, with cause and fix, and the attempts on missed rows.
+- doc/failures.md: each design failure met, with cause and fix, and the attempts on missed rows.
