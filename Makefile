@@ -8,7 +8,7 @@ CFG    := signoff/ldo.toml
 PYTHON ?= python3
 RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
 
-.PHONY: all cosim probes check-probes unit typ corners mismatch loopfit test clean
+.PHONY: all cosim probes check-probes unit rules typ corners mismatch loopfit test clean
 
 all: cosim
 
@@ -35,6 +35,10 @@ check-probes:
 # ---- the project's own tests (its scripts; never signoff's checks) ----
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the project's own measurement of LU.b and wide-metal spacing
+rules:
+	$(PYTHON) -m unittest discover -s tests -p 'test_rules.py' -v
 
 # ---- the whole run at typical, and its plot ----
 typ: cosim
