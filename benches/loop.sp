@@ -43,20 +43,14 @@ Rload vout 0 {1.2/iload}
 .nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(ok_h)={vdd} v(run_h)={vdd} v(g)={vdd-0.65-45*iload} v(v1)=0.4 v(vd)=0.4
 
 .control
-op
-let vout_op_v = v(vout)
-set vout_op_v_s = $&vout_op_v
-let cg_pf = abs(@n.xpass.xmp.nsg13_hv_pmos[cgg]) * 1e12
-set cg_pf_s = $&cg_pf
-* a fresh start for the .ac runs' own operating point
-reset
 alter vi acmag=1
 ac dec 40 10 1g
 alter vi acmag=0
 alter ii acmag=1
 ac dec 40 10 1g
-let vout_op_v = $vout_op_v_s
-let cg_pf = $cg_pf_s
+* the operating point of the .ac runs, from the devices' own state
+let vout_op_v = vdd_c - 0.5 * abs(@n.xpass.xmp.nsg13_hv_pmos[ids]) - abs(@n.xpass.xmp.nsg13_hv_pmos[vds])
+let cg_pf = abs(@n.xpass.xmp.nsg13_hv_pmos[cgg]) * 1e12
 let ix1 = ac1.i(vi)
 let vx1 = ac1.v(x)
 let ix2 = ac2.i(vi)
@@ -89,4 +83,5 @@ echo "vout_op_v = $&vout_op_v"
 echo "cg_pf = $&cg_pf"
 .endc
 .param iload=100u
+.csparam vdd_c = {vdd}
 .end

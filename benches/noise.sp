@@ -21,12 +21,10 @@ Rload vout 0 120 noisy=0
 .nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.ok_h)={vdd} v(xdut.run_h)={vdd} v(xdut.g)={vdd-1.1} v(xdut.v1)=0.4 v(xdut.vd)=0.4
 
 .control
-op
-let vout_op_v = v(vout)
-set vout_op_v_s = $&vout_op_v
-* a fresh start for the noise analysis's own operating point
-reset
 noise v(vout) Vref dec 20 10 100k
+* the operating point of the noise run, from the pass device's own state
+let vout_op_v = vdd_c - 0.5 * abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[ids]) - abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[vds])
+set vout_op_v_s = $&vout_op_v
 setplot noise1
 * 20 points a decade from 10 Hz: index 40 is 1 kHz
 let vn_1k = onoise_spectrum[40]
@@ -43,4 +41,5 @@ echo "vn_uvrms = $&vn_uvrms"
 echo "vn_1k_nv = $&vn_1k_nv"
 echo "vout_op_v = $&vout_op_v"
 .endc
+.csparam vdd_c = {vdd}
 .end

@@ -20,12 +20,9 @@ Rload vout 0 120
 .nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.ok_h)={vdd} v(xdut.run_h)={vdd} v(xdut.g)={vdd-1.1} v(xdut.v1)=0.4 v(xdut.vd)=0.4
 
 .control
-op
-let vout_op_v = v(vout)
-set vout_op_v_s = $&vout_op_v
-reset
 ac dec 20 10 10meg
-let vout_op_v = $vout_op_v_s
+* the operating point of the .ac run, from the pass device's own state
+let vout_op_v = vdd_c - 0.5 * abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[ids]) - abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[vds])
 let rej = -db(v(vout)/v(vin_s))
 meas ac psrr_db find rej at=10k
 meas ac psrr_100_db find rej at=100
@@ -38,4 +35,5 @@ echo "psrr_100_db = $&psrr_100_db"
 echo "psrr_1m_db = $&psrr_1m_db"
 echo "vout_op_v = $&vout_op_v"
 .endc
+.csparam vdd_c = {vdd}
 .end

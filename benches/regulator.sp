@@ -38,7 +38,8 @@ Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 XCL vout 0 cap_cmim w=258u l=258u
 * sink: 1:100 hv NMOS mirror driven by a reference current (1 uA per 0.1 mA of load); the sink's
 * current is read through Vld. The reference's edges give the load's 1 us edges.
-Iref 0 nref PWL(0 10u 100u 10u 101u 1u 130u 1u 131u 50u 160u 50u 161u 1u 190u 1u 195u 100u 270u 100u)
+* reference currents trimmed at tt for 1, 0.1, 5 and 10 mA (the mirror's V_DS differs)
+Iref 0 nref PWL(0 8.6u 100u 8.6u 101u 0.77u 130u 0.77u 131u 46.7u 160u 46.7u 161u 0.77u 190u 0.77u 195u 96u 270u 96u)
 XMR nref nref 0 0 sg13_hv_nmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
 Vld vout vld 0
 XML vld nref 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1.038e-3 ps=1.06e-3
@@ -61,7 +62,9 @@ meas tran v_p4 find v(vout) at=189.5u
 meas tran v_p5 find v(vout) at=219.5u
 meas tran v_p6 find v(vout) at=249.5u
 meas tran i_p1 find i(vld) at=99.5u
+meas tran i_p2 find i(vld) at=129.5u
 meas tran i_p3 find i(vld) at=159.5u
+meas tran i_p4 find i(vld) at=189.5u
 meas tran i_p5 find i(vld) at=249.5u
 let e1 = abs(v_p1 - 1.2)
 let e2 = abs(v_p2 - 1.2)
@@ -159,10 +162,14 @@ echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "dip10_mv = $&dip10_mv"
 echo "vout_peak_dip_v = $&vout_peak_dip_v"
 let iload_1m_ma = i_p1 * 1000
+let iload_100u_ma = i_p2 * 1000
 let iload_5m_ma = i_p3 * 1000
+let iload_100u_b_ma = i_p4 * 1000
 let iload_10m_ma = i_p5 * 1000
 echo "iload_1m_ma = $&iload_1m_ma"
+echo "iload_100u_ma = $&iload_100u_ma"
 echo "iload_5m_ma = $&iload_5m_ma"
+echo "iload_100u_b_ma = $&iload_100u_b_ma"
 echo "iload_10m_ma = $&iload_10m_ma"
 .endc
 .param lsb_vout_mv=0.6
