@@ -1,56 +1,58 @@
-# cutwater-ldo: build, run and sign off.
-#   make typ     the regulator bench at tt and its plot, doc/typ.png
-#   make corners the regulator bench at slow and fast; make mismatch, over 10 samples at tt
-#   make loopfit the loop bench at tt and the poles and zeros of its loop gain
-#   make test    the project's own tests, then signoff run on signoff/ldo.toml
 SHELL  := /bin/bash
 CFG    := signoff/ldo.toml
-PYTHON ?= python3
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python
 RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
 
-.PHONY: all cosim probes check-probes unit typ corners mismatch loopfit test clean
+.PHONY: all venv cosim probes check-probes unit typ corners mismatch crossings loopfit test clean
 
 all: cosim
 
-# ---- the logic in ngspice: Icarus object for d_cosim ----
-# rtl/cal_ctrl.sv compiled by Icarus for ngspice's d_cosim (simulation="ivlng"); sim/cal_ctrl.spice
-# loads it from $ROOT/build/cal_ctrl.vvp.
+# python for the project's scripts and tests, pinned in requirements.txt
+venv: $(VENV)/ok
+
+$(VENV)/ok: requirements.txt
+	@python3 -m venv --help >/dev/null 2>&1 || scripts/apt-need python3-venv
+	@python3 -c 'import ensurepip' 2>/dev/null || scripts/apt-need python3-venv
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# the logic for ngspice's d_cosim
 cosim: build/cal_ctrl.vvp
 
 build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o build/cal_ctrl.vvp rtl/cal_ctrl.sv
 
-# ---- generated lv-stress probes of the regulator bench (committed; scripts/lvprobe.py) ----
-probes:
+# lv-stress probes of the regulator bench, generated and committed
+probes: venv
 	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc
 
-# the committed probes must be what the generator makes of today's netlists
-check-probes:
+check-probes: venv
 	mkdir -p build/probes
 	$(PYTHON) scripts/lvprobe.py benches/regulator.sp build/probes/save.inc build/probes/peak.inc
 	diff -q build/probes/save.inc benches/regulator_lvsave.inc
 	diff -q build/probes/peak.inc benches/regulator_lvpeak.inc
 
-# ---- the project's own tests (its scripts; never signoff's checks) ----
-unit:
+unit: venv
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# ---- the whole run at typical, and its plot ----
-typ: cosim
+typ: cosim venv
 	signoff sim $(CFG) regulator --corner tt --samples 0
 	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt doc/typ.png
 
-# ---- the whole run at the slow and fast corners, and over the typical mismatch run ----
 corners: cosim
 	signoff sim $(CFG) regulator --corner slow,fast --samples 0
+	signoff sim $(CFG) linestep --corner tt,slow,fast
 
 mismatch: cosim
 	signoff sim $(CFG) regulator --corner tt --samples 10
 
-# ---- poles and zeros of the loop gain at tt (the review's finding O3), by a rational fit ----
+# poles and zeros of the loop gain at tt, by a rational fit
 LOOPDIR := build/signoff/ldo.sim.loop/spec/loop
-loopfit:
+loopfit: venv
 	signoff sim $(CFG) loop --corner tt
 	for i in 100u 10m; do echo "== tt, iload $$i"; \
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
