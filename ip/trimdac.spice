@@ -1,24 +1,13 @@
-* trimdac: 6-bit binary current steering between the first-stage drains vd and v1.
-* The bias sources 2.0 uA into it; the diode Md takes it. Bit k mirrors 2^k units of about
-* 2 uA / 63 = 31.7 nA (full scale about 2.0 uA) and steers them into v1 when t_k = 1, into vd when
-* t_k = 0: the total drawn from vd and v1 is constant, code 31.5 is the middle.
-* Static current: 2 uA in the diode + about 1.96 uA of units, under 4 uA; the inverters draw none.
-* Units: long lv NMOS fingers, 0.5u x 40u, at the diode's current density; bit k is one device
-* of 2^k fingers (ng, no m=), the diode one of 63. Equal fingers: a first cut with widths
-* 1u..32u gave bit 0 a sixth of its share (width effect, amplified near weak inversion).
-* W/L = 1/80 puts a unit's V_GS - V_T near 0.1 V: low gm for its current, 20 um2 a unit for low
-* flicker (it goes straight into the first stage). Each bit draws its own mismatch: delvto
-* 3.9 mV.um / sqrt(20 um2) = 0.9 mV a unit.
-* Headroom: v1 and vd at 0.3-0.6 V, v1 0.2-1.1 V while calibrating; a unit stays saturated
-* down to about 0.15 V on its drain.
-* Junctions: the kit's own finger formula (z1 = 0.34u ends, z2 = 0.38u shared strips), typed in.
 .subckt trimdac vd v1 vss it vddl t0 t1 t2 t3 t4 t5
 
-* diode: 66 unit fingers, not 63: the units' drains sit at 0.45 V against the diode's 0.29 V, and
-* their output conductance added 2.7% (full scale 2.05 uA, 4.06 uA in all with 63 fingers).
+* diode
+* 66 unit fingers, not 63: the units' drains sit at 0.45 V against the diode's 0.29 V, and their
+* output conductance added 2.7%
 XMd it it vss vss sg13_lv_nmos w=33u l=40u ng=66 as=6.42p ad=6.27p ps=59.68u pd=58.08u
 
-* unit sources, bit k = 2^k unit fingers (same finger as the diode's: no width effect between bits)
+* unit sources
+* 0.5u x 40u fingers at the diode's density, bit k one device of 2^k fingers: equal fingers keep
+* the bits binary (no width effect), and 20 um2 a unit keeps their flicker and mismatch low
 XMu0 x0 it vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMu1 x1 it vss vss sg13_lv_nmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 XMu2 x2 it vss vss sg13_lv_nmos w=2u l=40u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
@@ -26,9 +15,9 @@ XMu3 x3 it vss vss sg13_lv_nmos w=4u l=40u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.
 XMu4 x4 it vss vss sg13_lv_nmos w=8u l=40u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 XMu5 x5 it vss vss sg13_lv_nmos w=16u l=40u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 
-* steering switches: lv NMOS on vddl-level bits, 0.5u/0.5u for all bits (at most 1 uA: a few mV
-* of drop; L = 0.5u keeps the off switch's leakage at 85 C far below an LSB). The on switch holds
-* x_k near its node (below vddl - V_GS when v1 rises towards 1.1 V), the off one has V_GS < 0.
+* steering switches
+* 0.5u/0.5u for every bit: at most 1 uA, a few mV of drop; l = 0.5u keeps the off switch's
+* leakage at 85 C far below an LSB
 XSa0 v1 t0 x0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb0 vd t0b x0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSa1 v1 t1 x1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,17 +31,25 @@ XSb4 vd t4b x4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XSa5 v1 t5 x5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb5 vd t5b x5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* complements: minimum inverters on vddl (they drive one switch gate each)
+* complements
+* minimum inverters, each on 24 fF: bare, a bit's fast edge kicked its complement about 0.12 V
+* past a rail through the inverter's own Cgd
 XIn0 t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp0 t0b t0 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb0 t0b vss cap_cmim w=4u l=4u
 XIn1 t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp1 t1b t1 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb1 t1b vss cap_cmim w=4u l=4u
 XIn2 t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp2 t2b t2 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb2 t2b vss cap_cmim w=4u l=4u
 XIn3 t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp3 t3b t3 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb3 t3b vss cap_cmim w=4u l=4u
 XIn4 t4b t4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp4 t4b t4 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb4 t4b vss cap_cmim w=4u l=4u
 XIn5 t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp5 t5b t5 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb5 t5b vss cap_cmim w=4u l=4u
 .ends trimdac
