@@ -21,16 +21,17 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o build/cal_ctrl.vvp rtl/cal_ctrl.sv
 
-# ---- generated lv-stress probes of the regulator bench (committed; scripts/lvprobe.py) ----
+# ---- generated lv-stress and lowest-node probes of the regulator bench (committed; scripts/lvprobe.py) ----
 probes:
-	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc
+	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc benches/regulator_nodelow.inc
 
 # the committed probes must be what the generator makes of today's netlists
 check-probes:
 	mkdir -p build/probes
-	$(PYTHON) scripts/lvprobe.py benches/regulator.sp build/probes/save.inc build/probes/peak.inc
+	$(PYTHON) scripts/lvprobe.py benches/regulator.sp build/probes/save.inc build/probes/peak.inc build/probes/low.inc
 	diff -q build/probes/save.inc benches/regulator_lvsave.inc
 	diff -q build/probes/peak.inc benches/regulator_lvpeak.inc
+	diff -q build/probes/low.inc benches/regulator_nodelow.inc
 
 # ---- the project's own tests (its scripts; never signoff's checks) ----
 unit:

@@ -7,7 +7,7 @@ regulator: the whole run, VIN alone, VDDL, enable, calibration, load plateaus, d
 * 5 us (unscored) at 190, 10 mA to 250 with a VIN dip to 1.3 V (1 us edges, 4 us low) at 220, en
 * low at 250 (disable at 10 mA), end at 270.
 * Figures: ready_us, vout_err_mv (1 mA), step_mv and settle_pct (edges A and B), reg_pct (end of
-* every plateau), lv_peak_v (whole run); code and offset_untrimmed_mv; unscored: dip10_mv (the
+* every plateau), lv_peak_v and node_low_v (whole run); code and offset_untrimmed_mv; unscored: dip10_mv (the
 * 0.1 -> 10 mA edge) and vout_peak_dip_v (VOUT's peak after the dropout dip).
 
 .include ip/ldo.spice
@@ -147,6 +147,8 @@ let offset_untrimmed_mv = (code - 31.5) * lsb_vout_c
 * ---- lv stress over the whole run ----
 .include benches/regulator_lvpeak.inc
 let lv_peak_v = lv_peak
+.include benches/regulator_nodelow.inc
+let node_low_v = node_low
 echo "ready_us = $&ready_us"
 echo "vout_err_mv = $&vout_err_mv"
 echo "step_mv = $&step_mv"
@@ -154,6 +156,8 @@ echo "settle_pct = $&settle_pct"
 echo "reg_pct = $&reg_pct"
 echo "lv_peak_v = $&lv_peak_v"
 echo "lv_peak_pair = $&lv_peak_dev"
+echo "node_low_v = $&node_low_v"
+echo "node_low_net = $&node_low_net"
 echo "code = $&code"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "dip10_mv = $&dip10_mv"

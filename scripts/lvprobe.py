@@ -1,36 +1,24 @@
 #!/usr/bin/env python3
-"""Types out the lv-stress probes of a bench: for every sg13_lv device under the bench's own
-instances of the project's subcircuits, the highest voltage between any two of its terminals.
-
-    python3 scripts/lvprobe.py BENCH.sp SAVE.inc PEAK.inc [SUBCKT.spice ...]
-
-It reads the bench's top-level X lines that instantiate the project's own subcircuits (ip/*.spice,
-sim/*.spice; the bench's own devices and kit cells are its surroundings, not the IP), flattens
-them, down through the kit's sg13g2_stdcell netlist where the logic uses its cells, and writes two ngspice control-section files:
-SAVE.inc (save lines for the nets the probes read) and PEAK.inc (lets that leave lv_peak, the
-worst over the run, in volts, and lv_peak_dev, the index of the device that set it). Both say
-that they were generated. A subcircuit that can't be found is an error. Given SUBCKT files, it
-reads those in place of ip/*.spice and sim/*.spice (the project's tests use this).
-"""
 import glob
 import os
-import re
 import sys
 
+USAGE = "usage: lvprobe.py BENCH SAVE.inc PEAK.inc LOW.inc [SUBCKT.spice ...]"
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_LEAVES = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh", "rsil",
               "cap_rfcmim", "sg13_lv_nmos", "sg13_lv_pmos")
+GND = ("0", "gnd")
+# a vector that is missing leaves its count short, and the figure is unset rather than kept
+VOID = "if lv_n < %d\n  unlet %s\n  unlet %s\nend\n"
 
 
 def logical_lines(path):
-    """Lines of a SPICE file with continuations joined, comments dropped, lower case."""
     out = []
     with open(path) as f:
         for raw in f:
-            line = raw.split(";")[0].rstrip("\n")
-            s = line.strip()
+            s = raw.split(";")[0].strip()
             if not s or s.startswith("*"):
                 continue
             if s.startswith("+") and out:
@@ -40,25 +28,7 @@ def logical_lines(path):
     return [l.lower() for l in out]
 
 
-def read_subckts(paths):
-    subckts = {}
-    for p in paths:
-        cur = None
-        for l in logical_lines(p):
-            tok = l.split()
-            if tok[0] == ".subckt":
-                ports = [t for t in tok[2:] if "=" not in t]
-                cur = (tok[1], ports, [])
-                subckts[tok[1]] = cur
-            elif tok[0].startswith(".ends"):
-                cur = None
-            elif cur is not None and tok[0].startswith("x"):
-                cur[2].append(instance(tok))
-    return subckts
-
-
 def instance(tok):
-    """(name, nodes, subckt) of an X line; parameters (with '=') are dropped."""
     words = []
     for t in tok:
         if "=" in t:
@@ -67,73 +37,127 @@ def instance(tok):
     return words[0], words[1:-1], words[-1]
 
 
-def flatten(subckts, name, nodes, sub, prefix, found):
+def read_subckts(paths, own):
+    subckts = {}
+    for p in paths:
+        cur = None
+        for l in logical_lines(p):
+            tok = l.split()
+            if tok[0] == ".subckt":
+                cur = {"ports": [t for t in tok[2:] if "=" not in t], "x": [], "rc": [],
+                       "own": own}
+                subckts[tok[1]] = cur
+            elif tok[0].startswith(".ends"):
+                cur = None
+            elif cur is None or tok[0].startswith("."):
+                continue
+            elif tok[0][0] == "x":
+                cur["x"].append(instance(tok))
+            elif tok[0][0] in "rcl":
+                cur["rc"].append((tok[0], tok[1:3]))
+            elif tok[0][0] != "a" and own:
+                raise SystemExit("lvprobe: can't read element %s in %s" % (tok[0], p))
+    return subckts
+
+
+def flatten(subckts, name, nodes, sub, prefix, lv, nets, own_only):
+    # nets collects every net of the IP's own devices; kit cells' insides are surroundings
     if sub in LV:
-        found.append((prefix + name, nodes))
-        return
+        lv.append((prefix + name, nodes))
     if sub in KIT_LEAVES:
+        if own_only:
+            nets.update(nodes)
         return
     if sub not in subckts:
         raise SystemExit("lvprobe: no subcircuit %s (instance %s%s)" % (sub, prefix, name))
-    _, ports, insts = subckts[sub]
-    if len(ports) != len(nodes):
+    cell = subckts[sub]
+    if len(cell["ports"]) != len(nodes):
         raise SystemExit("lvprobe: %s%s has %d nodes, %s has %d ports"
-                         % (prefix, name, len(nodes), sub, len(ports)))
-    mapping = dict(zip(ports, nodes))
+                         % (prefix, name, len(nodes), sub, len(cell["ports"])))
+    mapping = dict(zip(cell["ports"], nodes))
     here = prefix + name + "."
-    for iname, inodes, isub in insts:
-        mapped = [mapping.get(n, here + n) if n != "0" else "0" for n in inodes]
-        flatten(subckts, iname, mapped, isub, here, found)
+
+    def mapped(ns):
+        return [n if n in GND else mapping.get(n, here + n) for n in ns]
+
+    inside = own_only and cell["own"]
+    if inside:
+        for _, ns in cell["rc"]:
+            nets.update(mapped(ns))
+    for iname, inodes, isub in cell["x"]:
+        flatten(subckts, iname, mapped(inodes), isub, here, lv, nets, inside)
+
+
+def vec(n):
+    return "0" if n in GND else "v(%s)" % n
 
 
 def main():
-    if len(sys.argv) < 4:
-        raise SystemExit(__doc__)
-    bench, save_path, peak_path = sys.argv[1:4]
-    own_files = sys.argv[4:] or (sorted(glob.glob("ip/*.spice")) + sorted(glob.glob("sim/*.spice")))
-    own = read_subckts(own_files)
-    subckts = read_subckts([KIT_CELLS])
+    if len(sys.argv) < 5:
+        raise SystemExit(USAGE)
+    bench, save_path, peak_path, low_path = sys.argv[1:5]
+    for p in [bench] + sys.argv[5:]:
+        if not os.path.isfile(p):
+            raise SystemExit("lvprobe: no file %s" % p)
+    own_files = sys.argv[5:] or (sorted(glob.glob("ip/*.spice")) + sorted(glob.glob("sim/*.spice")))
+    subckts = read_subckts([KIT_CELLS], False)
+    own = read_subckts(own_files, True)
     subckts.update(own)
-    found = []
+
+    # the bench's instances of the project's own cells
+    lv, nets = [], set()
     for l in logical_lines(bench):
         tok = l.split()
-        if tok[0].startswith("x") and not l.startswith("."):
+        if tok[0].startswith("x"):
             name, nodes, sub = instance(tok)
             if sub in own:
-                flatten(subckts, name, nodes, sub, "", found)
-    if not found:
+                flatten(subckts, name, nodes, sub, "", lv, nets, True)
+    if not lv:
         raise SystemExit("lvprobe: no sg13_lv device under the bench's instances")
-    gnd = {"0", "gnd"}
+    nets = sorted(n for n in nets if n not in GND)
+
+    # terminal pairs of the lv devices
     pairs = {}
-    nets = set()
-    for dev, nodes in found:
+    for dev, nodes in lv:
         for i in range(4):
             for j in range(i + 1, 4):
-                a, b = nodes[i], nodes[j]
-                if a == b:
-                    continue
-                key = tuple(sorted((a, b)))
-                pairs.setdefault(key, dev)
-                nets.update(n for n in key if n not in gnd)
+                if nodes[i] != nodes[j]:
+                    pairs.setdefault(tuple(sorted((nodes[i], nodes[j]))), dev)
+    pairs = sorted(pairs.items())
+
     head = "* generated by scripts/lvprobe.py from %s; do not edit\n" % bench
+    saved = sorted(set(nets) | {n for (a, b), _ in pairs for n in (a, b) if n not in GND})
     with open(save_path, "w") as f:
         f.write(head)
-        names = sorted(nets)
-        for i in range(0, len(names), 8):
-            f.write("save " + " ".join(names[i:i + 8]) + "\n")
+        for i in range(0, len(saved), 8):
+            f.write("save " + " ".join(saved[i:i + 8]) + "\n")
+
     with open(peak_path, "w") as f:
         f.write(head)
-        f.write("* %d sg13_lv devices, %d terminal pairs\n" % (len(found), len(pairs)))
-        f.write("let lv_peak = 0\nlet lv_peak_dev = -1\n")
-        for k, ((a, b), dev) in enumerate(sorted(pairs.items())):
-            va = "0" if a in gnd else "v(%s)" % a
-            vb = "0" if b in gnd else "v(%s)" % b
-            expr = "abs(%s)" % (vb if va == "0" else va if vb == "0" else "%s-%s" % (va, vb))
-            f.write("let lv_x = vecmax(%s)\n" % expr)
+        f.write("* %d sg13_lv devices, %d terminal pairs\n" % (len(lv), len(pairs)))
+        f.write("let lv_peak = 0\nlet lv_peak_dev = -1\nlet lv_n = 0\n")
+        for k, ((a, b), dev) in enumerate(pairs):
+            expr = vec(b) if a in GND else vec(a) if b in GND else "%s-%s" % (vec(a), vec(b))
+            f.write("unlet lv_x\nlet lv_x = vecmax(abs(%s))\nlet lv_n = lv_n + length(lv_x)\n"
+                    % expr)
             f.write("if lv_x > lv_peak\n  let lv_peak = lv_x\n  let lv_peak_dev = %d\nend\n" % k)
+        f.write(VOID % (len(pairs), "lv_peak", "lv_peak_dev"))
         f.write("* pair index -> device:\n")
-        for k, ((a, b), dev) in enumerate(sorted(pairs.items())):
+        for k, ((a, b), dev) in enumerate(pairs):
             f.write("* %d %s %s %s\n" % (k, dev, a, b))
+
+    # lowest voltage of any net, on the simulator's own time points
+    with open(low_path, "w") as f:
+        f.write(head)
+        f.write("* %d nets\n" % len(nets))
+        f.write("let node_low = 1e9\nlet node_low_net = -1\nlet nl_n = 0\n")
+        for k, n in enumerate(nets):
+            f.write("unlet nl_x\nlet nl_x = vecmin(%s)\nlet nl_n = nl_n + length(nl_x)\n" % vec(n))
+            f.write("if nl_x < node_low\n  let node_low = nl_x\n  let node_low_net = %d\nend\n" % k)
+        f.write(VOID.replace("lv_n", "nl_n") % (len(nets), "node_low", "node_low_net"))
+        f.write("* net index -> net:\n")
+        for k, n in enumerate(nets):
+            f.write("* %d %s\n" % (k, n))
 
 
 if __name__ == "__main__":

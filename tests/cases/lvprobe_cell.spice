@@ -1,5 +1,4 @@
-* A test cell for scripts/lvprobe.py (written for the project's tests): one sg13_lv_nmos
-* between the ports, and one inside a nested cell, so that both levels are flattened.
+* two levels to flatten: an lv nmos across the ports and an lv pmos inside a nested cell
 .subckt tcell a b c
 XM1 a b c c sg13_lv_nmos w=1u l=0.13u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 Xin b c tinner
