@@ -5,12 +5,6 @@
 XMci_n clkb clk vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 1u: a small Cgd, so cmpclk's edge kicks clkb little past vddl
 XMci_p clkb clk vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 54 fF: with 20 fF of gates, clkb's kick at cmpclk's rise stays under 20 mV at fast
-XCck clkb vss cap_cmim w=6u l=6u
-* clkd: clkb through about 44 kOhm and 12 fF, for p's reset; the p nodes stay held until the
-* tail is on, and are reset after xo at the end of a decision
-XRcd clkb clkd vss rhigh w=0.5u l=14.8u
-XCcd clkd vss cap_cmim w=2.6u l=2.6u
 
 * tail
 * wide and short: on within a few 100 ps of clkb
@@ -38,13 +32,10 @@ XM4 xo2 xo1 p2 vddl sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM5 xo1 xo2 vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6 xo2 xo1 vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* inner node loads
+* p loads
 * 54 fF: the pair's forming channel draws about 10 fC from p
 XCp1 p1 vss cap_cmim w=6u l=6u
 XCp2 p2 vss cap_cmim w=6u l=6u
-* 24 fF: the falling xo couples into the other through M3-M6
-XCx1 xo1 vss cap_cmim w=4u l=4u
-XCx2 xo2 vss cap_cmim w=4u l=4u
 
 * reset switches
 * p: 1u, they hold p while the tail turns on
@@ -71,9 +62,6 @@ XMb_pa qb s1b vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XMb_pb qb q vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb_na qb s1b qb_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb_nb qb_m q vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 24 fF on q and qb: each kicks the other past vddl as it switches
-XCq q vss cap_cmim w=4u l=4u
-XCqb qb vss cap_cmim w=4u l=4u
 * 24 fF on the inner nodes: a bare q_m was coupled below vss by qb's fall
 XCqm q_m vss cap_cmim w=4u l=4u
 XCqbm qb_m vss cap_cmim w=4u l=4u
@@ -84,4 +72,18 @@ XMo_n out qb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMo_p out qb vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd_n outd q vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd_p outd q vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* clock and latch loads
+* 54 fF on clkb: with 20 fF of gates, its kick at cmpclk's rise stays under 20 mV at fast
+XCck clkb vss cap_cmim w=6u l=6u
+* 24 fF on xo: the falling xo couples into the other through M3-M6
+XCx1 xo1 vss cap_cmim w=4u l=4u
+XCx2 xo2 vss cap_cmim w=4u l=4u
+* 24 fF on q and qb: each kicks the other past vddl as it switches
+XCq q vss cap_cmim w=4u l=4u
+XCqb qb vss cap_cmim w=4u l=4u
+* clkd: clkb through about 44 kOhm and 12 fF, for p's reset; the p nodes stay held until the
+* tail is on, and are reset after xo at the end of a decision
+XRcd clkb clkd vss rhigh w=0.5u l=14.8u
+XCcd clkd vss cap_cmim w=2.6u l=2.6u
 .ends comparator
