@@ -26,15 +26,16 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o build/cal_ctrl.vvp rtl/cal_ctrl.sv
 
-# lv-stress probes of the regulator bench, generated and committed
+# lv-stress and lowest-node probes of the regulator bench, generated and committed
 probes: venv
-	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc
+	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc benches/regulator_nodelow.inc
 
 check-probes: venv
 	mkdir -p build/probes
-	$(PYTHON) scripts/lvprobe.py benches/regulator.sp build/probes/save.inc build/probes/peak.inc
+	$(PYTHON) scripts/lvprobe.py benches/regulator.sp build/probes/save.inc build/probes/peak.inc build/probes/low.inc
 	diff -q build/probes/save.inc benches/regulator_lvsave.inc
 	diff -q build/probes/peak.inc benches/regulator_lvpeak.inc
+	diff -q build/probes/low.inc benches/regulator_nodelow.inc
 
 unit: venv
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
