@@ -1,0 +1,34 @@
+* pgood: vout in band, from the divider's tap pgt against vref (hand-written)
+.subckt pgood vin vddl vss pb vref pgt pg
+
+* tail bias: half a pb unit from vin into an lv diode
+xmpb nbl pb vin vin sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnd nbl nbl vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* input pair
+xmt cs nbl vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+xm1 d1 pgt cs vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2 o1 vrf cs vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* vref through 100k and 0.2 pF: calsw's switch-over at run dips vref by 70 mV for a ns, which
+* took o1 and cs 37 mV below vss through m2's channel (regulator, fast)
+xrv vref vrf vss rhigh w=0.5u l=33.8u
+xcv vrf vss cap_cmim w=11.5u l=11.5u
+
+* mirror load
+xm3 d1 d1 vddl vddl sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm4 o1 d1 vddl vddl sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hysteresis: one finger sinks from o1 while out of band
+xmh1 o1 yb hs vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmh2 hs nbl vss vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* second stage
+xm5 yb o1 vddl vddl sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm6 yb nbl vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.7p ad=0.38p ps=5.36u pd=2.76u
+xmw yb vss vddl vddl sg13_lv_pmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* output
+xinv pg yb vddl vss sg13g2_inv_1
+
+.ends pgood
