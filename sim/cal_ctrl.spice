@@ -1,28 +1,20 @@
-* cal_ctrl_sim: rtl/cal_ctrl.sv in ngspice, through d_cosim with Icarus (simulation="ivlng").
-* The object is build/cal_ctrl.vvp under the project's root ($ROOT), made by `make cosim`.
-* Inputs: adc_bridge at vddl/2 (one threshold, so no unknown state). Outputs: dac_bridge into the
-* kit's buffers on vddl, whose outputs are this subcircuit's ports: the edges and the drive are
-* the kit cells', as they will be once the logic is synthesised.
-* XSPICE timing, as meant:
-*   adc_bridge 10 ps: the input inverters of the cells are in the buffers' place, not modelled;
-*   d_cosim 0.3 ns: about a stdcell flop's clock-to-output at vddl (typical);
-*   dac_bridge 200 ps edges into the buffer, about the output edge of a kit flop at vddl (a 50 ps
-*   edge kicked an unloaded buffer output 0.13 V past its rails through its own Cgd); the
-*   buffer's own edge is what the ports see.
-.subckt cal_ctrl_sim vddl vss clk en cmp ok run eq cmpclk t0 t1 t2 t3 t4 t5 ready
+* cal_ctrl_sim: rtl/cal_ctrl.sv in ngspice through d_cosim (Icarus, build/cal_ctrl.vvp from make cosim)
+.subckt cal_ctrl_sim vddl vss clk en cmp ok pg run eq cmpclk t0 t1 t2 t3 t4 t5 ready
 
-Ain [clk en cmp ok] [d_clk d_en d_cmp d_ok] cal_in
+* inputs at vddl/2, one threshold so that no input is ever unknown
+Ain [clk en cmp ok pg] [d_clk d_en d_cmp d_ok d_pg] cal_in
 .model cal_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 
-* one input vector and one output vector, in the module's port order; t[5:0] MSB first
-Acal [d_clk d_en d_cmp d_ok] [d_run d_eq d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ready] cal_vlog
+* one input vector and one output vector, in the module's port order, t[5:0] msb first
+Acal [d_clk d_en d_cmp d_ok d_pg] [d_run d_eq d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ready] cal_vlog
 .model cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"] delay=0.3n
 
+* 200 ps edges, a kit flop's own: a 50 ps edge kicked an unloaded buffer 0.13 V past its rails
 Aout [d_run d_eq d_cmpclk d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ready]
 + [a_run a_eq a_cmpclk a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_ready] cal_out
 .model cal_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=200p t_fall=200p
 
-* kit output buffers on vddl; _2 on cmpclk (the comparator's clock inverter and wiring)
+* kit output buffers on vddl; cmpclk drives the comparator's clock inverter and wiring
 Xb_run run a_run vddl vss sg13g2_buf_1
 Xb_eq eq a_eq vddl vss sg13g2_buf_1
 Xb_ck cmpclk a_cmpclk vddl vss sg13g2_buf_2
