@@ -20,8 +20,8 @@ Rclk clk_s clk 100
 Ven en_s 0 PWL(0 0 1u 0 1.01u {vddl})
 Ren en_s en 1k
 
-Xdut vin 0 vout vref vddl run eqc cmpclk cmpout ok t0 t1 t2 t3 t4 t5 ldo
-Xlogic vddl 0 clk en cmpout ok run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
+Xdut vin 0 vout vref vddl run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
+Xlogic vddl 0 clk en cmpout ok pg run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
 Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 1.2k
@@ -34,6 +34,8 @@ meas tran t_ok when v(xdut.ok_h)=0.6 rise=1
 meas tran okh_vin_v find v(vin) at=t_ok
 meas tran t_rdy when v(ready)=0.6 rise=1
 meas tran ready_vin_v find v(vin) at=t_rdy
+meas tran v_rdy find v(vout) at=t_rdy
+let vout_at_ready_mv = abs(v_rdy - 1.2) * 1000
 meas tran b0 find v(t0) at=1.05m
 meas tran b1 find v(t1) at=1.05m
 meas tran b2 find v(t2) at=1.05m
@@ -46,6 +48,7 @@ let vout_err_mv = abs(v_end - 1.2) * 1000
 echo "vout_err_mv = $&vout_err_mv"
 echo "okh_vin_v = $&okh_vin_v"
 echo "ready_vin_v = $&ready_vin_v"
+echo "vout_at_ready_mv = $&vout_at_ready_mv"
 echo "code = $&code"
 .endc
 .csparam vddl_c = {vddl}

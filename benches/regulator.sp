@@ -29,8 +29,8 @@ Ven en_s 0 PWL(0 0 30u 0 30.01u {vddl} 250u {vddl} 250.01u 0)
 Ren en_s en 1k
 
 * ---- the regulator and its logic (the equaliser's net is eqc: 'eq' is an operator in ngspice) ----
-Xdut vin 0 vout vref vddl run eqc cmpclk cmpout ok t0 t1 t2 t3 t4 t5 ldo
-Xlogic vddl 0 clk en cmpout ok run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
+Xdut vin 0 vout vref vddl run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
+Xlogic vddl 0 clk en cmpout ok pg run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
 * ready's user: a kit gate, as the supplied domain's logic loads it
 Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 
@@ -44,7 +44,7 @@ Vld vout vld 0
 XML vld nref 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1.038e-3 ps=1.06e-3
 
 .control
-save vout vin en ready run eqc cmpclk cmpout ok t0 t1 t2 t3 t4 t5 i(vld) xdut.g xdut.v1 xdut.vd xdut.xcmp.p2 xdut.xcmp.p1
+save vout vin en ready pg run eqc cmpclk cmpout ok t0 t1 t2 t3 t4 t5 i(vld) xdut.g xdut.v1 xdut.vd xdut.xcmp.p2 xdut.xcmp.p1
 .include benches/regulator_lvsave.inc
 tran 50n 270u 0 20n
 * ---- waveforms for the plot of make typ (scripts/plot_typ.py), written in the run's folder ----
@@ -96,6 +96,39 @@ if t_band > t_cal
   let t_cal = t_band
 end
 let ready_us = (t_cal - 30u) * 1e6
+* ---- ready: calibrated and vout in band ----
+let hv = vddl_c / 2
+meas tran v_at_rdy find v(vout) at=t_rdy
+let vout_at_ready_mv = abs(v_at_rdy - 1.2) * 1000
+meas tran rdy_a min v(ready) from=130u to=140u
+meas tran rdy_b min v(ready) from=160u to=170u
+let ready_steps_min = rdy_a / vddl_c
+if rdy_b < rdy_a
+  let ready_steps_min = rdy_b / vddl_c
+end
+* the dip: a crossing that is not found keeps its zero and fails its figure
+let t_vx = 0
+let t_rf = 0
+let t_vb = 0
+let t_rr = 0
+meas tran t_vx when v(vout)=1.164 fall=1 from=219u to=249u
+meas tran t_rf when v(ready)=$&hv fall=1 from=220u to=249u
+meas tran t_vb when v(vout)=1.164 rise=last from=221u to=249u
+let ready_dip_fall_us = 999
+let ready_back_us = 999
+if t_vx > 0
+  if t_rf > 0
+    let ready_dip_fall_us = (t_rf - t_vx) * 1e6
+    meas tran t_rr when v(ready)=$&hv rise=1 from=$&t_rf to=249u
+    if t_rr > 0
+      if t_vb > 0
+        let ready_back_us = (t_rr - t_vb) * 1e6
+      end
+    end
+  end
+end
+meas tran vout_dip_min_v min v(vout) from=221u to=225u
+meas tran ok_dip_min_v min v(ok) from=219u to=249u
 * ---- scored edges A (130 us) and B (160 us) ----
 meas tran va0 find v(vout) at=129.9u
 meas tran va_min min v(vout) from=130u to=140u
@@ -144,6 +177,20 @@ let half = vddl_c / 2
 let code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half)
 * offset before trim, at VOUT: (code - 31.5) LSBs of the DAC referred to VOUT
 let offset_untrimmed_mv = (code - 31.5) * lsb_vout_c
+meas tran c0 find v(t0) at=219u
+meas tran c1 find v(t1) at=219u
+meas tran c2 find v(t2) at=219u
+meas tran c3 find v(t3) at=219u
+meas tran c4 find v(t4) at=219u
+meas tran c5 find v(t5) at=219u
+let code_before_dip = (c0 gt half) + 2 * (c1 gt half) + 4 * (c2 gt half) + 8 * (c3 gt half) + 16 * (c4 gt half) + 32 * (c5 gt half)
+meas tran d0 find v(t0) at=249u
+meas tran d1 find v(t1) at=249u
+meas tran d2 find v(t2) at=249u
+meas tran d3 find v(t3) at=249u
+meas tran d4 find v(t4) at=249u
+meas tran d5 find v(t5) at=249u
+let code_after_dip = (d0 gt half) + 2 * (d1 gt half) + 4 * (d2 gt half) + 8 * (d3 gt half) + 16 * (d4 gt half) + 32 * (d5 gt half)
 * ---- lv stress over the whole run ----
 .include benches/regulator_lvpeak.inc
 let lv_peak_v = lv_peak
@@ -158,6 +205,14 @@ echo "code = $&code"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "dip10_mv = $&dip10_mv"
 echo "vout_peak_dip_v = $&vout_peak_dip_v"
+echo "vout_at_ready_mv = $&vout_at_ready_mv"
+echo "ready_steps_min = $&ready_steps_min"
+echo "ready_dip_fall_us = $&ready_dip_fall_us"
+echo "ready_back_us = $&ready_back_us"
+echo "vout_dip_min_v = $&vout_dip_min_v"
+echo "ok_dip_min_v = $&ok_dip_min_v"
+echo "code_before_dip = $&code_before_dip"
+echo "code_after_dip = $&code_after_dip"
 let iload_1m_ma = i_p1 * 1000
 let iload_5m_ma = i_p3 * 1000
 let iload_10m_ma = i_p5 * 1000

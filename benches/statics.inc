@@ -1,8 +1,5 @@
-* statics.inc: the calibration logic's outputs held static, through the kit's buffers on vddl, as
-* the logic drives them after calibration: run = 1, eq = 0, cmpclk = 0, code 32 (t5 = 1, the
-* middle of the range). cmpout and ok are loaded by kit gates, as the logic's inputs load them.
-* Included by the .ac, .noise and steady-state benches (loop, noise, psrr, dropout, iq, headroom);
-* the nets run eq cmpclk t0..t5 cmpout ok vddl are the bench's.
+* statics.inc: the logic's outputs held as after calibration, through its kit buffers on vddl (run 1,
+* eq 0, cmpclk 0, code 32); its inputs cmpout, ok and pg each loaded by a kit gate
 Vst_hi st_hi 0 {vddl}
 Rst_hi st_hi st_hi_r 1k
 Rst_lo st_lo_r 0 1k
@@ -17,3 +14,4 @@ Xb_t4 t4 st_lo_r vddl 0 sg13g2_buf_2
 Xb_t5 t5 st_hi_r vddl 0 sg13g2_buf_2
 Xl_cmp cmpout_l cmpout vddl 0 sg13g2_buf_1
 Xl_ok ok_l ok vddl 0 sg13g2_buf_1
+Xl_pg pg_l pg vddl 0 sg13g2_buf_1
