@@ -32,33 +32,87 @@ devices only.
 |---|---|---|
 | ea | vin vss ref fb vd v1 g vout pb nb cb run_h | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp, Cm1 (vout to v1, with its isolation switch open while run_h is low), Cm2 (vout to g) |
 | pass | vin g vout | sg13_hv_pmos pass device |
-| divider | vout fb vss | rppd R1 = R2, fb = vout/2 |
+| divider | vout fb pgt vss | rppd R1 = R2, fb = vout/2; pgt a quarter unit above fb, vout × 8.25/16 (0.5159 with the contacts) |
 | bias | vin vss vref pb nb cb it ok_h | beta multiplier on vin, start-up, ok_h as above |
 | trimdac | vd v1 vss it vddl t0 t1 t2 t3 t4 t5 | 6-bit binary current steering; bit k steers 2^k unit currents into v1 when t_k = 1, into vd when t_k = 0; full scale about 2 uA |
 | comparator | vddl vss inp inn clk out | StrongARM with SR latch on vddl; out goes high at a rising clk when inp > inn, and holds until the next rising clk |
 | lshift | vin vddl vss a y yb | vddl to vin, non-inverting y and inverting yb; fail-safe: y high only while a is high and vddl is present, weakly pulled low otherwise |
 | dshift | vddl vss a y | vin-level a (ok_h) to vddl-level y (ok), hv NMOS input against a long lv PMOS pull-up (ratioed, no latch: about 0.5 uA from vddl while a is high); y low whenever a is low or undriven (VIN absent), with a weak holder on a |
 | calsw | vin vss vref tap fb g v1 vd run_h ok_h eq | sel = run_h AND ok_h (VIN domain); fb = tap when sel, else vref; g held at vin by an hv PMOS unless sel (on by default with no vddl and no bias); lv NMOS equaliser v1 to vd while eq (vddl level) is high |
-| ldo | vin vss vout vref vddl run eq cmpclk cmpout ok t0 t1 t2 t3 t4 t5 | the analog top (ip/ldo.spice), a parent, never a listed cell |
+| pgood | vin vddl vss pb vref pgt pg | power good on vddl: lv NMOS pair, pgt against vref (through 100 kOhm and 0.2 pF), tail from half a pb unit on vin mirrored by an lv NMOS diode; hysteresis by a sink switched onto the output while out of band; a current-limited second stage with a weak pull-up and a kit inverter (sg13g2_inv_1) to pg. pg = 1 needs the bias: pg is 0 with vin absent, the bias dead or starting, or pgt at 0 V |
+| ldo | vin vss vout vref vddl run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 | the analog top (ip/ldo.spice), a parent, never a listed cell |
 
-The divider's tap is the net tap in ldo; calsw passes it to fb. The comparator is wired inp = v1,
+The divider's tap is the net tap in ldo; calsw passes it to fb. Its second tap, pgt, feeds pgood: pgood
+compares the divider itself, not fb, which calsw holds at vref while calibrating. The comparator is wired inp = v1,
 inn = vd, so cmpout = 1 says v1 is still above vd and the trial bit is kept (more current is
 steered into v1).
 
+## Power good (ip/pgood.spice)
+
+The falling trip is set by the divider's ratio alone: pgt = vref at vout = 0.6 V / 0.5159 =
+1.163 V (3.1% low). While pg is low, one finger of the tail's mirror sinks from the first stage's
+output, so the rising trip lies about 1.3% higher; while pg is high that sink is off. The gate on
+pgt is a 3u x 2u lv NMOS in weak inversion (about 16 fF), so the comparator's switching hardly
+reaches fb. Figures of `signoff sim signoff/ldo.toml pgood_blk --corner C` (schematic), vout
+ramped at 0.8 mV/us through the real divider, the bias block's pb:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| falling trip, % of 1.2 V | 97.20 | 97.09 | 97.39 |
+| rising trip, % of 1.2 V | 98.42 | 98.52 | 98.51 |
+| hysteresis at vout, mV | 14.6 | 17.1 | 13.3 |
+| current from vin, uA | 0.52 | 0.38 | 0.75 |
+| current from vddl in band / out of band, uA | 0.94 / 1.36 | 0.63 / 0.93 | 1.42 / 2.03 |
+| total, worst state, uA (budget 3 at typical) | 1.88 | 1.31 | 2.78 |
+| pg fall / rise, 10-90%, slow ramp, ns | 4.4 / 34 | 4.3 / 17 | 6.0 / 81 |
+| delay from 1.2 V to 60 mV under the falling trip, ns | 21 | 26 | 18 |
+| delay from 60 mV under the falling trip to 1.2 V, ns | 134 | 164 | 111 |
+| pg with vin absent / bias dead / bias starting and pgt at 0 V, V | 0.000 / 0.000 / 0.000 | 0.000 / 0.000 / 0.000 | 0.000 / 0.000 / 0.000 |
+| capacitance on pgt, in band, fF | 16.5 | 15.0 | 18.3 |
+
 ## The logic (rtl/cal_ctrl.sv, on vddl)
 
-Ports: clk en cmp ok → run eq cmpclk t[5:0] ready. Reset while en is low (asynchronous assert,
-synchronous release); en and ok each pass two flops. With both high: 2 clocks to settle, then six
-bits from the MSB, 3 clocks a bit (eq high with the trial bit set; eq low while v1 integrates;
-cmpclk high, the comparator decides at its rising edge, and the bit is kept or cleared at the end of
-that clock). Then run and ready go high, eq and cmpclk stay low, and the code is held. ok falling
-with en high drops run and restarts the calibration. sim/cal_ctrl.spice wraps it for ngspice
-(d_cosim with Icarus), its outputs through the kit's sg13g2_stdcell buffers on vddl.
+| port | dir | what |
+|---|---|---|
+| clk | in | 1 MHz |
+| en | in | enable; low resets everything (asynchronous assert, release through two flops) |
+| cmp | in | the StrongARM's decision, read at the end of its compare clock |
+| ok | in | bias up and vin sufficient (ok_h shifted to vddl), through two flops |
+| pg | in | vout in band (pgood), through two flops |
+| run | out | loop closed: fb to the divider, g released, Cm1 reconnected |
+| eq | out | v1-vd equaliser |
+| cmpclk | out | the comparator's clock |
+| t[5:0] | out | trim code, offset binary |
+| ready | out | calibrated and vout in band |
+
+Every output is a flop reset to 0. With en and ok high: 2 clocks to settle, then six bits from
+the MSB, 3 clocks a bit (eq high with the trial bit set; eq low while v1 integrates; cmpclk high,
+the comparator decides at its rising edge, and the bit is kept if cmp = 1 or cleared at the end of
+that clock). Then run goes high, eq and cmpclk stay low and the code is held. From en rising with
+ok already high, run rises at the 24th rising clock edge. ok falling with en high drops run and
+ready and restarts from the settle phase once ok is back.
+
+ready is a flop that follows pg_q2 (pg after its two flops) only in the done state: it rises after
+4 high samples in a row and falls after 2 low samples in a row, so it rises 5-6 us after pg and
+falls 3-4 us after pg (plus the comparator's delay), and a pg-low pulse shorter than 1 us never
+drops it, at any clock phase. The run-length counter is cleared on reset, while ok_q2 is low,
+outside the done state and whenever pg_q2 agrees with ready. pg touches nothing else: a restart on
+pg low would deadlock, since calibration holds g at vin and vout, hence pg, stays low.
+
+sim/cal_ctrl.spice (cal_ctrl_sim: vddl vss clk en cmp ok pg run eq cmpclk t0..t5 ready) runs the
+module in ngspice through d_cosim with Icarus (build/cal_ctrl.vvp, `make cosim`), one input and
+one output vector in the module's port order. Inputs pass adc_bridges at vddl/2 (10 ps; the cells'
+input inverters are not modelled); d_cosim's delay is 0.3 ns, about a kit flop's clock to output;
+dac_bridges with 200 ps edges feed the kit's buffers on vddl (sg13g2_buf_1, buf_2 on cmpclk),
+whose outputs are the ports.
 
 ## Sequence
 
 1. VIN alone: g held at vin and fb at vref; the bias starts and raises ok_h.
 2. vddl, then en: cal_ctrl leaves reset; en and ok through two flops.
 3. Calibration: 2 + 18 clocks of 1 MHz (20 us), pass device held off.
-4. run: fb to the divider, g released, Cm1 reconnected, code held, ready high; vout rises.
-5. en low, loss of vddl or of ok_h: g to vin at once; ok falling with en high restarts calibration.
+4. run: fb to the divider, g released, Cm1 reconnected, code held; vout rises, pg rises at its
+   rising trip and ready follows 4 clocks after pg's second flop.
+5. A brown-out (vout under its falling trip for 2 us or more) drops ready; ready rises again once
+   vout is back in band, with no new calibration.
+6. en low, loss of vddl or of ok_h: g to vin at once; ok falling with en high restarts calibration.

@@ -107,6 +107,50 @@ Attempts on a row that is still missed are numbered under that row.
   buffers' outputs above vddl, and ready, with no load, overshot. Fix: 200 ps bridge edges and a
   load on ready (regulator, tt).
 
+## Power good (pgood, divider, cal_ctrl)
+
+- **ready said "calibration done", not "VOUT in band".** ready rose at 54.05 us with VOUT at
+  -1 mV, 1.1 to 2.2 us before VOUT entered its 1% band, and stayed high through the VIN dip to
+  1.3 V at 10 mA with VOUT at 1.096 V (tt) or 1.030 V (slow) (regulator, every corner, before
+  this change). Fix: ready = calibrated AND pg. pg compares a second divider tap, a quarter unit
+  above fb, with vref; cal_ctrl takes it through two flops and moves ready only in the done
+  state, after 2 low or 4 high samples in a row. Regulator, schematic, tt / slow / fast: VOUT
+  1.2 V less 0.62 / 0.51 / 0.75 mV at ready's first rise, ready_us 31.0 / 31.0 / 30.0, ready's
+  lowest level over the scored steps 1.00 vddl at all three (pg falls for 257 / 528 / 251 ns at
+  edge A and 456 / 558 / 389 ns at edge B, rejected), ready falls 3.91 / 3.82 / 3.95 us after
+  VOUT first falls below 1.164 V in the dip and rises 5.63 / 4.49 / 5.69 us after VOUT's last
+  return above it; ok stays high in the dip (lowest 1.200 / 1.140 / 1.260 V) and the code is 31
+  before and after it. VOUT's level in the dip is 1.096 / 1.030 / 1.123 V, below the falling
+  trip at every corner. At fast VOUT's first crossing is the line-step dip at 220.1 us, as VIN
+  starts to fall, not the dropout at 221 us; the row measures from the first.
+- **Mirror ratio 3.1 instead of 2.** The pgood tail, an lv NMOS 8u x 2u under a 4u x 2u diode,
+  drew 1.64 uA for 0.52 uA (pgood_blk, tt: 1.79 uA from vddl in band where 1.15 was estimated).
+  Cause: in weak inversion the lv NMOS's current per um rises with the finger width (at the same
+  V_GS: 92 nA/um at 1u, 102 at 2u, 130 at 4u, 183 at 8u; a development deck outside the
+  project, tt). Fix: every device of the tail's mirror in 1u fingers (ng).
+- **Hysteresis and current too large in the first cut.** Tail 1 uA, second-stage sink 0.5 uA and
+  a switched sink of 1/8 of the tail gave 20 to 25 mV of hysteresis at vout (rising trip 98.7 to
+  99.2%, too near the regulated 1.2 V) and 3.95 uA at fast (pgood_blk, tt and fast). With no
+  switched sink at all the trips were 97.08 / 97.10% (tt), so all of it came from that sink, more
+  than the weak-inversion estimate. Attempt: tail 0.75 uA, sink 0.25 uA, switched sink 1u x 4u:
+  19.3 mV (tt). Fix: switched sink 1u x 6u: 14.6 / 17.1 / 13.3 mV, 1.88 / 1.31 / 2.78 uA
+  (pgood_blk, tt / slow / fast).
+- **Gate on pgt over 20 fF.** The pair at 4u x 2u loaded pgt with 22 fF (tt) to 25 fF (fast).
+  Fix: 3u x 2u, 15 to 18 fF (pgood_blk).
+- **pgood's first-stage nodes below vss at run's rise.** At fast, o1 and cs went to -37 mV as run
+  rose at 54.0 us, 1.297 V from vddl across the mirror PMOS (a copy of the regulator run at fast
+  with the lv probes restricted to pgood's devices, outside the project). Cause: calsw's
+  switch-over of fb from vref to the tap (then at 0 V) dips vref by 70 mV for about a ns, and
+  m2's channel (its gate on vref, pgt at 0 V so o1 and cs sit at vss) carries the dip into both
+  nodes. Attempt: 37 fF on cs: o1 still -33 mV. Fix: m2's gate fed from vref through 100 kOhm
+  of rhigh onto 0.2 pF: pgood's highest stress 1.260 V (vddl itself) at fast, 1.152 slow,
+  1.221 tt (same copies). The dip on vref itself is calsw's and is left to it.
+- **Loop bench's operating point failed at 10 mA with pgood in.** "Timestep too small" in the op
+  and in the transient fallback (loop, tt, 10 mA). Fix: a nodeset of pgood in band (pg at
+  vddl, its second stage low). Loop, schematic: tt 0.1 mA PM 55.3 deg / GM 14.7 dB (55.7 / 14.9
+  before), 10 mA 59.5 / 27.2 (59.8 / 27.5); slow 60.1 / 16.8 and 59.0 / 29.6; fast 48.4 / 12.0
+  and 57.6 / 24.9. The small loss is pgt's 21 fF a quarter unit above fb.
+
 ## Benches
 
 - **Loop broken by an inductor read 43 dB at 10 Hz instead of 101 dB.** A 1 H / 1 F break passes
