@@ -1,10 +1,4 @@
 cal_ctrl_blk: the SAR closed through the logic, the real comparator and trim DAC; ready gated by pg
-* vd and v1 stand for the first stage's drains: 5 uA each into 100 kOhm, and Ios = 400 nA more into
-* v1. Each code step moves v1 - vd by 2 LSB * R (about 6 mV); the balance is c* = (Ios / LSB + 63) / 2
-* and the SAR ends on floor(c*). The LSB is read in this run from the DAC's total current after run:
-* I_T = 10 uA + Ios - (v1 + vd) / R. en rises at 3.2 us with ok and pg high. pg then falls for
-* 0.9 us at five clock phases (33.49, 37.55, 41.75, 46.0, 50.25 us; edges at x.5 us) and for 2 us at
-* 58.3 us. ok falls at 70 us and returns at 75 us; pg falls with it and is held low until 105 us.
 
 .include $ROOT/sim/cal_ctrl.spice
 
@@ -14,7 +8,9 @@ Vin vin 0 {vdd}
 Vddl vddl 0 {vddl}
 Vdrv vdrv 0 {vddl}
 
-* clock, en, ok and pg through 1 kOhm into kit buffers
+* clock, en, ok and pg through 1 kOhm into kit buffers; clock edges at x.5 us. pg: 0.9 us low at
+* five phases (33.49, 37.55, 41.75, 46.0, 50.25 us), 2 us low at 58.3 us, low from 70 to 105 us
+* while ok falls at 70 us and returns at 75 us
 Vck ckin 0 pulse(0 {vddl} 0.5u 1n 1n 0.499u 1u)
 Ven enin 0 pwl(0 0 3.2u 0 3.201u {vddl})
 Vok okin 0 pwl(0 {vddl} 70u {vddl} 70.001u 0 75u 0 75.001u {vddl})
@@ -31,7 +27,9 @@ Xben en ena vdrv 0 sg13g2_buf_1
 Xbok ok oka vdrv 0 sg13g2_buf_1
 Xbpg pg pga vdrv 0 sg13g2_buf_1
 
-* first-stage stand-in, its nodes' capacitance an estimate (mirror gates, wiring)
+* first-stage stand-in: 5 uA each into 100 kOhm, Ios more into v1; one code step moves v1 - vd
+* by 2 LSB * R, the balance is c* = (Ios / LSB + 63) / 2, the SAR ends on floor(c*); node
+* capacitance an estimate (mirror gates, wiring)
 Ia 0 vd 5u
 Ib 0 v1 5u
 Ios 0 v1 {ios}
@@ -78,6 +76,7 @@ while k < 6
 end
 meas tran v1r avg v(v1) from=$&tr to=33u
 meas tran vdr avg v(vd) from=$&tr to=33u
+* the dac's total current read in this run gives the lsb
 let itot = 10u + iosv - (v1r + vdr)/rl
 let lsb = itot/63
 let cstar = (iosv/lsb + 63)/2

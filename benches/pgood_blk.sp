@@ -1,10 +1,4 @@
 pgood_blk: power-good comparator on the divider: trips, current, fail-safe states, recovery, edges
-* The real bias block feeds pb. vout drives the divider of the main copy: 0 V to 10 us (tap at
-* 0 V), 1.2 V, a slow fall to 1.12 V (20-120 us, 0.8 mV/us) and rise back (120-220 us) for the
-* trips and the edges, then a step to 1.103 V (60 mV under the falling trip) at 230 us and back to
-* 1.2 V at 240 us for the delays after a 60 mV overdrive. Three more copies, tap in band: vin
-* absent, bias dead (pb at vin), bias starting (pb at vss) with the tap at 0 V; and one whose tap
-* is driven by a source, for its capacitance (a 20 mV ramp over 200 ns at 100 us).
 
 Vvin vin 0 PWL(0 0 2u {vdd})
 Vddl vddl 0 {vddl}
@@ -12,7 +6,8 @@ Vref vref_s 0 0.6
 Rref vref_s vref 1k noisy=0
 Xbias vin 0 vref pb nb cb it ok_h bias
 
-* main copy, its supplies through ammeters
+* main copy, supplies through ammeters; vout: tap at 0 V, 1.2 V, 0.8 mV/us down and up for the
+* trips, then 60 mV under the falling trip and back
 Vo vo 0 PWL(0 0 10u 0 10.01u 1.2 20u 1.2 120u 1.12 220u 1.2 230u 1.2 230.01u 1.103 240u 1.103 240.01u 1.2 250u 1.2)
 Xdiv vo fb pgt 0 divider
 Vpgin vin vin_pg 0
@@ -33,7 +28,7 @@ Xl_nb nb_l pg_nb vddl 0 sg13g2_buf_1
 * bias starting: pb pulled to vss by the start-up, tap at 0 V
 Xps vin vddl 0 0 vref 0 pg_st pgood
 Xl_st st_l pg_st vddl 0 sg13g2_buf_1
-* tap capacitance
+* tap capacitance: 20 mV in 200 ns at 100 us
 Vtc ptc 0 PWL(0 0.619 100u 0.619 100.2u 0.639 250u 0.639)
 Xpc vin vddl 0 pb vref ptc pg_c pgood
 Xl_c c_l pg_c vddl 0 sg13g2_buf_1
@@ -103,6 +98,5 @@ echo "pg_nobias_v = $&pg_nobias_v"
 echo "pg_start_v = $&pg_start_v"
 echo "ctap_ff = $&ctap_ff"
 echo "pg_c_v = $&pg_c_v"
-wrdata pgood_wave.txt v(vo) v(pg) v(xpg.yb) v(xpg.o1) v(xpg.d1) v(xpg.cs) v(xpg.nbl)
 .endc
 .end

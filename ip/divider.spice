@@ -1,9 +1,6 @@
-* divider: fb = vout / 2 from two equal rppd legs, and pgt = vout * 8.25 / 16 for pgood (hand-written)
-* R1 = R2 = 100 kOhm: 6 uA from 1.2 V and R1 || R2 = 50 kOhm, about 18 uVrms at vout over
-* 10 Hz to 100 kHz (budget 20). Each leg is 8 units of rppd 1u x 48u, drawn interleaved with a
-* dummy at each end; the unit next to fb is split into four 1u x 12u in both legs, so both keep
-* the same contacts (35 Ohm an end) and the ratio holds. pgt sits one such quarter above fb: the
-* falling trip of pgood is at vout = 0.6 V / 0.5159 = 1.163 V with the contacts counted.
+* divider: fb = vout / 2, and pgt = vout * 8.25 / 16 for pgood (hand-written)
+* legs of 100 kOhm: 6 uA at 1.2 V, R1 || R2 = 50 kOhm for about 18 uVrms at vout (budget 20);
+* 8 units of rppd 1u x 48u a leg, drawn interleaved with a dummy at each end
 .subckt divider vout fb pgt vss
 * r1, vout to fb
 XRA1 vout a1 vss rppd w=1u l=48u
@@ -13,6 +10,8 @@ XRA4 a3 a4 vss rppd w=1u l=48u
 XRA5 a4 a5 vss rppd w=1u l=48u
 XRA6 a5 a6 vss rppd w=1u l=48u
 XRA7 a6 a7 vss rppd w=1u l=48u
+* the unit next to fb split in four in both legs, so both keep the same contacts (35 Ohm an
+* end); pgt a quarter above fb is 0.5159 of vout with them
 XRA8 a7 a8 vss rppd w=1u l=12u
 XRA9 a8 a9 vss rppd w=1u l=12u
 XRA10 a9 pgt vss rppd w=1u l=12u

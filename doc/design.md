@@ -99,6 +99,13 @@ drops it, at any clock phase. The run-length counter is cleared on reset, while 
 outside the done state and whenever pg_q2 agrees with ready. pg touches nothing else: a restart on
 pg low would deadlock, since calibration holds g at vin and vout, hence pg, stays low.
 
+The logic through d_cosim with the real comparator and trim DAC (`signoff sim signoff/ldo.toml
+cal_ctrl_blk --corner C`, schematic, tt / slow / fast alike to 0.01 us): run 23.3 us after en, ready
+4.0 us after run; pg low for 0.9 us at five clock phases leaves ready at vddl; a 2 us pg-low
+pulse drops ready 3.2 us after it starts and ready is back 5.2 us after it ends; with pg held
+low through a restart run rises again (same code) and ready stays at 0 V; pg back, ready
+follows in 5.5 us with the code unchanged.
+
 sim/cal_ctrl.spice (cal_ctrl_sim: vddl vss clk en cmp ok pg run eq cmpclk t0..t5 ready) runs the
 module in ngspice through d_cosim with Icarus (build/cal_ctrl.vvp, `make cosim`), one input and
 one output vector in the module's port order. Inputs pass adc_bridges at vddl/2 (10 ps; the cells'

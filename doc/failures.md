@@ -117,7 +117,8 @@ Attempts on a row that is still missed are numbered under that row.
   state, after 2 low or 4 high samples in a row. Regulator, schematic, tt / slow / fast: VOUT
   1.2 V less 0.62 / 0.51 / 0.75 mV at ready's first rise, ready_us 31.0 / 31.0 / 30.0, ready's
   lowest level over the scored steps 1.00 vddl at all three (pg falls for 257 / 528 / 251 ns at
-  edge A and 456 / 558 / 389 ns at edge B, rejected), ready falls 3.91 / 3.82 / 3.95 us after
+  edge A and 456 / 558 / 389 ns at edge B, rejected; read from copies of these runs with pg's
+  crossings measured, outside the project), ready falls 3.91 / 3.82 / 3.95 us after
   VOUT first falls below 1.164 V in the dip and rises 5.63 / 4.49 / 5.69 us after VOUT's last
   return above it; ok stays high in the dip (lowest 1.200 / 1.140 / 1.260 V) and the code is 31
   before and after it. VOUT's level in the dip is 1.096 / 1.030 / 1.123 V, below the falling
@@ -149,7 +150,8 @@ Attempts on a row that is still missed are numbered under that row.
   and in the transient fallback (loop, tt, 10 mA). Fix: a nodeset of pgood in band (pg at
   vddl, its second stage low). Loop, schematic: tt 0.1 mA PM 55.3 deg / GM 14.7 dB (55.7 / 14.9
   before), 10 mA 59.5 / 27.2 (59.8 / 27.5); slow 60.1 / 16.8 and 59.0 / 29.6; fast 48.4 / 12.0
-  and 57.6 / 24.9. The small loss is pgt's 21 fF a quarter unit above fb.
+  and 57.6 / 24.9. The small loss is most likely pgt's 21 fF a quarter unit above fb
+  (not run apart).
 
 ## Benches
 
