@@ -47,6 +47,8 @@ Rload vout 0 {1.2/iload}
 * pgood in band: without it the op at 10 mA failed (tt)
 .nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1}
 
+* 1 TOhm from every node to ground: the operating point at 10 mA failed without it (tt)
+.option rshunt=1e12
 .control
 alter vi acmag=1
 ac dec 40 10 1g

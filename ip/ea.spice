@@ -76,18 +76,18 @@ XO4 g ob vin vin sg13_hv_pmos w=24u l=0.45u ad=8.16e-12 as=8.16e-12 pd=48.68e-6 
 XPH vss vd v1 v1 sg13_lv_pmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 
 * compensation
-* Cm1, 7.4 pF: crossover about 0.95 MHz at 0.1 mA, tt
-XCM1 vout cm1b cap_cmim w=70u l=70u
+* Cm1, 9.6 pF: with Cm2, margins of about 55 deg and 14 dB at fast, 0.1 mA
+XCM1 vout cm1b cap_cmim w=80u l=80u
 * S1 isolates Cm1 from v1 while run_h is low
 XS1 cm1b run_h v1 vss sg13_hv_nmos w=4u l=0.45u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-* S2 holds the free plate at vss meanwhile; it carries Cm1 * dVOUT/dt, about 0.7 mA as VOUT
+* S2 holds the free plate at vss meanwhile; it carries Cm1 * dVOUT/dt, about 0.9 mA as VOUT
 * falls 1.2 V in 12 ns at disable under 10 mA, with the plate above -0.3 V
 XS2 cm1b run_hb vss vss sg13_hv_nmos w=10u l=0.45u ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
 * run_hb for S2
 XIP run_hb run_h vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XIN run_hb run_h vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
-* Cm2, 4.8 pF: 3 to 5 times the pass device's Cg, damping the non-dominant pair
-XCM2 vout g cap_cmim w=56u l=56u
+* Cm2, 6.3 pF: 4 to 6 times the pass device's Cg, damping the non-dominant pair
+XCM2 vout g cap_cmim w=65u l=65u
 
 * wire loads, estimated
 Cw_v1 v1 vss 30f

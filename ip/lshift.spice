@@ -3,6 +3,8 @@
 * ab = not a, on vddl
 xmpi ab a vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmni ab a vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 14 fF: bare, ab overshot vddl by 46 mV as run rose at fast
+xcab ab vss cap_cmim w=3u l=3u
 
 * vddl-absent detector: nr at vin, okh low, while vddl is absent; no static current
 * mpd wide and short: its leakage alone charges nr to okh's trip once vddl is lost
