@@ -31,6 +31,32 @@ Attempts on a row that is still missed are numbered under that row.
   free plate below vss, and S2 pulled vd to -0.18 V (regulator bench, tt). Cause: S2 strong
   enough to carry that plate's charge out of vd. Fix: S2 to hv 0.3u/8u, under 1 uA out of vd
   there, still enough to keep the plate near vd over a 20 us calibration (regulator, tt).
+- **Cm1's free plate below -0.3 V at disable.** With S2 at 0.3u/8u to vd, en falling at 10 mA
+  let VOUT fall 1.2 V in about 20 ns and drag the plate (cm1b) to -0.728 V at fast and
+  -0.755 V at slow (copies of the regulator bench that wrote their waveforms); S1, whose gate was
+  then at vss, conducted and pulled v1 to -41 mV. Cause: S2 could not carry Cm1 * dVOUT/dt,
+  about 0.7 mA. Fix: S2 to vss, hv 10u/0.45u, on as run_h falls. cm1b's lowest point is now
+  -0.116 V at tt, -0.122 V at slow, -0.109 V at fast; row node_low (regulator.node_low_v, every
+  net of the IP, the simulator's own points): -0.157 V at tt (calsw's NAND node nna as VIN
+  rises), -0.165 V at slow (ea's boost node s as run rises), -0.188 V at fast (lshift's xb as
+  run rises) (`signoff sim signoff/ldo.toml regulator --corner tt|slow|fast`, schematic). A
+  copy of the bench with a 5 ns maximum step, fast: node_low_v -0.187886 V, cm1b -0.1085 V, the
+  same as with 20 ns. Reconnecting the plate, now at vss, kicks v1 towards vss as run rises;
+  v1 was going to its low clamp anyway (fb starts at 0), and VOUT's first peak after run is
+  1.2227 V at tt, 1.2167 V at slow, 1.2366 V at fast, against 1.2239, 1.2167 and 1.2354 V with
+  the old S2 (same copies). This supersedes the S2 entry above.
+- **v1 rose to the pair's source with VDDL absent.** As VIN first ramps, fb sits at about
+  0.77 V until calsw settles it at vref, so P1 takes the tail and nothing holds v1 (the trim
+  switches are off without VDDL and Cm1 is isolated): v1 reached 1.319 V at 8.4 us at slow,
+  and 1.189 V after disable. Fix: a high clamp, an lv PMOS 4u/1u with source and well on v1,
+  gate on vd and drain to vss. v1's highest point over the run is now 0.77 V at tt, 0.84 V at
+  slow, 0.72 V at fast (regulator copies). Its current at fast, 85 C, v1 at 0.4 V (dc sweep of
+  the device alone, outside CI): 0.57 nA at v1 = vd, 2 nA at vd + 50 mV, 7.4 nA at
+  vd + 0.1 V, 27 nA (about an LSB) at vd + 0.15 V; the last decisions of a trim integrate a
+  few mV, where it is far below an LSB, and the leakage at v1 = vd is trimmed out. Codes and
+  vout_err_mv are unchanged at every corner (31; 0.621, 0.512, 0.741 mV). Loop bench after the
+  clamp and S2: tt 0.1 mA 55.6 deg / 14.9 dB, 10 mA 59.7 / 27.4; fast 48.8 / 12.2, 57.8 / 25.2;
+  slow 60.3 / 17.0, 59.2 / 29.9 (`signoff sim signoff/ldo.toml loop --corner tt|fast|slow`).
 
 ## Bias and start-up (bias)
 
@@ -100,6 +126,24 @@ Attempts on a row that is still missed are numbered under that row.
   vss (comparator_blk, tt; regulator, tt).
 - **NAND inner nodes below ground.** The SR latch's NAND inner nodes reached -0.19 V on the same
   edge in the whole regulator bench; fix: 24 fF on each (regulator, tt).
+- **Comparator nodes past its rails at fast.** With vddl at 1.26 V, 40 mV over a rail breaks
+  the lv limit. The regulator at fast (copy that wrote its waveforms) showed xo1 at -0.094 V
+  as xo2 fell at reset (coupling through M3-M6), p2 at -0.087 V as the tail turned on (the
+  pair's forming channel), qb 68 mV over vddl as q rose, and clkb 55 mV over vddl at
+  cmpclk's rise (the clock inverter's Cgd). Fix, found on a block deck outside CI (two
+  decisions a clock at +-20 mV, fast): the clock inverter's NMOS to 0.5u/0.5u, so the tail
+  turns on over about 1 ns, and its PMOS to 1u; 54 fF on clkb; p's reset switches to 1u, on
+  clkd, clkb through 44 kOhm of rhigh and 12 fF, so they hold p until the tail is on; 24 fF on
+  xo1, xo2, q and qb. On the way: M5/M6 at 0.5u/0.25u gained 4 mV and were put back (matching);
+  clkd from its own inverter on clk dipped to -0.07 V itself; 37 fF on xo was worse than 24 fF
+  (1.303 against 1.292 V). Worst pair in the comparator, regulator at fast: 1.289 V (xo below
+  vss at reset). comparator_blk tt / slow / fast: delay 4.8 / 7.5 / 3.6 ns (was 3.0 / 4.9 /
+  2.1), offset under 0.03 mV, resolution 0.024 / 0.026 / 0.074 mV (fast was 0.024, one step of
+  the ramp), kick 4.8 / 2.2 / 10.4 mV (unchanged).
+- **Trim DAC complements past a rail.** A bit's fast edge kicked its complement t_kb through
+  the inverter's own Cgd: 90 mV over vddl at tt, 0.14 V under vss at slow (disable), 67 mV over
+  at fast. Fix: 24 fF of cap_cmim on each t_kb; the worst DAC pair is now a bit input from the
+  logic's buffers, 1.244 V at tt and 1.287 V at fast (regulator).
 
 ## Logic (cal_ctrl, sim/cal_ctrl.spice)
 
@@ -121,13 +165,34 @@ Attempts on a row that is still missed are numbered under that row.
   with maximum step 50 ns. Fix: the bench's maximum step to 20 ns, the run shortened to 1.1 ms
   with VOUT read at 1.05 ms (ramp, tt; the mismatch run's result is in the README).
 
+- **Loop bench's operating point failed on a reordered netlist.** After the comparator's lines
+  were regrouped (same devices, another order) the loop bench at tt, 0.1 mA stopped with
+  "timestep too small" in its transient operating point; in the original order it passed
+  (55.6 deg, 14.9 dB). The comparator keeps its original order with the added loads after it.
+  The bench's operating point rests on its nodeset and is fragile.
+- **Mismatch run after the added devices.** vout_trimmed_mismatch went from 0.14-1.24 mV to
+  0.20-2.00 mV (tt, 10 samples). The new devices shift the fixed-seed draws: the old circuit
+  with one dummy lv PMOS at the high clamp's place gave the same vout_err_mv as the new one in
+  6 samples to 1 uV; in the other 4 the trim's last decision differs, 2 closer to 1.2 V and 2
+  further. One code step moved VOUT by 1.18-1.22 mV in those runs, twice the bench's
+  lsb_vout_mv (0.6), so offset_untrimmed_mv prints half the untrimmed offset.
+
 ## Missed rows: recorded attempts
 
 ### lv_stress at slow and fast (regulator.lv_peak_v <= 1.3 V)
 
-No design attempt yet; corners are the next stage of the work. Runs so far (`signoff run
-signoff/ldo.toml`, 2026-12-25, schematic): tt 1.290 V met (a trim DAC inverter's output, t0b,
-overshooting vddl); slow 1.319 V, v1 to vss at 8.4 us, as VIN first ramps with VDDL absent and v1
-rises towards the pair's source (about vref + 0.72 V cold); fast 1.354 V, vddl to the
-comparator's xo1, which dips below vss on a clock edge while vddl is 1.26 V. The fast corner
-leaves 40 mV between vddl and the limit for any overshoot or undershoot on vddl-domain nodes.
+Before: tt 1.290 V met (t0b over vddl); slow 1.319 V (v1 with VDDL absent); fast 1.354 V (the
+comparator's xo1 below vss) (`signoff run signoff/ldo.toml`, 2026-12-25, schematic).
+
+1. ea: the v1 high clamp and S2 to vss; 24 fF on the DAC's complements; comparator 30 fF on
+   clkb, 10 fF on xo and on q, qb. Slow 1.237 V, met (the logic's ready buffer); fast 1.338 V,
+   the comparator's p2 at -0.078 V and xo at -0.07 V (regulator copies, slow and fast).
+2. Comparator as in its entry above (slower clock edges, p held until the tail is on, 24 fF on
+   xo, q, qb, 54 fF on clkb). Regulator, schematic: tt 1.264 V, slow 1.237 V, fast 1.306 V,
+   not met. Set at tt and fast by lshift's lv inverter output ab, which overshoots vddl as run
+   rises (0 V to ab 1.306 V at 54.004 us) and falls under vss as run falls; at slow by the
+   logic's ready buffer. The worst pair inside ea, comparator and trimdac: 1.244 V at tt (a DAC
+   bit from the logic's buffers), 1.226 V at slow (cmpclk at the clock inverter), 1.289 V at
+   fast (xo at reset) (`signoff sim signoff/ldo.toml regulator --corner tt|slow|fast`).
+3. A copy with 14 fF of cap_cmim on lshift's ab (not in the project: lshift is outside this
+   work): fast 1.290 V, met, set by the logic's ready buffer (0 V to ready, 250.005 us).
