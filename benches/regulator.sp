@@ -168,7 +168,8 @@ let settle_pct = sett / 1.2 * 100
 * ---- unscored: the 0.1 -> 10 mA edge, and VOUT's peak after the dropout dip ----
 meas tran d10_min min v(vout) from=190u to=215u
 let dip10_mv = (1.2 - d10_min) * 1000
-meas tran vout_peak_dip_v max v(vout) from=221u to=249u
+meas tran vpk_dip max v(vout) from=221u to=249u
+let vout_peak_dip_v = vpk_dip
 * ---- the code held after calibration ----
 meas tran b0 find v(t0) at=99u
 meas tran b1 find v(t1) at=99u
