@@ -54,15 +54,15 @@ corners: cosim
 
 # each block's shortest bench at the crossings of the ranges, and dropout at ss, 85 C
 XCFG    := crossings/corners.toml
-XCORNERS := ss_hot,ff_hot_low,tt_cold,tt_hot,ss_rc_bcs,ff_rc_wcs
+XCORNERS := ss_hot ff_hot_low tt_cold tt_hot ss_rc_bcs ff_rc_wcs
 XBENCHES := bias_blk shift_blk calsw_blk comparator_blk trimdac_blk pgood_blk ea_blk cal_ctrl_blk loop
 crossings: cosim
 	mkdir -p build/crossings
-	for b in $(XBENCHES); do \
-	  signoff sim $(XCFG) $$b --corner $(XCORNERS) > build/crossings/$$b.log 2>&1 || exit 1; \
-	  grep -v '^Not a sign-off' build/crossings/$$b.log; done
-	signoff sim $(XCFG) dropout --corner ss_hot > build/crossings/dropout.log 2>&1
-	grep -v '^Not a sign-off' build/crossings/dropout.log
+	for b in $(XBENCHES); do for c in $(XCORNERS); do \
+	  signoff sim $(XCFG) $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
+	  grep -v '^Not a sign-off' build/crossings/$$b.$$c.log; done; done
+	signoff sim $(XCFG) dropout --corner ss_hot > build/crossings/dropout.ss_hot.log 2>&1
+	grep -v '^Not a sign-off' build/crossings/dropout.ss_hot.log
 
 mismatch: cosim
 	signoff sim $(CFG) regulator --corner tt --samples 10

@@ -1,8 +1,4 @@
 * bias_blk: the bias block at {vdd} with its real loads; a slow VIN ramp for ok_h
-* Loads (doc/design.md, bias conventions): pb drives hv PMOS gates of w=90u l=2u in all
-* (a unit w=2u into an hv NMOS diode, the rest w=88u into an hv NMOS diode), nb an hv NMOS
-* w=4u l=2u, cb hv NMOS cascodes of w=60u l=1u (here one, at the 1 uA/um density over an
-* nb sink), it the trim DAC's lv NMOS diode w=2u l=4u; vref is 0.6 V through 10 kOhm.
 
 * supplies: VIN for the block (through an ammeter) and for the loads
 vsup vsup 0 pwl(0 0 1m {vdd} 3m {vdd} 4m 0.9 5m {vdd})
@@ -40,7 +36,7 @@ xnr dr dr 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .control
 save all @n.xdut.xprt.nsg13_hv_pmos[vdss] @n.xdut.xprt.nsg13_hv_pmos[ids] @n.xdut.xpu1.nsg13_hv_pmos[ids] @n.xdut.xinj.nsg13_hv_nmos[ids]
 tran 0.5u 5m 0 1u uic
-* -- static figures at {vdd}, from the flat part (2.9 ms) --
+* static figures at {vdd}, from the flat part (2.9 ms)
 meas tran i_u find i(viu) at=2.9m
 meas tran i_nb4 find i(vinb4) at=2.9m
 meas tran i_itm find i(vit) at=2.9m
@@ -59,7 +55,7 @@ let i_nb_ua = i_nb4*1e6/4
 let i_it_ua = i_itm*1e6
 let iq_bias_ua = ib_tot*1e6 - i_it_ua
 let cb_ofs_v = cb_v - cb_vgsref
-* -- the slow ramp (0 to {vdd} in 1 ms, then down to 0.9 V in 1 ms) --
+* the slow ramp (0 to {vdd} in 1 ms, then down to 0.9 V in 1 ms)
 let okrel = v(okh) - 0.5*v(vin)
 meas tran t_rise when okrel=0 rise=1 from=0.1m
 meas tran okh_rise_v find v(vin) at=t_rise

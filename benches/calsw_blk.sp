@@ -1,16 +1,4 @@
 calsw_blk: calsw with its sources and loads, through real edges
-* vref and tap: 0.6 V sources through 10 kOhm; fb loaded by an lv PMOS gate (the pair's) and
-* a 300 kOhm test resistor to vss, whose current gives each fb switch's on-resistance.
-* g: 5 pF of cap_cmim (pass gate and Cm2) and a 100 uA sink, the hv NMOS output of a mirror
-* whose diode is fed 100 uA. run_h, ok_h: VIN level, 2 ns edges through 2 kOhm.
-* eq: from a kit buffer (sg13g2_buf_1) on vddl. v1 and vd: 0.61 V and 0.59 V through 50 kOhm
-* each, so the current through the closed equaliser gives its on-resistance near 0.6 V.
-* Schedule: 0-5 us VIN ramps with run_h = ok_h = 0 and vddl = 0 (g must follow vin);
-* 8 us ok_h up; 10 us vddl up; 14-18 us eq high; 20 us run_h up (release, fb to tap);
-* 40 us run_h down (g back to vin); 44 us run_h up; 50 us ok_h down (g back to vin);
-* 52 us sink off: calsw's own current while holding.
-* Every figure comes from a control-mode meas: a failed one leaves its vector undefined and the
-* let that uses it stops the run with an error.
 
 .include sg13g2_stdcell.spice
 

@@ -1,13 +1,4 @@
 comparator_blk: StrongARM offset, resolution, delay, idle current and kickback at {vddl}
-* Two copies of the comparator. Xdut (offset, resolution, delay, idle current): inp is 1.5 pF of
-* cap_cmim fed through 10 kOhm, so each decision's kick has died out before the next (in the
-* regulator eq clears v1 before every decision; back-to-back decisions here have no eq).
-* Xkick (kickback): inp is 1.5 pF fed through 10 MOhm, as high an impedance as v1 while it integrates.
-* inn stands for vd, the stage-1 mirror's diode: about 10 kOhm with 100 fF of mirror gates.
-* clk comes from a kit buffer (as cmpclk does from the logic), 1 MHz, 50% duty.
-* Input difference (inp - inn) at a common mode of 0.45 V:
-*   0.5-81 us ramps -2 mV -> +2 mV (0.05 mV a decision), 81-161 us ramps back to -2 mV,
-*   161-165 us toggles +-2 mV each clock (delay), kickback read at the edges near 10.5 us.
 
 .param vcm = 0.45
 Vddl vddl 0 {vddl}

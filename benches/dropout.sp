@@ -1,8 +1,4 @@
 dropout: VIN - VOUT where VOUT is 1% low, VIN falling at 10 mA
-* cutwater-ldo, the dropout bench (plain ngspice deck). VIN falls from {vdd} to 1.1 V over 200 us
-* (slow beside the loop) at a load of 118.8 Ohm, 10 mA at the crossing (read through Vld and
-* printed). Static controls (statics.inc).
-* Figures: vdo_mv, iload_ma (the load at the crossing), vout_start_v.
 
 .include ip/ldo.spice
 .include benches/statics.inc

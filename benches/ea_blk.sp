@@ -1,10 +1,4 @@
 ea_blk: the loop group alone (ea, pass, divider) with bench-side bias, loop gain at iload
-* cutwater-ldo, block bench of the error amplifier (plain ngspice deck), for design work on the
-* loop without the other blocks: pb and cb come from bench diodes fed by 1 uA (pb: a unit
-* sg13_hv_pmos w=2u l=2u; cb: an sg13_hv_nmos w=1u l=1u over 350 kOhm of rppd), run_h at vin, fb
-* through the break from the divider's tap. Tian's double injection at fb, two .ac runs.
-* Figures: pm_deg, gm_db, ugf_mhz, lg_dc_db, lg_10k_db, vout_op_v, v1_vd_mv (v1 - vd),
-* i_ffwd_ua, i_stage2_ua (transconductor), i_clamp_na (clamp follower's leakage into v1).
 
 Vvin vin_s 0 {vdd}
 Rvin vin_s vin 0.5

@@ -1,9 +1,4 @@
 headroom: the first stage's tail at low VIN, its V_SD less its saturation voltage
-* cutwater-ldo, the headroom bench (plain ngspice deck), run at VIN = {vdd} (the row sets 1.5 V at
-* the slow corner). Steady state by transient from power-up (static controls, statics.inc), 1 mA
-* in a 1.2 kOhm load, then the tail device's V_SD and V_DSsat (the kit's PSP
-* operating-point values vds and vdss of the instance xdut.xea.xt).
-* Figures: tail_margin_mv, tail_vsd_mv, tail_vdsat_mv, vout_ss_v.
 
 .include ip/ldo.spice
 .include benches/statics.inc

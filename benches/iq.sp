@@ -1,10 +1,4 @@
 iq: quiescent current of cutwater-ldo at 0.1 mA load
-* cutwater-ldo, the quiescent-current bench (plain ngspice deck). A transient from power-up to
-* steady state (static controls through the kit's buffers, statics.inc), then the mean input
-* current less the mean load current, plus the mean current of the 1.2 V supply (which feeds the
-* comparator, the trim switches and the buffers), over 80 to 100 us.
-* Load: 12 kOhm (0.1 mA at 1.2 V), read through Vld.
-* Figures: iq_ua, ivin_ua, ivddl_ua, iload_ua, vout_ss_v.
 
 .include ip/ldo.spice
 .include benches/statics.inc

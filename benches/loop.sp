@@ -1,13 +1,4 @@
 loop: loop gain of cutwater-ldo, broken at fb by double injection, at iload (0.1 and 10 mA)
-* cutwater-ldo, the loop bench (plain ngspice deck). The loop is broken between calsw's fb output
-* (node x, the return side) and the amplifier's fb input (node fba) with a series voltage and a
-* shunt current injection (Tian's method, two .ac runs); no ideal buffer. The blocks are wired as
-* in ip/ldo.spice, but for the break. Static controls through the kit's buffers (statics.inc).
-* Load: a resistor of 1.2 V / iload and 100 pF of cap_cmim.
-* Figures: pm_deg, gm_db, ugf_mhz (crossover), lg_dc_db, lg_10k_db, cg_pf (the pass device's
-* gate capacitance cgg at the operating point, the main part of the g node's own capacitance;
-* the gate bus's estimated 0.15 pF and stage 2's drains are not in it), vout_op_v.
-* Writes loop_gain.txt (freq, re, im of the loop gain) in its run folder.
 
 .include benches/statics.inc
 Vvin vin_s 0 {vdd}

@@ -1,8 +1,4 @@
 noise: output noise of cutwater-ldo, 10 Hz to 100 kHz at 10 mA
-* cutwater-ldo, the noise bench (plain ngspice deck; .noise, no KLU). Static controls through the
-* kit's buffers (statics.inc); the reference's source resistance is noiseless (noisy=0), as is the
-* load resistor, so that the figure is the regulator's own. The kit's rppd is noisy (the divider).
-* Figures: vn_uvrms (integrated output noise), vn_1k_nv (density at 1 kHz, nV/rtHz), vout_op_v.
 
 .include ip/ldo.spice
 .include benches/statics.inc

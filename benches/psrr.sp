@@ -1,7 +1,4 @@
 psrr: rejection of VIN ripple by cutwater-ldo at 10 kHz, 10 mA
-* cutwater-ldo, the psrr bench (plain ngspice deck). VIN carries the .ac stimulus through its
-* source resistance; static controls through the kit's buffers (statics.inc); a 120 Ohm load.
-* Figures: psrr_db (at 10 kHz), psrr_100_db (at 100 Hz), psrr_1m_db (at 1 MHz), vout_op_v.
 
 .include ip/ldo.spice
 .include benches/statics.inc

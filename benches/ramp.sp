@@ -1,10 +1,4 @@
 ramp: en high through a slow VIN ramp; the trim must not run on a starved first stage
-* cutwater-ldo, the slow-ramp bench (plain ngspice deck). VDDL valid and en high before VIN
-* rises (the datasheet allows it), the clock running; VIN ramps 0 -> {vdd} over 1 ms, as in a slow
-* power-up or a slow return from a brown-out. ok_h must hold the calibration back until the
-* first stage's tail is saturated; the code is then held. Load 1.2 kOhm (1 mA) and 100 pF.
-* Figures: vout_err_mv (|VOUT - 1.2 V| at 1.05 ms, 1 mA), okh_vin_v and ready_vin_v (VIN where
-* ok_h and ready rose), code.
 
 .include ip/ldo.spice
 .include sim/cal_ctrl.spice

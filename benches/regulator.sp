@@ -1,19 +1,9 @@
 regulator: the whole run, VIN alone, VDDL, enable, calibration, load plateaus, dropout dip, disable
-* cutwater-ldo, the regulator bench (plain ngspice deck). Every analog block as transistors; the
-* calibration logic acting through d_cosim, its outputs through the kit's buffers.
-* Time line (us): VIN 0 -> {vdd} over 0..10 with VDDL absent; VDDL 0 -> {vddl} over 20..25; clock
-* from 26; en at 30. Load plateaus: 1 mA to 100, 0.1 mA to 130, edge A 0.1 -> 5 mA (1 us, scored)
-* at 130, 5 mA to 160, edge B 5 -> 0.1 mA (1 us, scored) at 160, 0.1 mA to 190, 0.1 -> 10 mA over
-* 5 us (unscored) at 190, 10 mA to 250 with a VIN dip to 1.3 V (1 us edges, 4 us low) at 220, en
-* low at 250 (disable at 10 mA), end at 270.
-* Figures: ready_us, vout_err_mv (1 mA), step_mv and settle_pct (edges A and B), reg_pct (end of
-* every plateau), lv_peak_v and node_low_v (whole run); code and offset_untrimmed_mv; unscored: dip10_mv (the
-* 0.1 -> 10 mA edge) and vout_peak_dip_v (VOUT's peak after the dropout dip).
 
 .include ip/ldo.spice
 .include sim/cal_ctrl.spice
 
-* ---- supplies, through source resistances ----
+* supplies, through source resistances
 Vvin vin_s 0 PWL(0 0 10u {vdd} 220u {vdd} 221u 1.3 225u 1.3 226u {vdd} 270u {vdd})
 Rvin vin_s vin 0.5
 Vvddl vddl_s 0 PWL(0 0 20u 0 25u {vddl} 270u {vddl})
@@ -22,19 +12,19 @@ Rvddl vddl_s vddl 1
 Vref vref_s 0 0.6
 Rref vref_s vref 1k noisy=0
 
-* ---- clock (1 MHz, 5 ns edges, from 26 us) and en, through source resistances ----
+* clock (1 MHz, 5 ns edges, from 26 us) and en, through source resistances
 Vclk clk_s 0 PULSE(0 {vddl} 26u 5n 5n 495n 1u)
 Rclk clk_s clk 100
 Ven en_s 0 PWL(0 0 30u 0 30.01u {vddl} 250u {vddl} 250.01u 0)
 Ren en_s en 1k
 
-* ---- the regulator and its logic (the equaliser's net is eqc: 'eq' is an operator in ngspice) ----
+* the regulator and its logic (the equaliser's net is eqc: 'eq' is an operator in ngspice)
 Xdut vin 0 vout vref vddl run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
 Xlogic vddl 0 clk en cmpout ok pg run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
 * ready's user: a kit gate, as the supplied domain's logic loads it
 Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 
-* ---- load: 100 pF of cap_cmim (the supplied domain's decoupling) and an hv NMOS sink ----
+* load: 100 pF of cap_cmim (the supplied domain's decoupling) and an hv NMOS sink
 XCL vout 0 cap_cmim w=258u l=258u
 * sink: 1:100 hv NMOS mirror driven by a reference current (1 uA per 0.1 mA of load); the sink's
 * current is read through Vld. The reference's edges give the load's 1 us edges.
@@ -48,13 +38,13 @@ XML vld nref 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1.
 save vout vin en ready pg run eqc cmpclk cmpout ok t0 t1 t2 t3 t4 t5 i(vld) xdut.g xdut.v1 xdut.vd xdut.xcmp.p2 xdut.xcmp.p1
 .include benches/regulator_lvsave.inc
 tran 50n 270u 0 20n
-* ---- waveforms for the plot of make typ (scripts/plot_typ.py), written in the run's folder ----
+* waveforms for the plot of make typ (scripts/plot_typ.py), written in the run's folder
 let codev = (v(t0) gt vddl_c/2) + 2*(v(t1) gt vddl_c/2) + 4*(v(t2) gt vddl_c/2) + 8*(v(t3) gt vddl_c/2) + 16*(v(t4) gt vddl_c/2) + 32*(v(t5) gt vddl_c/2)
 let iload_ma_t = i(vld) * 1000
 linearize
 wrdata regulator_wave.txt v(vout) v(xdut.g) v(xdut.v1) v(xdut.vd) iload_ma_t v(en) v(ready) codev v(vin)
 setplot tran1
-* ---- plateau ends: |VOUT - 1.2 V| ----
+* plateau ends: |VOUT - 1.2 V|
 meas tran v_p1 find v(vout) at=99.5u
 meas tran v_p2 find v(vout) at=129.5u
 meas tran v_p3 find v(vout) at=159.5u
@@ -90,7 +80,7 @@ if e6 > reg
 end
 let reg_pct = reg / 1.2 * 100
 let vout_err_mv = e1 * 1000
-* ---- enable to calibrated and within 1% ----
+* enable to calibrated and within 1%
 let verr = abs(v(vout) - 1.2)
 meas tran t_rdy when v(ready)=0.6 rise=1 from=30u
 meas tran t_band when verr=0.012 cross=last from=30u to=99.5u
@@ -99,7 +89,7 @@ if t_band > t_cal
   let t_cal = t_band
 end
 let ready_us = (t_cal - 30u) * 1e6
-* ---- ready: calibrated and vout in band ----
+* ready: calibrated and vout in band
 let hv = vddl_c / 2
 meas tran v_at_rdy find v(vout) at=t_rdy
 let vout_at_ready_mv = abs(v_at_rdy - 1.2) * 1000
@@ -132,7 +122,7 @@ if t_vx > 0
 end
 meas tran vout_dip_min_v min v(vout) from=221u to=225u
 meas tran ok_dip_min_v min v(ok) from=219u to=249u
-* ---- scored edges A (130 us) and B (160 us) ----
+* scored edges A (130 us) and B (160 us)
 meas tran va0 find v(vout) at=129.9u
 meas tran va_min min v(vout) from=130u to=140u
 meas tran va_max max v(vout) from=130u to=140u
@@ -165,12 +155,12 @@ if abs(sb_max - 1.2) > sett
   let sett = abs(sb_max - 1.2)
 end
 let settle_pct = sett / 1.2 * 100
-* ---- unscored: the 0.1 -> 10 mA edge, and VOUT's peak after the dropout dip ----
+* unscored: the 0.1 -> 10 mA edge, and VOUT's peak after the dropout dip
 meas tran d10_min min v(vout) from=190u to=215u
 let dip10_mv = (1.2 - d10_min) * 1000
 meas tran vpk_dip max v(vout) from=221u to=249u
 let vout_peak_dip_v = vpk_dip
-* ---- the code held after calibration ----
+* the code held after calibration
 meas tran b0 find v(t0) at=99u
 meas tran b1 find v(t1) at=99u
 meas tran b2 find v(t2) at=99u
@@ -195,7 +185,7 @@ meas tran d3 find v(t3) at=249u
 meas tran d4 find v(t4) at=249u
 meas tran d5 find v(t5) at=249u
 let code_after_dip = (d0 gt half) + 2 * (d1 gt half) + 4 * (d2 gt half) + 8 * (d3 gt half) + 16 * (d4 gt half) + 32 * (d5 gt half)
-* ---- lv stress over the whole run ----
+* lv stress over the whole run
 .include benches/regulator_lvpeak.inc
 let lv_peak_v = lv_peak
 .include benches/regulator_nodelow.inc

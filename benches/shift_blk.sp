@@ -1,25 +1,13 @@
 shift_blk: lshift and dshift on their loads, through real edges
-* lshift's a comes from a kit buffer (sg13g2_buf_1) on the logic's supply vddl_drv; lshift has
-* its own vddl pin (vddl_ls), so the fail-safe cases can hold a high while lshift's vddl is 0.
-* Schedule (VIN = {vdd}, vddl = {vddl}):
-*   0-10 us    VIN ramps 0 -> {vdd}, both vddl at 0            ls_y_powerup_v = max y, 0-20 us
-*   20 us      vddl_drv up; 25-40 us a high, lshift's vddl 0    ls_y_novddl_v = max y, 26-40 us
-*   43 us      lshift's vddl up; edges of a at 50, 60, 70 us    ls_tpd_ns, ls_iq_na
-*   52, 62 us  edges of dshift's a (ok_h, VIN level)            ds_tpd_ns, ds_iq_na
-*   75 us      lshift's vddl lost while a stays high            ls_lost_us, ls_y_lost_v
-*   0-100 us   a second dshift on vddl from t = 0, its a undriven
-*              (VIN absent: the bias cannot drive ok_h)          ds_float_y_v = max y
-* Every figure comes from a control-mode meas: a failed one leaves its vector undefined and the
-* let that uses it stops the run with an error.
 
 .include sg13g2_stdcell.spice
 
-* ---- supplies (bench sources) ----
+* supplies (bench sources)
 vvin  vin      0 pwl(0 0 10u {vdd})
 vdrv  vddl_drv 0 pwl(0 0 20u 0 21u {vddl})
 vdls  vddl_ls  0 pwl(0 0 42u 0 43u {vddl} 75u {vddl} 76u 0)
 
-* ---- lshift: a from a kit buffer on vddl_drv, input edges 1 ns through 1 kOhm ----
+* lshift: a from a kit buffer on vddl_drv, input edges 1 ns through 1 kOhm
 vain ain 0 pwl(0 0 25u 0 25.001u {vddl} 40u {vddl} 40.001u 0 50u 0 50.001u {vddl}
 + 60u {vddl} 60.001u 0 70u 0 70.001u {vddl})
 rain ain ain_r 1k
@@ -34,7 +22,7 @@ xly  0 y  0 0 sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xcwy y 0 cap_cmim w=2.6u l=2.6u
 xlyb 0 yb 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- dshift: a is ok_h at VIN level, 5 ns edges through 10 kOhm (the bias block's drive) ----
+* dshift: a is ok_h at VIN level, 5 ns edges through 10 kOhm (the bias block's drive)
 vdsa dsa 0 pwl(0 0 52u 0 52.005u {vdd} 62u {vdd} 62.005u 0)
 rdsa dsa dsa_r 10k
 vida dsa_r ds_a 0
@@ -42,7 +30,7 @@ vidd vddl_drv vddl_ds 0
 xds vddl_ds 0 ds_a ds_y dshift
 * y's load: the logic's input, one kit-cell gate
 xdsl dsl ds_y vddl_drv 0 sg13g2_buf_1
-* ---- dshift with a undriven (ok_h while VIN is absent): only its wire load (estimate) ----
+* dshift with a undriven (ok_h while VIN is absent): only its wire load (estimate)
 vdfl vddl_f 0 {vddl}
 xdsf vddl_f 0 dsf_a dsf_y dshift
 cdsf dsf_a 0 20f

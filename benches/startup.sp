@@ -1,12 +1,4 @@
 * startup: the bias block from its zero-current state, three cases in one deck
-* (a) VIN at DC {vdd}, .ic pb = vin, nb = 0, the start-up's nodes at their dead values
-*     (x and xu at vin), everything else at 0, under uic; timed from t = 0
-* (b) VIN ramping 0 -> {vdd} in 1 ms; timed from VIN reaching 90 %
-* (c) VIN at {vdd} (started by a 1 us edge at t = 0 and settled), a dip to 0.3 V with
-*     1 us edges, 20 us low, and back; timed from VIN reaching 90 % on the return
-* "Bias current" is a unit pb mirror's current into its load; settled = within 10 % of
-* its final value (the value at the end of that case's window) from then on.
-* Loads as in bias_blk (doc/design.md, bias conventions).
 
 .subckt bload vin pb nb cb it okh
 * pb: a unit mirror into an NMOS diode (measured by viu), and w=88u of other gates

@@ -1,8 +1,4 @@
 trimdac_blk: LSB, full scale, DNL, INL, steered currents and static current at {vddl}
-* it: an hv PMOS mirror (w=4u l=2u, the bias block's 2 uA source) of a 2 uA reference, from VIN.
-* v1 and vd held at 0.45 V through 1 kOhm each; the ammeters read the current into the DAC's pins.
-* The code counts 0 to 63, 2 us a code, from kit buffers on vddl (real edges): t_k is a pulse of
-* period 2^(k+2) us. Each code's currents are read at 1.8 us into the code.
 
 Vin vin 0 {vdd}
 Vddl vddl 0 {vddl}

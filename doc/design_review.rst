@@ -1,33 +1,191 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Cases found by reading the plan (the project's architecture and its specification) that held
-for the plan, each with what the project does about it and the run that shows it. Figures are
-schematic, at the corner named.
+One table of every finding met in review: the plan's review (O, L, B), a second reading of the
+plan (S), the review of the first whole circuit (R), and a review by reading of the power-good
+change (P). Each row gives the failing case, its severity, the fix or the reason for none, and the
+bench, row or run that covers it. Figures are schematic unless marked extracted; "CI" is the run
+of `signoff run signoff/ldo.toml` that the README's table reports.
 
-1. The trim on a starved first stage
-------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-*Case.* With vddl valid and en high, a slow VIN ramp (0 to 1.8 V in 1 ms, or a slow return from a
-brown-out) would let the calibration start as soon as the bias passes half its current, near 1 V
-of VIN, while the first stage's tail is still in triode. All six bits would be decided on a
-starved pair in about 24 us, in which VIN moves only some 40 mV, and the wrong code would be held
-once VIN is up. The regulator bench raises en only after VIN is up, so it could not show this.
-
-*Fix.* ok_h (bias block) also requires VIN high enough to keep the first-stage tail saturated,
-sensed by a replica: a copy of the tail at a tenth of its current into a copy of one pair device
-at the pair's current density with its gate on vref, and a triode detector on the replica tail,
-with hysteresis (bias_blk at tt: ok_h rises at VIN 1.23 V, falls at 1.18 V, with the replica
-tail 75 mV inside saturation when it rises).
-
-*Run.* The ramp bench (benches/ramp.sp): en high and vddl valid before VIN, VIN ramped 0 to
-{vdd} over 1 ms, 1 mA load; the project's own row vout_trimmed_slow_ramp holds |VOUT - 1.2 V|
-at 1 mA to 8 mV over a fixed-seed mismatch run of 10 samples at typical. In ``signoff run
-signoff/ldo.toml`` of 2026-12-25 (schematic): ok_h rose at VIN 1.21 to 1.25 V, ready at 1.25 to
-1.29 V, and |VOUT - 1.2 V| was 0.13 to 1.24 mV, codes 29 to 33.
-
-The same bench found a second way to calibrate on a starved stage: with VIN at 0, the vddl-side
-shifter of ok_h (dshift) had a second DC state and read ok high, so the logic calibrated and
-raised ready with VIN at 0.04 V in 4 of 10 samples. dshift is now ratioed, with no latch, and
-holds ok low whenever ok_h is undriven (doc/failures.md). The project's row ready_after_vin now
-holds VIN at 1.2 V or more at ready's first rise in the same run.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - O1
+     - the pass gate's own capacitance does Cm2's job and halves the gain margin at light load
+     - high
+     - Cm2 6.3 pF, 4 to 6 times the pass device's Cg (0.96 pF at 0.1 mA, tt); the pass device
+       sized for dropout with about 1.3x margin, not more
+     - rows phase_margin and gain_margin (loop bench, 0.1 and 10 mA, every corner); cg_pf printed
+   * - O2, B1
+     - a class-A sink on g cannot slew it within the quiescent budget
+     - high
+     - class-AB sink on g, boosted when v1 falls; stage 2 about 5 uA static
+     - rows load_step (regulator, every corner) and quiescent (iq, tt)
+   * - O3, B2
+     - the feedforward as budgeted gives no left-half-plane zero
+     - high
+     - gm2 degenerated to about 60 uS, feedforward about 55 uA and 0.4 mS
+     - `make loopfit` (outside CI, tt): the zero on the first non-dominant pole; not printed by the
+       loop bench itself, not run at slow or fast
+   * - O4
+     - g follows VIN; an lv device on g would see VIN
+     - high
+     - every device on g is hv
+     - row lv_stress (regulator, generated probes of every lv device's terminal pairs)
+   * - O5
+     - the step rows would be scored on the 0.1 to 10 mA edge, which the specification does not set
+     - medium
+     - scored edges 0.1 to 5 and 5 to 0.1 mA; 10 mA through an unscored edge
+     - regulator: dip10_mv printed, not bound
+   * - L1
+     - the pass-off state needed VDDL and the bias
+     - high
+     - g held at VIN by calsw unless run_h and ok_h; lshift's set path needs vddl
+     - regulator starts with VIN alone for 20 us; shift_blk covers vddl absent and lost
+   * - L2
+     - disable under load drags v1 below ground through Cm1
+     - high
+     - v1 low clamp; see R3 for Cm1's free plate
+     - row node_low (regulator, every corner)
+   * - L3, B5
+     - the sequencer knew nothing of VIN or the bias
+     - high
+     - reset while en is low, en and ok through two flops, ok falling restarts calibration
+     - ramp bench (rows vout_trimmed_slow_ramp, ready_after_vin, 10 samples); cal_ctrl_blk
+   * - L4
+     - recovery from dropout overshoots
+     - high
+     - see R2
+     - row vout_peak_dip
+   * - L5
+     - a fast VIN ramp hides a dead start-up
+     - high
+     - start-up bench from the zero-current state, a 1 ms ramp and a dip
+     - row bias_startup; fault startup_gate (the injector's gate on nb) is caught by it
+   * - B3
+     - the loop equations left out beta = 1/2
+     - medium
+     - crossover and Cm1 sized with beta = 1/2
+     - loop bench prints ugf_mhz and lg_10k_db; psrr_10k (stretch)
+   * - B4
+     - the trim range and the comparator's resolution did not follow from stage 1 or the kit
+     - high
+     - DAC full scale 2.05 uA of a 10 uA tail; Cm1 isolated from v1 while calibrating; 3 clocks
+       a bit
+     - row vout_trimmed_mismatch (10 samples); the range was not swept at -20 C with mismatch
+   * - S1
+     - a slow VIN ramp with en high lets the trim run on a starved first stage
+     - high
+     - ok_h also needs a replica of the tail saturated, with hysteresis; dshift ratioed (its latch
+       read ok high with VIN at 0)
+     - ramp bench, rows vout_trimmed_slow_ramp and ready_after_vin
+   * - R1
+     - ready said calibration done, not VOUT in band: it rose with VOUT at -1 mV, and stayed high
+       in the VIN dip with VOUT at 1.030 V (slow)
+     - high
+     - ready = calibrated and pg; pg from a quarter-unit tap of the divider (falling trip 97.2%,
+       rising 98.4% at tt), two flops, falls after 2 low samples, rises after 4 high
+     - rows vout_at_ready, ready_through_steps, ready_dip_fall, ready_back (regulator, every
+       corner); pgood_blk; cal_ctrl_blk
+   * - R2
+     - dropout recovery overshoots to 1.457 V at fast (1.362 tt, 1.305 slow)
+     - high
+     - overshoot catch (a second pair on fb and ref sourcing up to about 75 uA into g) and the boost
+       released while v1 is on its low clamp; three attempts recorded in doc/failures.md
+     - row vout_peak_dip (at most 1.26 V): met at slow, missed at tt and fast, on
+       signoff/pending; linestep bench prints the 1.6 to 2.2 V step
+   * - R3
+     - disable at 10 mA drags Cm1's free plate to -0.728 V and S1 pulls v1 to -41 mV
+     - high
+     - S2 holds the free plate at vss, 10u/0.45u hv, sized for Cm1 dVOUT/dt
+     - row node_low (at least -0.3 V, generated probe over every net of the IP, the simulator's own
+       points; a 5 ns maximum step gave the same figure at fast)
+   * - R4
+     - lv_stress missed at slow (v1 to the pair's source with VDDL absent) and fast (the
+       comparator's xo1 below vss)
+     - high
+     - v1 high clamp (lv PMOS, gate on vd); comparator with slower clock edges and loads on xo, q,
+       qb; 24 fF on the DAC's complements; 14 fF on lshift's ab
+     - row lv_stress, every corner
+   * - R5
+     - `make typ` failed on a fresh machine: no matplotlib
+     - medium
+     - the Makefile builds a pinned virtual environment (requirements.txt) where missing, and
+       installs python3-venv where missing
+     - `make typ` on a clean clone
+   * - R6
+     - at slow, 10 mA, g sits at 0.33 V and stage 2's sink cascode is near triode: DC loop gain 75 dB
+     - low
+     - none: 75 dB is above the 60 dB the loop wants; a larger pass device would cost Cg
+     - loop bench lg_dc_db at slow, 10 mA
+   * - R7
+     - edge B (5 to 0.1 mA) at fast rings for about 1 us
+     - low
+     - none beyond the larger Cm1 and Cm2 and the catch; settle_pct is met
+     - row load_step_settle
+   * - R8
+     - the bench's load plateaus were 0.13, 1.16, 5.35 and 10.4 mA
+     - low
+     - reference currents trimmed at tt; the plateaus' currents are printed
+     - regulator: iload_*_ma
+   * - R9
+     - the loop and noise benches printed vout_op_v from an operating point taken before their reset
+     - low
+     - the figure is read from the pass device's own state after the analysis
+     - loop, noise, psrr
+   * - P1
+     - a divider on vref would load its 1 kOhm source; an offset pair drifts with temperature
+     - high
+     - the threshold is a tap of the divider itself; hysteresis inside the comparator
+     - pgood_blk trips at tt, slow, fast
+   * - P2
+     - pg read as good with no bias (the failure dshift once had)
+     - high
+     - pg = 1 needs the bias current; a weak pull-up inside, a kit inverter out
+     - pgood_blk: pg below 0.1 mV with VIN absent or the bias dead
+   * - P3
+     - pg low restarting calibration would deadlock (calibration holds VOUT at 0)
+     - high
+     - pg only gates ready in the done state
+     - cal_ctrl_blk with pg held low: run rises, ready stays low
+   * - P4
+     - the deglitch against the 4 us dip and the 1 us load steps
+     - medium
+     - 2 low samples to fall, 4 high to rise
+     - rows ready_dip_fall and ready_through_steps; cal_ctrl_blk with 0.9 us pulses at five phases
+   * - P5
+     - a false ready from stale filter history or a combinational ready
+     - medium
+     - filter cleared on reset, on ok low and outside the done state; ready a flop
+     - row vout_at_ready; cal_ctrl_blk
+   * - P6
+     - the unscored 0.1 to 10 mA edge may drop ready
+     - low
+     - none: a drop there is true (VOUT about 5% low); not scored
+     - regulator, printed
+   * - P7
+     - the clock stopped after ready freezes ready
+     - medium
+     - none in the circuit: the clock must run while en is high (a condition of use)
+     - not covered by a bench
+   * - P8
+     - pg's slow edge could chatter into the first flop; d_cosim's bridge cannot show metastability
+     - low
+     - positive-feedback hysteresis and a kit inverter before the two flops
+     - pgood_blk edge times on a slow ramp
+   * - P9
+     - VDDL returning with en high leaves the flops unknown
+     - low
+     - none: en must be low until VDDL is valid (a condition of use)
+     - the logic's reset test (not built yet, signoff/pending)
+   * - P10
+     - the new devices' lv stress and their load on the divider
+     - medium
+     - probes regenerated; the pair's gate about 17 fF on the tap
+     - rows lv_stress, phase_margin, gain_margin, noise

@@ -30,7 +30,7 @@ devices only.
 
 | block | ports, in order | function |
 |---|---|---|
-| ea | vin vss ref fb vd v1 g vout pb nb cb run_h | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp, Cm1 (vout to v1, with its isolation switch open while run_h is low), Cm2 (vout to g) |
+| ea | vin vss ref fb vd v1 g vout pb nb cb run_h | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls, released while v1 is on its low clamp), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp (follower from a replica of stage 2's cut-off) and high clamp (lv PMOS from v1 to vss, gate on vd), overshoot catch (a second pair on fb and ref sourcing into g once fb is about 14 mV above ref), Cm1 9.6 pF (vout to v1, isolated by S1 while run_h is low, its free plate then held at vss by S2), Cm2 6.3 pF (vout to g) |
 | pass | vin g vout | sg13_hv_pmos pass device |
 | divider | vout fb pgt vss | rppd R1 = R2, fb = vout/2; pgt a quarter unit above fb, vout × 8.25/16 (0.5159 with the contacts) |
 | bias | vin vss vref pb nb cb it ok_h | beta multiplier on vin, start-up, ok_h as above |
@@ -123,3 +123,39 @@ whose outputs are the ports.
 5. A brown-out (vout under its falling trip for 2 us or more) drops ready; ready rises again once
    vout is back in band, with no new calibration.
 6. en low, loss of vddl or of ok_h: g to vin at once; ok falling with en high restarts calibration.
+
+## Benches
+
+The regulator bench (benches/regulator.sp) runs the whole sequence once, in microseconds: VIN
+0 to {vdd} over 0-10 with VDDL absent; VDDL 0 to {vddl} over 20-25; the clock from 26; en at 30.
+Load plateaus: 1 mA to 100, 0.1 mA to 130, edge A 0.1 to 5 mA (1 us, scored) at 130, 5 mA to
+160, edge B 5 to 0.1 mA (1 us, scored) at 160, 0.1 mA to 190, 0.1 to 10 mA over 5 us (not
+scored) at 190, 10 mA to 250 with a VIN dip to 1.3 V (1 us edges, 4 us low) at 220, en low at 250
+(disable at 10 mA), end at 270. The load is an hv NMOS mirror from a reference current, trimmed
+at tt to 0.10, 1.01, 5.01 and 10.02 mA.
+
+| bench | figures |
+|---|---|
+| regulator | ready_us, vout_err_mv (1 mA), step_mv and settle_pct (edges A and B), reg_pct (end of every plateau), lv_peak_v and node_low_v (whole run, from the generated probes), vout_at_ready_mv, ready_steps_min, ready_dip_fall_us, ready_back_us, vout_peak_dip_v; printed: code, offset_untrimmed_mv, dip10_mv, the plateaus' currents |
+| loop (broken between calsw's fb output and ea's fb input by Tian's double injection; load 1.2 V / iload and 100 pF) | pm_deg, gm_db, ugf_mhz, lg_dc_db, lg_10k_db, vout_op_v, cg_pf; loop_gain.txt |
+| noise | vn_uvrms, vn_1k_nv, vout_op_v |
+| psrr | psrr_db (10 kHz), psrr_100_db, psrr_1m_db, vout_op_v |
+| dropout | vdo_mv, iload_ma, vout_start_v |
+| iq | iq_ua, ivin_ua, ivddl_ua, iload_ua, vout_ss_v |
+| headroom | tail_margin_mv, tail_vsd_mv, tail_vdsat_mv, vout_ss_v |
+| startup | bias_us, the worst of three cases: VIN at DC with the bias's nodes at their dead values under uic (timed from 0), a 1 ms ramp, and a dip to 0.3 V for 20 us and back (both timed from VIN at 90%); settled means a unit pb mirror's current within 10% of its final value |
+| ramp | vout_err_mv, okh_vin_v, ready_vin_v, code: en high through a 1 ms VIN ramp |
+| linestep | line10m_up_mv, line10m_down_mv, line100u_up_mv, line100u_down_mv: VOUT's peak deviation for VIN 1.6 to 2.2 V and back, 1 us edges (printed, not bound) |
+
+Block benches, run while designing and at the crossings (`make crossings`):
+
+| bench | stimulus | figures |
+|---|---|---|
+| bias_blk | the bias with its loads (pb into hv PMOS gates of 90u in all, nb 4u, cb a 60u cascode, it the DAC's diode) | currents, cas_vs_v, ok_h's trips |
+| shift_blk | lshift's a from a kit buffer; VIN alone, vddl absent with a high, edges, vddl lost while a is high; a dshift with a undriven | ls_y_powerup_v, ls_y_novddl_v, ls_tpd_ns, ls_iq_na, ls_lost_us, ds_tpd_ns, ds_float_y_v |
+| calsw_blk | VIN ramp with run_h = ok_h = 0, then ok_h, vddl, eq, run_h up and down; g loaded by 5 pF and 100 uA | switch resistances, g held at vin |
+| comparator_blk | ramps of +-2 mV at 0.45 V common mode, 1 MHz clock from a kit buffer; a copy on 10 MOhm for kickback | cmp_offset_mv, cmp_res_mv, cmp_tpd_ns, cmp_iq_na, cmp_kick_mv |
+| trimdac_blk | codes 0 to 63 from kit buffers, v1 and vd held at 0.45 V | dac_lsb_na, dac_fs_ua, dac_dnl_lsb, dac_inl_lsb, dac_iq_ua, dac_noise_vout_uvrms |
+| pgood_blk | the tap ramped and stepped against vref | trips falling and rising, hysteresis, current, delays, pg with VIN absent or the bias dead |
+| ea_blk | ea, pass and divider with bench-side bias, loop broken at fb | pm_deg, gm_db, lg_dc_db, v1_vd_mv, currents |
+| cal_ctrl_blk | the logic through d_cosim with the real comparator and DAC; ok and pg pulses | code, ready's timing |

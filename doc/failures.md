@@ -58,6 +58,12 @@ Attempts on a row that is still missed are numbered under that row.
   clamp and S2: tt 0.1 mA 55.6 deg / 14.9 dB, 10 mA 59.7 / 27.4; fast 48.8 / 12.2, 57.8 / 25.2;
   slow 60.3 / 17.0, 59.2 / 29.9 (`signoff sim signoff/ldo.toml loop --corner tt|fast|slow`).
 
+- **Margins at fast, 0.1 mA, eroded by the added devices.** With the overshoot catch's output
+  device and the power-good tap, the loop bench at fast, 0.1 mA gave PM 47.6 deg and GM 11.7 dB
+  (tt 54.7 / 14.5). Fix: Cm1 to 9.6 pF (80u x 80u) and Cm2 to 6.3 pF (65u x 65u): fast 55.8 deg
+  and 14.8 dB, 10 mA 59.9 / 27.3; 75u/62u gave 51.9 / 13.7 and 78u/60u 55.2 / 13.5 (loop, fast,
+  schematic). The load step grew from 113 to 117 mV at fast (regulator, fast).
+
 ## Bias and start-up (bias)
 
 - **cb out of its window over temperature.** cb built as an hv diode over rppd gave a cascode
@@ -223,6 +229,16 @@ Attempts on a row that is still missed are numbered under that row.
   further. One code step moved VOUT by 1.18-1.22 mV in those runs, twice the bench's
   lsb_vout_mv (0.6), so offset_untrimmed_mv prints half the untrimmed offset.
 
+- **Loop bench operating point failed at 10 mA, tt, after the v1 high clamp.** ngspice's gmin
+  and source stepping and its transient operating point all failed ("timestep too small"); the
+  same deck converged with the clamp removed, and a reordering of the comparator's lines had
+  already broken tt at 0.1 mA once. Fix: `.option rshunt=1e12` in the loop bench (1 TOhm from
+  every node to ground, a pA at most): every corner and load converges; the margins were the same
+  as the runs that had converged without it to 0.1 deg (loop, tt).
+- **Loop, noise and psrr benches printed vout_op_v from an operating point taken before their
+  reset.** Fix: the figure is read after the analysis from the pass device's own operating-point
+  values (VIN less its V_SD, less 0.5 Ohm times its current), so it is the analysis's own point.
+
 ## Missed rows: recorded attempts
 
 ### lv_stress at slow and fast (regulator.lv_peak_v <= 1.3 V)
@@ -240,5 +256,42 @@ comparator's xo1 below vss) (`signoff run signoff/ldo.toml`, 2026-12-25, schemat
    logic's ready buffer. The worst pair inside ea, comparator and trimdac: 1.244 V at tt (a DAC
    bit from the logic's buffers), 1.226 V at slow (cmpclk at the clock inverter), 1.289 V at
    fast (xo at reset) (`signoff sim signoff/ldo.toml regulator --corner tt|slow|fast`).
-3. A copy with 14 fF of cap_cmim on lshift's ab (not in the project: lshift is outside this
-   work): fast 1.290 V, met, set by the logic's ready buffer (0 V to ready, 250.005 us).
+3. A copy with 14 fF of cap_cmim on lshift's ab: fast 1.290 V, met, set by the logic's ready
+   buffer (0 V to ready, 250.005 us). Taken into lshift, with Cm1 and Cm2 enlarged (Loop, above):
+   fast 1.291 V, slow 1.237 V (`signoff sim signoff/ldo.toml regulator --corner fast|slow`). Met.
+
+### vout_peak_dip (regulator.vout_peak_dip_v <= 1.26 V, project row)
+
+VOUT's peak after the regulator bench's VIN dip to 1.3 V and back (1 us edges, 10 mA) was 1.457 V
+at fast, 1.362 V at tt and 1.305 V at slow (regulator, schematic, before any attempt). In the dip the
+loop saturates: v1 sits on its low clamp (0.13 V at fast, 250 mV below its operating point), the
+class-AB boost pulls g to vss, and the pass device is in triode with V_SG about 1.3 V. When VIN
+returns, VOUT follows VIN (charging 90 pF at 0.9 V/us takes only 80 uA more than the load) until
+the loop has lifted g by VIN's rise plus the 0.12 V by which V_SG must fall to put the pass device
+back in saturation; v1 has to climb 250 mV before stage 2 pulls g up at all. A clamp on V_SG alone
+does not help: any V_SG whose saturation current exceeds the load lets VOUT track VIN. Runs below:
+the dip bench of the attempts (a copy of the regulator's dip with static controls and 120 Ohm, at
+fast, schematic; a development deck, not kept) and the regulator bench.
+
+- Attempt 1, an engaged v1 clamp: the low clamp's follower current, mirrored against 1 uA, raised
+  the clamp's replica current by 3 uA while it flowed, so that v1 waited about 60 mV below its
+  operating point in dropout and the boost was off. Regulator fast 1.305 V (from 1.457). Rejected:
+  at 60 mV the follower still carries about 0.6 uA at the operating point, and the loop bench at
+  fast found the engaged state as its operating point (VOUT 1.170 V, DC loop gain 74 dB instead of
+  99 dB); with 1 or 2 uA more the clamp never engaged in the dip (dip bench 1.31 V).
+- Attempt 2, an overshoot catch: a second lv pair on fb and ref whose ref-side current above a
+  threshold is mirrored into g. As a comparator (its output switching an hv PMOS of 40 uA) it fired
+  at 1.256 V and rang between 1.11 and 1.27 V; as a proportional path (threshold 0.55 of its tail,
+  gain 48) with attempt 1, 1.250 V at fast in the regulator bench, but with a threshold 7 mV from
+  balance it acted at the operating point (loop bench: VOUT 1.170 V), and at 0.525 it held VOUT at
+  1.05 V. At a threshold of 0.6 (14 mV at fb, 4.5 sigma of its pair) it is off at the operating
+  point (loop bench at fast: PM 48.2 deg, GM 12.0 dB, 98.9 dB, VOUT 1.2007 V): dip bench 1.314 V.
+- Attempt 3, the boost released while v1 is on its clamp (the follower's current mirrored against
+  0.25 uA pulls the boost's gate node to vss), with the catch at 0.6: dip bench 1.300 V; regulator
+  fast 1.303 V, tt 1.272 V, slow 1.250 V. The boost alone gave 1.422 V in the dip bench. What is
+  left: during the return v1 climbs back through the boost's trigger, so the boost turns on again
+  while VOUT is above 1.2 V, and g starts from vss.
+
+Kept: attempt 3. The row stays open on signoff/pending with its best figure, 1.303 V at fast.
+- A fourth run, the boost also released while the catch acts (an hv NMOS from the catch's diode node
+  to the boost's gate node): regulator fast 1.304 V, no better; not kept.
