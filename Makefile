@@ -4,7 +4,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
 
-.PHONY: all venv cosim probes check-probes unit rules typ corners mismatch crossings loopfit test clean
+.PHONY: all venv cosim probes check-probes unit rules core core-plot typ corners mismatch crossings loopfit test clean
 
 all: cosim
 
@@ -44,6 +44,24 @@ unit: venv
 rules: venv
 	$(PYTHON) -m unittest discover -s tests -p 'test_rules.py' -v
 
+# ea drawn in Magic, EXTBlock added over its rppd, then LU.b and wide-metal spacing measured
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+core: venv
+	mkdir -p build/core
+	rm -f build/core/ea_magic.gds build/core/ea.gds
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ea.tcl \
+	  </dev/null >build/core/magic.log 2>&1
+	@if grep -q '^Error' build/core/magic.log || [ ! -f build/core/ea_magic.gds ]; then \
+	  grep '^Error' build/core/magic.log; echo "core: Magic did not draw ea" >&2; exit 1; fi
+	$(PYTHON) layout/extblock.py build/core/ea_magic.gds build/core/ea_tagged.gds
+	$(PYTHON) layout/rules.py build/core/ea_tagged.gds ea
+	mv build/core/ea_tagged.gds build/core/ea.gds
+
+# the layout's picture in doc/
+core-plot: core
+	$(PYTHON) layout/plot.py build/core/ea.gds doc/ea_layout.png
+
 typ: cosim venv
 	signoff sim $(CFG) regulator --corner tt --samples 0
 	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt doc/typ.png
@@ -62,8 +80,8 @@ loopfit: venv
 	for i in 100u 10m; do echo "== tt, iload $$i"; \
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
 
-test: cosim check-probes unit
-	signoff run $(CFG)
+test: cosim check-probes unit core
+	st=0; signoff run $(CFG) || st=1; signoff run signoff/ea.toml || st=1; exit $$st
 
 clean:
 	rm -rf build

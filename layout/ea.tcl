@@ -1,0 +1,415 @@
+# ea on the kit's device generators (make core). Devices stand in rows inside their rings, gates
+# up, drains and sources down; each pin drops on metal2 to its net's metal3 track in the channel
+# above or below its row, and a net in several tracks joins them by a metal4 spine near its pins.
+
+drc off
+units microns
+cellname create ea
+load ea
+
+# rows, top down: groups of {ring net devices}; a device is {name type w l D G S} or
+# {name rppd w l top bottom}. No finger is wider than 10 um: the kit's models do not scale past
+# it (one 40 um lv pmos finger carries a tenth of four 10 um ones at the pair's bias).
+set rows {
+  {
+    {hvnw vin {
+      {XP4   hv_pmos 4  1    g      d2    vin}
+      {XO4.1 hv_pmos 8  0.45 g      ob    vin}
+      {XO4.2 hv_pmos 8  0.45 g      ob    vin}
+      {XO4.3 hv_pmos 8  0.45 g      ob    vin}
+      {XOPD  hv_pmos 2  0.45 ob     ob    vin}
+      {XP3   hv_pmos 4  1    d2     d2    vin}
+      {XT.1  hv_pmos 10 2    cs     pb    vin}
+      {XT.2  hv_pmos 10 2    cs     pb    vin}
+      {XPB   hv_pmos 4  2    s      pb    vin}
+      {XPC   hv_pmos 1  2    vcl    pb    vin}
+      {XOT   hv_pmos 8  2    oc     pb    vin}
+      {XPSD  hv_pmos 4  0.5  fd     fd    vin}
+      {XPSM  hv_pmos 4  0.5  e      fd    vin}
+      {XIP   hv_pmos 1  0.45 run_hb run_h vin}
+    }}
+  }
+  {
+    {nw cs {
+      {XD.1  lv_pmos 10 1 cs cs  cs}
+      {XP1.1 lv_pmos 10 1 v1 ref cs}
+      {XP2.1 lv_pmos 10 1 vd fb  cs}
+      {XP2.2 lv_pmos 10 1 vd fb  cs}
+      {XP1.2 lv_pmos 10 1 v1 ref cs}
+      {XP1.3 lv_pmos 10 1 v1 ref cs}
+      {XP2.3 lv_pmos 10 1 vd fb  cs}
+      {XP2.4 lv_pmos 10 1 vd fb  cs}
+      {XP1.4 lv_pmos 10 1 v1 ref cs}
+      {XD.2  lv_pmos 10 1 cs cs  cs}
+    }}
+    {nw oc {
+      {XO1 lv_pmos 4 1 od1 fb  oc}
+      {XO2 lv_pmos 4 1 od2 ref oc}
+    }}
+  }
+  {
+    {nw v1 {
+      {XPH lv_pmos 4 1 vss vd v1}
+    }}
+    {p vss {
+      {XD.3  lv_nmos 2 6 vss vss vss}
+      {XN1.1 lv_nmos 2 6 vd  vd  vss}
+      {XN2.1 lv_nmos 2 6 v1  vd  vss}
+      {XN2.2 lv_nmos 2 6 v1  vd  vss}
+      {XN1.2 lv_nmos 2 6 vd  vd  vss}
+      {XD.4  lv_nmos 2 6 vss vss vss}
+      {XD.5  lv_nmos 3 6 vss vss vss}
+      {XN3.1 lv_nmos 3 6 n3d v1  n3s}
+      {XN4.1 lv_nmos 3 6 n4d vd  n4s}
+      {XN5.1 lv_nmos 3 6 s   v1  n5s}
+      {XN5.2 lv_nmos 3 6 s   v1  n5s}
+      {XN4.2 lv_nmos 3 6 n4d vd  n4s}
+      {XN3.2 lv_nmos 3 6 n3d v1  n3s}
+      {XD.6  lv_nmos 3 6 vss vss vss}
+    }}
+  }
+  {
+    {hvp vss {
+      {XMB.1 hv_nmos 10  0.5  g      s      vss}
+      {XMB.2 hv_nmos 10  0.5  g      s      vss}
+      {XMB.3 hv_nmos 10  0.5  g      s      vss}
+      {XMB.4 hv_nmos 10  0.5  g      s      vss}
+      {XMD   hv_nmos 1   0.5  s      s      vss}
+      {XKB   hv_nmos 1   0.45 s      e      vss}
+      {XNSE  hv_nmos 1   8    e      nb     vss}
+      {XON1  hv_nmos 1   2    od1    od1    vss}
+      {XOTH  hv_nmos 2.4 2    od2    nb     vss}
+      {XON3  hv_nmos 1   0.5  od2    od2    vss}
+      {XO3   hv_nmos 4   0.5  ob     od2    vss}
+      {XIN   hv_nmos 0.5 0.45 run_hb run_h  vss}
+      {XCD   hv_nmos 10  0.5  vcl    vcl    ncr}
+      {XCF1  hv_nmos 10  0.5  fd     vcl    v1}
+      {XC4   hv_nmos 4   1    g      cb     n4d}
+      {XC3   hv_nmos 4   1    d2     cb     n3d}
+      {XCF.1 hv_nmos 10  1    vout   cb     nf}
+      {XCF.2 hv_nmos 10  1    vout   cb     nf}
+      {XCF.3 hv_nmos 10  1    vout   cb     nf}
+      {XCF.4 hv_nmos 10  1    vout   cb     nf}
+      {XCF.5 hv_nmos 10  1    vout   cb     nf}
+      {XS2   hv_nmos 10  0.45 cm1b   run_hb vss}
+      {XS1   hv_nmos 4   0.45 cm1b   run_h  v1}
+    }}
+    {p vss {
+      {XRD.1 rppd 1 30.8 vss vss}
+      {XR4   rppd 1 30.8 n4s vss}
+      {XR3   rppd 1 30.8 n3s vss}
+      {XR5   rppd 1 30.8 n5s vss}
+      {XRD.2 rppd 1 30.8 vss vss}
+    }}
+    {p vss {
+      {XNCR  lv_nmos 6  6 ncr ncr vss}
+      {XNF.1 lv_nmos 10 6 nf  v1  vss}
+      {XNF.2 lv_nmos 10 6 nf  v1  vss}
+      {XNF.3 lv_nmos 10 6 nf  v1  vss}
+    }}
+  }
+}
+
+# tracks of each channel, top down: channel k lies above row k, the last one below the rows; a
+# net named twice has a track for the row above and one for the row below
+set channels {
+  {pb d2 ob fd run_h}
+  {vin g d2 ob s vcl oc fd e run_hb cs ref fb}
+  {oc od1 od2 cs vd v1 vss vd v1}
+  {vd n3d n4d vss v1 s n5s n4s n3s vss v1 s ncr cb vcl e nb od1 od2 run_h run_hb}
+  {g d2 n4d n3d vout nf cm1b vss ncr vcl fd v1 s e od1 od2 ob run_hb}
+}
+
+# caps below the rows, left to right: {name side bottom-plate}
+set caps {{XCM2 56 g} {XCM1 70 cm1b}}
+
+set ports {vin vss ref fb vd v1 g vout pb nb cb run_h}
+
+set pitch 0.7
+set chmargin 1.2
+set gap {hv_pmos 0.6 lv_pmos 0.6 lv_nmos 0.8 hv_nmos 1.0 rppd 0.8}
+set ringm {hvnw 1.5 nw 1.2 p 1.2 hvp 1.5}
+set groupgap 4.0
+
+proc q {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
+        [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layer x y {s 0.3}} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# a generated cell and, from a labelled copy, its pins and box
+proc gen {type args} {
+    global geo
+    set key [concat $type $args]
+    if {[info exists geo($key)]} {return $geo($key)}
+    set p [sg13g2::${type}_check [magic::gencell_defaults $type sg13g2 $args]]
+    set probe [magic::gencell_makecell sg13g2::$type {*}[dict merge $p {doports 1}]]
+    load $probe
+    select top cell
+    set bb [box values]
+    set pins {}
+    set names {D G S}
+    if {$type eq "rppd"} {set names {R1 R2}}
+    if {$type eq "cap_cmim"} {set names {C1 C2}}
+    foreach n $names {
+        box values -999 -999 -999 -999
+        findlabel $n
+        set b [box values]
+        if {[lindex $b 0] == -999} {error "$type $args: no pin $n"}
+        dict set pins $n [lrange $b 0 1]
+    }
+    set cell [magic::gencell_makecell sg13g2::$type {*}[dict merge $p {doports 0}]]
+    load ea
+    cellname delete $probe
+    set geo($key) [list $cell $bb $pins]
+    return $geo($key)
+}
+
+proc devgen {type w l} {
+    if {$type eq "rppd"} {
+        return [gen rppd w $w l $l bar 0 guard 0]
+    }
+    return [gen sg13_$type w $w l $l nf 1 botc 0 topc 1 guard 0]
+}
+
+# place the rows; drops collects {channel net x y} for every pin
+set drops {}
+set ringboxes {}
+set y 0.0
+set chy {}
+for {set k 0} {$k <= [llength $rows]} {incr k} {
+    # channel k: tracks from y down
+    set tr {}
+    set i 0
+    foreach net [lindex $channels $k] {
+        dict lappend tr $net [q [expr {$y - $chmargin - $i * $pitch}]]
+        incr i
+    }
+    lappend chy $tr
+    set y [expr {$y - 2 * $chmargin - ($i - 1) * $pitch}]
+    if {$k == [llength $rows]} break
+
+    # row k: device centres on one line below the tallest device
+    set row [lindex $rows $k]
+    set top 0.0
+    foreach grp $row {
+        foreach d [lindex $grp 2] {
+            lassign $d name type w l
+            set bb [lindex [devgen $type $w $l] 1]
+            set m [dict get $ringm [lindex $grp 0]]
+            set top [expr {max($top, [lindex $bb 3] + $m)}]
+        }
+    }
+    set yc [expr {$y - $top}]
+    set x 0.0
+    set bottom 0.0
+    foreach grp $row {
+        lassign $grp ring rnet devs
+        set m [dict get $ringm $ring]
+        set x [expr {$x + $m}]
+        set gx1 $x
+        set gy1 1e9
+        set gy2 -1e9
+        foreach d $devs {
+            lassign $d name type w l
+            lassign [devgen $type $w $l] cell bb pins
+            set ox [expr {$x - [lindex $bb 0]}]
+            getcell $cell child 0 0 parent [q $ox] [q $yc]
+            identify $name
+            set gy1 [expr {min($gy1, $yc + [lindex $bb 1])}]
+            set gy2 [expr {max($gy2, $yc + [lindex $bb 3])}]
+            set nets [lrange $d 4 end]
+            foreach pin [dict keys $pins] net $nets {
+                lassign [dict get $pins $pin] px py
+                set up [expr {$pin eq "G" || $pin eq "R1"}]
+                lappend drops [list [expr {$k + 1 - $up}] $net [q [expr {$ox + $px}]] \
+                    [q [expr {$yc + $py}]] $up]
+            }
+            set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + [dict get $gap $type]}]
+        }
+        set x [expr {$x - [dict get $gap $type]}]
+        set rb [list [expr {$gx1 - $m}] [expr {$gy1 - $m}] [expr {$x + $m}] [expr {$gy2 + $m}]]
+        lappend ringboxes [list $ring $rnet $rb]
+        # ring taps at both ends of the lower side
+        foreach tx [list [expr {$gx1 - $m + 0.6}] [expr {$x + $m - 0.6}]] {
+            via via1 $tx [lindex $rb 1]
+            lappend drops [list [expr {$k + 1}] $rnet [q $tx] [q [lindex $rb 1]] 0]
+        }
+        set bottom [expr {min($bottom, [lindex $rb 1] - $yc)}]
+        set x [expr {$x + $m + $groupgap}]
+    }
+    set y [expr {$yc + $bottom}]
+}
+set ybottom $y
+
+# rings; thick oxide over each hv group in one piece, or the ring's own is too thin (TGO.f)
+set thkox {}
+foreach r $ringboxes {
+    lassign $r ring net rb
+    if {[string match hv* $ring]} {
+        foreach v $rb d {-1 -1 1 1} {lappend thkox [q [expr {$v + $d}]]}
+    }
+}
+property MASKHINTS_THKOX {*}$thkox
+foreach r $ringboxes {
+    lassign $r ring net rb
+    box values {*}[lmap v $rb {q $v}]
+    switch $ring {
+        hvnw {sg13g2::hvnwell_draw}
+        nw {sg13g2::nwell_draw}
+        p {sg13g2::subconn_guard_draw}
+        hvp {sg13g2::hvsubconn_guard_draw}
+    }
+}
+
+# a drop's track: the first of its net's for a drop from above, the last for one from below
+proc track {ch net up} {
+    global chy
+    if {![dict exists [lindex $chy $ch] $net]} {error "channel $ch has no track for $net"}
+    set ys [dict get [lindex $chy $ch] $net]
+    return [expr {$up ? [lindex $ys end] : [lindex $ys 0]}]
+}
+
+# a drop from above may not cross one from below of another net
+foreach a $drops {
+    lassign $a ch net x y up
+    set ty [track $ch $net $up]
+    foreach b $drops {
+        lassign $b ch2 net2 x2 y2 up2
+        if {$ch2 != $ch || $up2 == $up || $net2 eq $net || abs($x2 - $x) > 0.6} continue
+        set ty2 [track $ch $net2 $up2]
+        if {($up && $ty > $ty2) || (!$up && $ty < $ty2)} {
+            error "channel $ch: drops of $net and $net2 cross at x $x"
+        }
+    }
+}
+
+# tracks in use, and the pins' mean x of each net
+set span {}
+set xsum {}
+foreach a $drops {
+    lassign $a ch net x y up
+    dict lappend span "$ch $net [track $ch $net $up]" $x
+    dict lappend xsum $net $x
+}
+set sy {}
+foreach key [dict keys $span] {
+    lassign $key ch net ty
+    dict lappend sy $net $ty
+}
+
+# caps under the rows, top plates joined by TopMetal1 over the gap; the bottom plates' spines
+# stand over their caps, vout's in the gap
+set capgap 6.0
+set ctop [expr {$ybottom - 4.0}]
+set x 0.0
+set sx {}
+set sext {}
+set plates {}
+foreach c $caps {
+    lassign $c name w net
+    lassign [gen cap_cmim w $w l $w wmax 75 lmax 75] cell bb
+    set cx [expr {$x - [lindex $bb 0]}]
+    set cy [expr {$ctop - [lindex $bb 3]}]
+    getcell $cell child 0 0 parent [q $cx] [q $cy]
+    identify $name
+    set xs [dict get $xsum $net]
+    set mean [expr {[tcl::mathfunc::double [expr [join $xs +]]] / [llength $xs]}]
+    set lo [expr {$x + 3.0}]
+    set hi [expr {$x + [lindex $bb 2] - [lindex $bb 0] - 3.0}]
+    dict set sx $net [q [expr {min(max($mean, $lo), $hi)}]]
+    set tab [expr {$ctop + 1.5}]
+    set tx [dict get $sx $net]
+    rect metal5 [expr {$tx - 0.5}] [expr {$ctop - 1.0}] [expr {$tx + 0.5}] [expr {$tab + 0.5}]
+    via via4 $tx $tab
+    dict lappend sext $net $tab
+    lappend plates $cx
+    set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $capgap}]
+    if {[llength $plates] == 1} {set vx [q [expr {$x - $capgap / 2.0}]]}
+}
+set strap [expr {$ctop - 20.0}]
+dict set sx vout $vx
+rect metal6 [lindex $plates 0] [expr {$strap - 1.0}] [lindex $plates end] [expr {$strap + 1.0}]
+via via5 $vx $strap 0.62
+rect metal5 [expr {$vx - 0.5}] [expr {$strap - 0.5}] [expr {$vx + 0.5}] [expr {$strap + 0.5}]
+via via4 $vx $strap
+dict lappend sext vout $strap
+
+# spines of the nets in more than one track, near their pins' mean x and 0.7 um clear of the
+# spines placed before them
+set placed {}
+foreach net [concat [dict keys $sx] [dict keys $sy]] {
+    if {[dict exists $placed $net]} continue
+    set ys [dict get $sy $net]
+    if {[dict exists $sext $net]} {lappend ys {*}[dict get $sext $net]}
+    if {[llength $ys] < 2} continue
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    if {[dict exists $sx $net]} {
+        set x0 [dict get $sx $net]
+    } else {
+        set xs [dict get $xsum $net]
+        set x0 [q [expr {[tcl::mathfunc::double [expr [join $xs +]]] / [llength $xs]}]]
+    }
+    for {set i 0} {1} {incr i} {
+        set x [q [expr {$x0 + ($i % 2 ? -1 : 1) * (($i + 1) / 2) * $pitch}]]
+        set free 1
+        dict for {n p} $placed {
+            lassign $p px py1 py2
+            if {abs($px - $x) < $pitch - 0.001 && $py1 < $y2 + 0.5 && $py2 > $y1 - 0.5} {set free 0}
+        }
+        if {$free} break
+        if {[dict exists $sx $net] && $i > 8} {error "no room for the spine of $net"}
+    }
+    dict set placed $net [list $x $y1 $y2]
+    dict set sx $net $x
+    rect metal4 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    foreach ty [dict get $sy $net] {via via3 $x $ty}
+}
+
+# drops and tracks, each track out to its net's spine
+foreach a $drops {
+    lassign $a ch net x y up
+    set ty [track $ch $net $up]
+    set end [expr {$up ? $ty + 0.15 : $ty - 0.15}]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
+    via via2 $x $ty
+}
+foreach key [dict keys $span] {
+    lassign $key ch net ty
+    set xs [dict get $span $key]
+    if {[dict exists $placed $net]} {lappend xs [dict get $sx $net]}
+    # at least 0.6 um long, for Metal3's least area (M3.d)
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.3)}]
+    rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.15}] [expr {$x2 + 0.15}] [expr {$ty + 0.15}]
+}
+
+# port labels on the spines, or on a track where a net has none
+foreach net $ports {
+    if {[dict exists $placed $net]} {
+        lassign [dict get $placed $net] x y1 y
+        set layer metal4
+    } else {
+        set key [lsearch -inline -glob [dict keys $span] "* $net *"]
+        if {$key eq ""} {error "port $net has no metal"}
+        set x [tcl::mathfunc::min {*}[dict get $span $key]]
+        set y [lindex $key 2]
+        set layer metal3
+    }
+    box values [q $x] [q $y] [q $x] [q $y]
+    label $net c $layer
+    port make
+}
+
+select top cell
+file mkdir build/core
+gds write build/core/ea_magic.gds
+quit -noprompt
