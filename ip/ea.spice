@@ -54,7 +54,6 @@ XPSD fd fd vin vin sg13_hv_pmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 p
 XPSM e fd vin vin sg13_hv_pmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XNSE e nb vss vss sg13_hv_nmos w=1u l=8u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XKB s e vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
-Cw_e e vss 5f
 
 * overshoot catch
 * a second pair on fb and ref; the ref side's current above 0.6 of its 4 uA tail, times 48,
@@ -88,9 +87,4 @@ XIP run_hb run_h vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.
 XIN run_hb run_h vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
 * Cm2, 4.8 pF: 3 to 5 times the pass device's Cg, damping the non-dominant pair
 XCM2 vout g cap_cmim w=56u l=56u
-
-* wire loads, estimated
-Cw_v1 v1 vss 30f
-Cw_vd vd vss 20f
-Cw_g g vss 50f
 .ends ea
