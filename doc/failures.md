@@ -153,6 +153,31 @@ Attempts on a row that is still missed are numbered under that row.
   and 57.6 / 24.9. The small loss is most likely pgt's 21 fF a quarter unit above fb
   (not run apart).
 
+## Drawn core (ea, layout/ea.tcl)
+
+- **rppd read as no device.** LVS of the first drawing found no resistor in the layout: Magic
+  writes rppd without EXTBlock (111/0), and the body is PolyRes (128/0), not GatPoly
+  (`signoff extract signoff/ea.toml ea`). Fix: layout/extblock.py adds EXTBlock 0.18 um round the
+  body and both heads of every rppd cell, as Magic's own rule does for rsil; the resistors are
+  drawn with guard 0 inside a ring of their own, so EXTBlock keeps its 0.31 um from that ring's
+  pSD (EXTB.c).
+- **ThickGateOx too thin at the hv rings.** The kit's hv guard rings get a thick-oxide frame under
+  0.86 um wide where no device's own oxide joins it (TGO.f, 2 places; `signoff run
+  signoff/ea.toml --only drc`). Fix: one MASKHINTS_THKOX rectangle over each hv group.
+- **Metal3 under its least area.** A track with one drop and its spine at the same x is a
+  0.3 um square (M3.d, 3 places, same run). Fix: tracks at least 0.6 um long.
+- **Wiring of the first floorplan.** With every spine in one bus right of the rows, the tracks ran
+  up to 100 um: 165 fF on v1, 99 fF on vd, 122 fF on g, and ea_loop's phase margin fell from
+  57.5 deg (extracted, wiring removed) to 55.7 deg at tt. Removing one net's wiring at a time
+  (fast, 0.1 mA, regulator loop bench, a copy outside the project) showed vd the most sensitive,
+  about 1 deg a 100 fF, then fb, n3d, n4d, d2 and g. Fix: each spine near its pins' mean x, the
+  caps under the rows with their spines over them: v1 109 fF, vd 60 fF, g 75 fF; ea_loop
+  56.4 deg at tt (`signoff sim signoff/ea.toml ea_loop --corner tt`, extracted).
+- **ea_blk held g at vin.** ea_blk's operating point had VOUT at 0 V (`signoff sim
+  signoff/ldo.toml ea_blk --corner tt`, schematic): it ties nb to 0 V, which removes the
+  overshoot catch's threshold sink, and the catch then holds g at vin. ea_loop, ea's own bench,
+  feeds nb from a bench diode of one unit; ea_blk is left as it was.
+
 ## Benches
 
 - **Loop broken by an inductor read 43 dB at 10 Hz instead of 101 dB.** A 1 H / 1 F break passes
@@ -177,3 +202,30 @@ overshooting vddl); slow 1.319 V, v1 to vss at 8.4 us, as VIN first ramps with V
 rises towards the pair's source (about vref + 0.72 V cold); fast 1.354 V, vddl to the
 comparator's xo1, which dips below vss on a clock edge while vddl is 1.26 V. The fast corner
 leaves 40 mV between vddl and the limit for any overshoot or undershoot on vddl-domain nodes.
+
+### phase_margin at fast, 0.1 mA, on the extracted core (loop.pm_deg >= 45 deg)
+
+The loop bench with ea extracted (`signoff sim signoff/ldo.toml loop --corner C`, view: extracted
+ea, the other blocks schematic), 0.1 / 10 mA: fast 43.85 deg / 10.72 dB and 55.67 / 23.76, tt
+51.30 / 13.44 and 57.78 / 26.18, slow 56.47 / 15.71 and 57.23 / 28.72. The schematic had given
+fast 48.4 / 12.0 at 0.1 mA. Noise at 10 mA on the same core: 39.99 / 37.91 / 42.25 uVrms at tt /
+slow / fast (`signoff sim signoff/ldo.toml noise --corner C`).
+
+Cause: the layout draws no finger wider than 10 um, and the kit's models do not scale one finger
+past about 10 um. At the pair's bias (gate 0.6 V, source 1.0 V, drain 0.4 V, tt), an lv PMOS of
+one finger carries 0.24 uA per um at 10 um (within 18% of that from 1 to 15 um), 0.68 of it at
+20 um and 0.02 at 40 um; with ng set, 0.24 uA per um at every width (a development deck outside
+the project). The schematic's pair, two single 40 um fingers, sits at |Vt| 0.505 V where the
+drawn 10 um fingers have 0.353 V; at the same tail current the drawn pair's gm is about 109 uS
+instead of 100 uS (tt), and the crossover at fast, 0.1 mA moves from 1.20 to 1.27 MHz. The other
+wide devices (feedforward 30u, its cascode 50u, the boost sink 40u, the catch's 24u, the tail
+20u) move less. Copies of the fast, 0.1 mA loop run outside the project: schematic as committed,
+47.86 deg / 11.79 dB; schematic with ng = 4 on the pair and the boost sink, 3 on the feedforward
+and the catch's output device, 5 on the feedforward cascode, 2 on the tail, 44.48 / 10.88;
+extracted with its wiring capacitance removed, 45.06 / 11.19; extracted, 43.85 / 10.72.
+
+1. Spines near their pins instead of one bus right of the rows (above): the wiring's cost at
+   fast, 0.1 mA is now 1.2 deg, and the margin without any wiring would still be 45.06 deg.
+
+Not met. The schematic needs ng on its wide devices, so that it simulates what is drawn, and the
+compensation re-tuned for the drawn pair's gm; that is ea's circuit, not its layout.
