@@ -6,10 +6,13 @@ Vref vref_s 0 0.6
 Rref vref_s vref 1k noisy=0
 Ipb pb 0 1u
 XPbd pb pb vin vin sg13_hv_pmos w=2u l=2u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+* nb: a unit hv NMOS diode fed 1 uA (the catch's threshold and the boost's release need it)
+Inb 0 nb 1u
+XNbd nb nb 0 0 sg13_hv_nmos w=1u l=2u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 Icb 0 cb 1u
 XCbd cb cb cbx 0 sg13_hv_nmos w=1u l=1u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XRcb cbx 0 0 rppd w=1u l=1346u
-Xea vin 0 vref fba vd v1 g vout pb 0 cb vin ea
+Xea vin 0 vref fba vd v1 g vout pb nb cb vin ea
 Xpass vin g vout pass
 Xdiv vout x pgt 0 divider
 Vi x fba dc 0 ac 0

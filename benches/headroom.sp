@@ -12,12 +12,17 @@ Xdut vin 0 vout vref vddl run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
 XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 1.2k
 
+* a copy of the tail at its gate and its drain voltage, for V_DSsat (the drawn tail has no name)
+Etr trd 0 xdut.xea.cs 0 1
+XTR trd xdut.pb vin vin sg13_hv_pmos w=20u l=2u ng=2 ad=6.8e-12 as=6.8e-12 pd=40.68e-6 ps=40.68e-6
+
 .control
-save vout @n.xdut.xea.xt.nsg13_hv_pmos[vds] @n.xdut.xea.xt.nsg13_hv_pmos[vdss]
+save vout vin xdut.xea.cs @n.xtr.nsg13_hv_pmos[vdss]
 tran 20n 60u 0 100n
 meas tran vout_ss_v avg v(vout) from=50u to=60u
-meas tran vds_t avg @n.xdut.xea.xt.nsg13_hv_pmos[vds] from=50u to=60u
-meas tran vdss_t avg @n.xdut.xea.xt.nsg13_hv_pmos[vdss] from=50u to=60u
+let vsd_t_w = v(vin) - v(xdut.xea.cs)
+meas tran vds_t avg vsd_t_w from=50u to=60u
+meas tran vdss_t avg @n.xtr.nsg13_hv_pmos[vdss] from=50u to=60u
 let tail_vsd_mv = abs(vds_t) * 1000
 let tail_vdsat_mv = abs(vdss_t) * 1000
 let tail_margin_mv = tail_vsd_mv - tail_vdsat_mv

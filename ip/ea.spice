@@ -2,11 +2,11 @@
 
 * stage 1
 * tail: 10 pb units, 10 uA; wide for a V_DSsat of about 0.2 V under the pair's source at VIN 1.5 V
-XT cs pb vin vin sg13_hv_pmos w=20u l=2u ad=6.8e-12 as=6.8e-12 pd=40.68e-6 ps=40.68e-6
+XT cs pb vin vin sg13_hv_pmos w=20u l=2u ng=2 ad=6.8e-12 as=6.8e-12 pd=40.68e-6 ps=40.68e-6
 * pair: 40 um2 each, offset sigma about 0.35 mV a device; near weak inversion for gm1 of about
 * 100 uS; fb on the diode side, so fb rising raises v1
-XP1 v1 ref cs cs sg13_lv_pmos w=40u l=1u ad=13.6e-12 as=13.6e-12 pd=80.68e-6 ps=80.68e-6
-XP2 vd fb cs cs sg13_lv_pmos w=40u l=1u ad=13.6e-12 as=13.6e-12 pd=80.68e-6 ps=80.68e-6
+XP1 v1 ref cs cs sg13_lv_pmos w=40u l=1u ng=4 ad=13.6e-12 as=13.6e-12 pd=80.68e-6 ps=80.68e-6
+XP2 vd fb cs cs sg13_lv_pmos w=40u l=1u ng=4 ad=13.6e-12 as=13.6e-12 pd=80.68e-6 ps=80.68e-6
 * mirror: 24 um2 in strong inversion, gm about 40 uS, well below gm1 for noise; vd about 0.4 V
 * leaves room for the trim DAC's sinks
 XN1 vd vd vss vss sg13_lv_nmos w=4u l=6u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
@@ -31,13 +31,13 @@ XN5 s v1 n5s vss sg13_lv_nmos w=6u l=6u ad=2.04e-12 as=2.04e-12 pd=12.68e-6 ps=1
 XR5 n5s vss vss rppd w=1u l=30.8u
 XPB s pb vin vin sg13_hv_pmos w=4u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XMD s s vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
-XMB g s vss vss sg13_hv_nmos w=40u l=0.5u ad=13.6e-12 as=13.6e-12 pd=80.68e-6 ps=80.68e-6
+XMB g s vss vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6e-12 as=13.6e-12 pd=80.68e-6 ps=80.68e-6
 
 * feedforward, v1 to vout
-* 7.5 times the mirror's width at its length: about 55 uA and gmf about 0.4 mS, for the
+* 10 times the mirror's width at its length: about 57 uA and gmf about 0.5 mS, for the
 * left-half-plane zero and the pass device's least current; hv cascode to vout
-XNF nf v1 vss vss sg13_lv_nmos w=30u l=6u ad=10.2e-12 as=10.2e-12 pd=60.68e-6 ps=60.68e-6
-XCF vout cb nf vss sg13_hv_nmos w=50u l=1u ad=17e-12 as=17e-12 pd=100.68e-6 ps=100.68e-6
+XNF nf v1 vss vss sg13_lv_nmos w=40u l=6u ng=4 ad=13.6e-12 as=13.6e-12 pd=80.68e-6 ps=80.68e-6
+XCF vout cb nf vss sg13_hv_nmos w=50u l=1u ng=5 ad=17e-12 as=17e-12 pd=100.68e-6 ps=100.68e-6
 
 * v1 low clamp
 * 0.5 uA in an undegenerated copy of the transconductor sits about 190 mV below vd, where the
@@ -54,7 +54,6 @@ XPSD fd fd vin vin sg13_hv_pmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 p
 XPSM e fd vin vin sg13_hv_pmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XNSE e nb vss vss sg13_hv_nmos w=1u l=8u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XKB s e vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
-Cw_e e vss 5f
 
 * overshoot catch
 * a second pair on fb and ref; the ref side's current above 0.6 of its 4 uA tail, times 48,
@@ -67,7 +66,7 @@ XOTH od2 nb vss vss sg13_hv_nmos w=2.4u l=2u ad=0.82e-12 as=0.82e-12 pd=5.48e-6 
 XON3 od2 od2 vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XO3 ob od2 vss vss sg13_hv_nmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XOPD ob ob vin vin sg13_hv_pmos w=2u l=0.45u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XO4 g ob vin vin sg13_hv_pmos w=24u l=0.45u ad=8.16e-12 as=8.16e-12 pd=48.68e-6 ps=48.68e-6
+XO4 g ob vin vin sg13_hv_pmos w=24u l=0.45u ng=3 ad=8.16e-12 as=8.16e-12 pd=48.68e-6 ps=48.68e-6
 
 * v1 high clamp
 * off while v1 is within |Vtp| of vd; keeps v1 off the pair's source while stage 1 is unbalanced
@@ -76,8 +75,8 @@ XO4 g ob vin vin sg13_hv_pmos w=24u l=0.45u ad=8.16e-12 as=8.16e-12 pd=48.68e-6 
 XPH vss vd v1 v1 sg13_lv_pmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 
 * compensation
-* Cm1, 9.6 pF: with Cm2, margins of about 55 deg and 14 dB at fast, 0.1 mA
-XCM1 vout cm1b cap_cmim w=80u l=80u
+* Cm1, 8.4 pF, the kit's largest single cap_cmim
+XCM1 vout cm1b cap_cmim w=75u l=75u
 * S1 isolates Cm1 from v1 while run_h is low
 XS1 cm1b run_h v1 vss sg13_hv_nmos w=4u l=0.45u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 * S2 holds the free plate at vss meanwhile; it carries Cm1 * dVOUT/dt, about 0.9 mA as VOUT
@@ -88,9 +87,4 @@ XIP run_hb run_h vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.
 XIN run_hb run_h vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
 * Cm2, 6.3 pF: 4 to 6 times the pass device's Cg, damping the non-dominant pair
 XCM2 vout g cap_cmim w=65u l=65u
-
-* wire loads, estimated
-Cw_v1 v1 vss 30f
-Cw_vd vd vss 20f
-Cw_g g vss 50f
 .ends ea
