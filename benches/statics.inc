@@ -1,5 +1,3 @@
-* statics.inc: the logic's outputs held as after calibration, through its kit buffers on vddl (run 1,
-* eq 0, cmpclk 0, code 32); its inputs cmpout, ok and pg each loaded by a kit gate
 Vst_hi st_hi 0 {vddl}
 Rst_hi st_hi st_hi_r 1k
 Rst_lo st_lo_r 0 1k

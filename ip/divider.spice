@@ -1,7 +1,6 @@
-* divider: fb = vout / 2, and pgt = vout * 8.25 / 16 for pgood (hand-written)
+.subckt divider vout fb pgt vss
 * legs of 100 kOhm: 6 uA at 1.2 V, R1 || R2 = 50 kOhm for about 18 uVrms at vout (budget 20);
 * 8 units of rppd 1u x 48u a leg, drawn interleaved with a dummy at each end
-.subckt divider vout fb pgt vss
 * r1, vout to fb
 XRA1 vout a1 vss rppd w=1u l=48u
 XRA2 a1 a2 vss rppd w=1u l=48u

@@ -1,4 +1,3 @@
-* ldo: the analog top of cutwater-ldo, a parent included by each deck, never a listed cell (hand-written)
 .subckt ldo vin vss vout vref vddl run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5
 * bias and ok_h
 Xbias vin vss vref pb nb cb it ok_h bias

@@ -1,4 +1,3 @@
-* pgood: vout in band, from the divider's tap pgt against vref (hand-written)
 .subckt pgood vin vddl vss pb vref pgt pg
 
 * tail bias: half a pb unit from vin, 0.5 uA at tt, into an lv diode; all of the mirror in 1u

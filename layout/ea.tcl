@@ -1,7 +1,3 @@
-# ea on the kit's device generators (make core). Devices stand in rows inside their rings, gates
-# up, drains and sources down; each pin drops on metal2 to its net's metal3 track in the channel
-# above or below its row, and a net in several tracks joins them by a metal4 spine near its pins.
-
 drc off
 units microns
 cellname create ea

@@ -1,4 +1,3 @@
-* cal_ctrl_sim: rtl/cal_ctrl.sv in ngspice through d_cosim (Icarus, build/cal_ctrl.vvp from make cosim)
 .subckt cal_ctrl_sim vddl vss clk en cmp ok pg run eq cmpclk t0 t1 t2 t3 t4 t5 ready
 
 * inputs at vddl/2, one threshold so that no input is ever unknown

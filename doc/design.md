@@ -159,3 +159,17 @@ Block benches, run while designing and at the crossings (`make crossings`):
 | pgood_blk | the tap ramped and stepped against vref | trips falling and rising, hysteresis, current, delays, pg with VIN absent or the bias dead |
 | ea_blk | ea, pass and divider with bench-side bias, loop broken at fb | pm_deg, gm_db, lg_dc_db, v1_vd_mv, currents |
 | cal_ctrl_blk | the logic through d_cosim with the real comparator and DAC; ok and pg pulses | code, ready's timing |
+
+## The drawn core (layout/ea.tcl, make core)
+
+ea is drawn by a short Magic script on the kit's device generators. Devices stand in rows inside
+their rings (hv n-well, n-well, substrate ties), gates up, drains and sources down; each pin drops
+on Metal2 to its net's Metal3 track in the channel above or below its row, and a net in several
+tracks joins them by a Metal4 spine near its pins. Cm2 and Cm1 sit below the rows, their top
+plates joined to vout on TopMetal1. No finger is wider than 10 um: the kit's models do not scale
+one finger past about that, so the schematic gives its wide devices the same fingers (ng). The
+pair is ABBAABBA with dummies, the mirror ABBA with dummies, the three copies of the stage-2
+transconductor ABCCBA with dummies, and their degeneration resistors sit between dummies.
+`make core` draws it into build/core/, adds the EXTBlock layer that Magic leaves off rppd
+(layout/extblock.py), and runs the project's own measurement of LU.b and wide-metal spacing
+(layout/rules.py), failing on any violation. `make core-plot` renders doc/ea_layout.png.
