@@ -26,12 +26,6 @@ let vout_op_v = v(vout)
 set vout_op_v_s = $&vout_op_v
 let v1_vd_mv = (v(v1) - v(vd)) * 1000
 set v1_vd_mv_s = $&v1_vd_mv
-let i_ffwd_ua = @n.xea.xnf.nsg13_lv_nmos[ids] * 1e6
-set i_ffwd_ua_s = $&i_ffwd_ua
-let i_stage2_ua = @n.xea.xn3.nsg13_lv_nmos[ids] * 1e6
-set i_stage2_ua_s = $&i_stage2_ua
-let i_clamp_na = @n.xea.xcf1.nsg13_hv_nmos[ids] * 1e9
-set i_clamp_na_s = $&i_clamp_na
 alter vi acmag=1
 ac dec 40 10 1g
 alter vi acmag=0
@@ -39,9 +33,6 @@ alter ii acmag=1
 ac dec 40 10 1g
 let vout_op_v = $vout_op_v_s
 let v1_vd_mv = $v1_vd_mv_s
-let i_ffwd_ua = $i_ffwd_ua_s
-let i_stage2_ua = $i_stage2_ua_s
-let i_clamp_na = $i_clamp_na_s
 let ix1 = ac1.i(vi)
 let vx1 = ac1.v(x)
 let ix2 = ac2.i(vi)
@@ -65,9 +56,6 @@ echo "lg_dc_db = $&lg_dc_db"
 echo "lg_10k_db = $&lg_10k_db"
 echo "vout_op_v = $&vout_op_v"
 echo "v1_vd_mv = $&v1_vd_mv"
-echo "i_ffwd_ua = $&i_ffwd_ua"
-echo "i_stage2_ua = $&i_stage2_ua"
-echo "i_clamp_na = $&i_clamp_na"
 .endc
 .param iload=100u
 .end

@@ -56,13 +56,13 @@ XNSE e nb vss vss sg13_hv_nmos w=1u l=8u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2
 XKB s e vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 
 * overshoot catch
-* a second pair on fb and ref; the ref side's current above 0.6 of its 4 uA tail, times 48,
-* into g; 0.6 keeps it off at the operating point over corners and mismatch
+* a second pair on fb and ref; the ref side's current above 1.6 times the fb side's (fb about
+* 16 mV above ref), times 48, into g; a ratio, not a bias current, sets the threshold
 XOT oc pb vin vin sg13_hv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
-XO1 od1 fb oc oc sg13_lv_pmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-XO2 od2 ref oc oc sg13_lv_pmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-XON1 od1 od1 vss vss sg13_hv_nmos w=1u l=2u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
-XOTH od2 nb vss vss sg13_hv_nmos w=2.4u l=2u ad=0.82e-12 as=0.82e-12 pd=5.48e-6 ps=5.48e-6
+XO1 od1 fb oc oc sg13_lv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XO2 od2 ref oc oc sg13_lv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XON1 od1 od1 vss vss sg13_hv_nmos w=2u l=4u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XOM od2 od1 vss vss sg13_hv_nmos w=3.2u l=4u ad=1.09e-12 as=1.09e-12 pd=7.08e-6 ps=7.08e-6
 XON3 od2 od2 vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XO3 ob od2 vss vss sg13_hv_nmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XOPD ob ob vin vin sg13_hv_pmos w=2u l=0.45u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6

@@ -39,8 +39,8 @@ set rows {
       {XD.2  lv_pmos 10 1 cs cs  cs}
     }}
     {nw oc {
-      {XO1 lv_pmos 4 1 od1 fb  oc}
-      {XO2 lv_pmos 4 1 od2 ref oc}
+      {XO1 lv_pmos 8 2 od1 fb  oc}
+      {XO2 lv_pmos 8 2 od2 ref oc}
     }}
   }
   {
@@ -73,8 +73,8 @@ set rows {
       {XMD   hv_nmos 1   0.5  s      s      vss}
       {XKB   hv_nmos 1   0.45 s      e      vss}
       {XNSE  hv_nmos 1   8    e      nb     vss}
-      {XON1  hv_nmos 1   2    od1    od1    vss}
-      {XOTH  hv_nmos 2.4 2    od2    nb     vss}
+      {XON1  hv_nmos 2   4    od1    od1    vss}
+      {XOM   hv_nmos 3.2 4    od2    od1    vss}
       {XON3  hv_nmos 1   0.5  od2    od2    vss}
       {XO3   hv_nmos 4   0.5  ob     od2    vss}
       {XIN   hv_nmos 0.5 0.45 run_hb run_h  vss}

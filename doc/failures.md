@@ -64,6 +64,16 @@ Attempts on a row that is still missed are numbered under that row.
   and 14.8 dB, 10 mA 59.9 / 27.3; 75u/62u gave 51.9 / 13.7 and 78u/60u 55.2 / 13.5 (loop, fast,
   schematic). The load step grew from 113 to 117 mV at fast (regulator, fast).
 
+- **Trim off by 8.9 mV in one mismatch sample: the overshoot catch on at the operating point.**
+  `signoff run` (CI, tt, 10 samples, extracted ea): sample 3 gave vout_err_mv 8.946 (limit 8) and
+  ready at 69 us, with v1 46 mV below vd in regulation and VOUT creeping for 40 us. Cause: the
+  catch's threshold was the ratio of two bias currents from different mirrors (its hv PMOS tail
+  against an hv NMOS sink of 0.6 of it), whose mismatch moved its 14 mV margin past zero, so it
+  sourced into g at the operating point. Fix: the threshold is a ratio inside the catch, its fb
+  side's current mirrored 1 : 1.6 against the ref side's (2u/4u and 3.2u/4u), and the pair
+  8u/2u: 0.05 to 2.78 mV over the same 10 samples (regulator, tt, schematic); loop at fast on
+  the extracted core 49.4 deg and 13.6 dB at 0.1 mA.
+
 ## Bias and start-up (bias)
 
 - **cb out of its window over temperature.** cb built as an hv diode over rppd gave a cascode
