@@ -21,9 +21,12 @@ ac dec 20 10 10meg
 * the operating point of the .ac run, from the pass device's own state
 let vout_op_v = vdd_c - 0.5 * abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[ids]) - abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[vds])
 let rej = -db(v(vout)/v(vin_s))
-meas ac psrr_db find rej at=10k
-meas ac psrr_100_db find rej at=100
-meas ac psrr_1m_db find rej at=1meg
+meas ac p10k find rej at=10k
+let psrr_db = p10k
+meas ac p100 find rej at=100
+let psrr_100_db = p100
+meas ac p1m find rej at=1meg
+let psrr_1m_db = p1m
 if abs(vout_op_v - 1.2) > 0.06
   let psrr_db = -999
 end

@@ -25,9 +25,11 @@ save vout vin ready xdut.ok_h t0 t1 t2 t3 t4 t5
 tran 100n 1.1m 0 20n
 meas tran v_end find v(vout) at=1.05m
 meas tran t_ok when v(xdut.ok_h)=0.6 rise=1
-meas tran okh_vin_v find v(vin) at=t_ok
+meas tran vin_ok find v(vin) at=t_ok
+let okh_vin_v = vin_ok
 meas tran t_rdy when v(ready)=0.6 rise=1
-meas tran ready_vin_v find v(vin) at=t_rdy
+meas tran vin_rdy find v(vin) at=t_rdy
+let ready_vin_v = vin_rdy
 meas tran v_rdy find v(vout) at=t_rdy
 let vout_at_ready_mv = abs(v_rdy - 1.2) * 1000
 meas tran b0 find v(t0) at=1.05m
