@@ -62,9 +62,10 @@ core: venv
 core-plot: core
 	$(PYTHON) layout/plot.py build/core/ea.gds doc/ea_layout.png
 
+# the plot is drawn even when a row is missed; the target still fails then
 typ: cosim venv
-	signoff sim $(CFG) regulator --corner tt --samples 0
-	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt doc/typ.png
+	st=0; signoff sim $(CFG) regulator --corner tt --samples 0 || st=$$?; \
+	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt doc/typ.png && exit $$st
 
 corners: cosim
 	signoff sim $(CFG) regulator --corner slow,fast --samples 0
@@ -78,8 +79,12 @@ crossings: cosim
 	mkdir -p build/crossings
 	for b in $(XBENCHES); do for c in $(XCORNERS); do \
 	  signoff sim $(XCFG) $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
+	  grep -h '^[a-z][a-z0-9_]* = ' build/signoff/corners.sim.$$b/spec/$$b/$$c*/run.log \
+	    > build/crossings/$$b.$$c.txt || exit 1; \
 	  grep -v '^Not a sign-off' build/crossings/$$b.$$c.log; done; done
 	signoff sim $(XCFG) dropout --corner ss_hot > build/crossings/dropout.ss_hot.log 2>&1
+	grep -h '^[a-z][a-z0-9_]* = ' build/signoff/corners.sim.dropout/spec/dropout/ss_hot/run.log \
+	  > build/crossings/dropout.ss_hot.txt
 	grep -v '^Not a sign-off' build/crossings/dropout.ss_hot.log
 
 mismatch: cosim

@@ -222,7 +222,7 @@ echo "iload_5m_ma = $&iload_5m_ma"
 echo "iload_100u_b_ma = $&iload_100u_b_ma"
 echo "iload_10m_ma = $&iload_10m_ma"
 .endc
-.param lsb_vout_mv=0.6
+.param lsb_vout_mv=1.2
 .csparam vddl_c = {vddl}
 .csparam lsb_vout_c = {lsb_vout_mv}
 .end

@@ -96,10 +96,11 @@ of `signoff run signoff/ldo.toml` that the README's table reports.
    * - R2
      - dropout recovery overshoots to 1.457 V at fast (1.362 tt, 1.305 slow)
      - high
-     - overshoot catch (a second pair on fb and ref sourcing up to about 75 uA into g) and the boost
-       released while v1 is on its low clamp; three attempts recorded in doc/failures.md
-     - row vout_peak_dip (at most 1.26 V): met at slow, missed at tt and fast, on
-       signoff/pending; linestep bench prints the 1.6 to 2.2 V step
+     - overshoot catch (a second pair on fb and ref sourcing into g once the ref side carries 1.6
+       times the fb side) and the boost released while v1 is on its low clamp; three attempts
+       recorded in doc/failures.md
+     - row vout_peak_dip (at most 1.26 V): 1.306 V tt, 1.285 slow, 1.335 fast (CI), not met, on
+       signoff/pending; the linestep bench prints the 1.6 to 2.2 V step
    * - R3
      - disable at 10 mA drags Cm1's free plate to -0.728 V and S1 pulls v1 to -41 mV
      - high

@@ -51,7 +51,7 @@ def main():
     ax[3].set_ylabel("V")
     ax[3].set_xlabel("time (us)")
     ax[3].legend(loc="upper left", fontsize=8)
-    fig.suptitle("cutwater-ldo, regulator bench, tt (schematic)")
+    fig.suptitle("cutwater-ldo, regulator bench, tt (ea extracted, other blocks schematic)")
     fig.tight_layout()
     fig.savefig(sys.argv[2], dpi=80)
 

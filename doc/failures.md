@@ -327,7 +327,11 @@ fast, schematic; a development deck, not kept) and the regulator bench.
   left: during the return v1 climbs back through the boost's trigger, so the boost turns on again
   while VOUT is above 1.2 V, and g starts from vss.
 
-Kept: attempt 3. The row stays open on signoff/pending with its best figure, 1.303 V at fast.
+Kept: attempt 3, with the catch's threshold later made a mirror ratio (Loop, above). After the
+compensation change for the extracted core (Cm1 8.4 pF, Cm2 6.3 pF, feedforward 40u) the peak rose
+again: 1.306 V tt, 1.285 V slow, 1.335 V fast (`signoff run signoff/ldo.toml`, CI, ea extracted).
+The row stays open on signoff/pending; its best figure at fast is 1.303 V (attempt 3, before the
+compensation change).
 - A fourth run, the boost also released while the catch acts (an hv NMOS from the catch's diode node
   to the boost's gate node): regulator fast 1.304 V, no better; not kept.
 
