@@ -30,7 +30,7 @@ devices only.
 
 | block | ports, in order | function |
 |---|---|---|
-| ea | vin vss ref fb vd v1 g vout pb nb cb run_h | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls, released while v1 is on its low clamp), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp (follower from a replica of stage 2's cut-off) and high clamp (lv PMOS from v1 to vss, gate on vd), overshoot catch (a second pair on fb and ref sourcing into g once fb is about 14 mV above ref), Cm1 9.6 pF (vout to v1, isolated by S1 while run_h is low, its free plate then held at vss by S2), Cm2 6.3 pF (vout to g) |
+| ea | vin vss ref fb vd v1 g vout pb nb cb run_h | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls, released while v1 is on its low clamp), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp (follower from a replica of stage 2's cut-off) and high clamp (lv PMOS from v1 to vss, gate on vd), overshoot catch (a second pair on fb and ref sourcing into g once its ref side carries 1.6 times its fb side, fb about 16 mV above ref), Cm1 8.4 pF (vout to v1, isolated by S1 while run_h is low, its free plate then held at vss by S2), Cm2 6.3 pF (vout to g) |
 | pass | vin g vout | sg13_hv_pmos pass device |
 | divider | vout fb pgt vss | rppd R1 = R2, fb = vout/2; pgt a quarter unit above fb, vout × 8.25/16 (0.5159 with the contacts) |
 | bias | vin vss vref pb nb cb it ok_h | beta multiplier on vin, start-up, ok_h as above |

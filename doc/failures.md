@@ -63,6 +63,11 @@ Attempts on a row that is still missed are numbered under that row.
   (tt 54.7 / 14.5). Fix: Cm1 to 9.6 pF (80u x 80u) and Cm2 to 6.3 pF (65u x 65u): fast 55.8 deg
   and 14.8 dB, 10 mA 59.9 / 27.3; 75u/62u gave 51.9 / 13.7 and 78u/60u 55.2 / 13.5 (loop, fast,
   schematic). The load step grew from 113 to 117 mV at fast (regulator, fast).
+  Then the drawn core showed the schematic's single wide fingers to be unlike the drawn 10 um
+  fingers (phase_margin, below): with ng on the wide devices, Cm1 at the kit's largest single
+  cap_cmim, 75u x 75u (8.4 pF), Cm2 65u x 65u and the feedforward 40u in 10 um fingers gave 50.5
+  deg and 14.3 dB at fast, 0.1 mA on the extracted core (loop, fast); 50u gave 52.5 deg on the
+  schematic but about 117 uA of quiescent current, too near 120.
 
 - **Trim off by 8.9 mV in one mismatch sample: the overshoot catch on at the operating point.**
   `signoff run` (CI, tt, 10 samples, extracted ea): sample 3 gave vout_err_mv 8.946 (limit 8) and
@@ -359,5 +364,5 @@ extracted with its wiring capacitance removed, 45.06 / 11.19; extracted, 43.85 /
 1. Spines near their pins instead of one bus right of the rows (above): the wiring's cost at
    fast, 0.1 mA is now 1.2 deg, and the margin without any wiring would still be 45.06 deg.
 
-Not met. The schematic needs ng on its wide devices, so that it simulates what is drawn, and the
-compensation re-tuned for the drawn pair's gm; that is ea's circuit, not its layout.
+2. The schematic given the drawn fingers (ng) and the compensation re-tuned (Loop, above):
+   49.4 deg and 13.6 dB at fast, 0.1 mA, extracted (CI); met. The aim of 54 deg is not reached.
