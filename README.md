@@ -30,7 +30,7 @@ sim/cal_ctrl.spice), the benches in benches/ (plain ngspice decks).
 ## Results
 
 The figures are from `signoff run signoff/ldo.toml` as CI runs it (`.ci/run` on a clean clone,
-2026-12-25, 15 min 47 s on 8 cores; reports in build/signoff/ldo/): the error amplifier ea
+2026-12-25, 15 min 51 s on 8 cores; reports in build/signoff/ldo/): the error amplifier ea
 extracted from its drawn layout (Magic, capacitance only), every other block as its transistor
 schematic, the logic through d_cosim. Corners: tt (1.8 V, 27 C), slow (ss, 1.6 V, -20 C,
 res/cap wcs, VDDL 1.14 V), fast (ff, 2.2 V, 85 C, res/cap bcs, VDDL 1.26 V); "mismatch" is the
@@ -66,7 +66,9 @@ fixed-seed run of 10 samples at tt.
 
 Not met: vout_peak_dip at every corner, on signoff/pending with three recorded attempts
 (doc/failures.md); before them the peak was 1.457 V at fast. Printed, not bound: the code found
-(31 at every corner; 29 to 33 over the mismatch run), the 0.1 -> 10 mA edge's dip (67 mV at
+(31 at every corner; 29 to 33 over the mismatch run) and the untrimmed offset at VOUT it implies
+((code - 31.5) times 1.2 mV a code: -0.6 mV at every corner, -3.0 to +1.8 mV over the mismatch
+run), the 0.1 -> 10 mA edge's dip (67 mV at
 each corner), the plateaus' load currents (0.102, 1.008, 5.015, 10.017 mA at tt), ok's lowest
 level in the dip (at vddl: ok stays high, the trim is not rerun). The line step of the linestep
 bench (VIN 1.6 -> 2.2 -> 1.6 V, 1 us edges; `make corners` prints it at tt, slow and fast) moved
