@@ -63,11 +63,11 @@ core-plot: core
 	$(PYTHON) layout/plot.py build/core/ea.gds doc/ea_layout.png
 
 # the plot is drawn even when a row is missed; the target still fails then
-typ: cosim venv
+typ: cosim venv core
 	st=0; signoff sim $(CFG) regulator --corner tt --samples 0 || st=$$?; \
 	$(PYTHON) scripts/plot_typ.py $(RUNDIR)/regulator_wave.txt doc/typ.png && exit $$st
 
-corners: cosim
+corners: cosim core
 	signoff sim $(CFG) regulator --corner slow,fast --samples 0
 	signoff sim $(CFG) linestep --corner tt,slow,fast
 
@@ -75,7 +75,7 @@ corners: cosim
 XCFG    := crossings/corners.toml
 XCORNERS := ss_hot ff_hot_low tt_cold tt_hot ss_rc_bcs ff_rc_wcs
 XBENCHES := bias_blk shift_blk calsw_blk comparator_blk trimdac_blk pgood_blk ea_blk cal_ctrl_blk loop
-crossings: cosim
+crossings: cosim core
 	mkdir -p build/crossings
 	for b in $(XBENCHES); do for c in $(XCORNERS); do \
 	  signoff sim $(XCFG) $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
@@ -87,12 +87,12 @@ crossings: cosim
 	  > build/crossings/dropout.ss_hot.txt
 	grep -v '^Not a sign-off' build/crossings/dropout.ss_hot.log
 
-mismatch: cosim
+mismatch: cosim core
 	signoff sim $(CFG) regulator --corner tt --samples 10
 
 # poles and zeros of the loop gain at tt, by a rational fit
 LOOPDIR := build/signoff/ldo.sim.loop/spec/loop
-loopfit: venv
+loopfit: venv core
 	signoff sim $(CFG) loop --corner tt
 	for i in 100u 10m; do echo "== tt, iload $$i"; \
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done

@@ -1,6 +1,6 @@
 .subckt divider vout fb pgt vss
 * legs of 100 kOhm: 6 uA at 1.2 V, R1 || R2 = 50 kOhm for about 18 uVrms at vout (budget 20);
-* 8 units of rppd 1u x 48u a leg, drawn interleaved with a dummy at each end
+* 8 units of rppd 1u x 48u a leg, to be drawn interleaved with a dummy at each end
 * r1, vout to fb
 XRA1 vout a1 vss rppd w=1u l=48u
 XRA2 a1 a2 vss rppd w=1u l=48u

@@ -95,7 +95,8 @@ clone by `make typ` (scripts/plot_typ.py). doc/ea_layout.png: the drawn ea, by `
 
 ## Commands
 
-    make typ     # the whole regulator bench at tt, and its plot doc/typ.png
+    make typ     # the whole regulator bench at tt, and its plot doc/typ.png (it draws the core
+                 # first; it exits non-zero while a row is missed at tt, today vout_peak_dip)
     make test    # the logic's d_cosim object, the project's own tests, the drawn core, then
                  # signoff run on signoff/ldo.toml and signoff/ea.toml (what .ci/run runs)
 
