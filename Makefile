@@ -4,7 +4,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
 
-.PHONY: all venv cosim probes check-probes unit rules core core-plot typ corners mismatch crossings loopfit test clean
+.PHONY: all venv cosim probes check-probes unit rules core core-plot typ corners mismatch crossings loopfit datasheet test clean
 
 all: cosim
 
@@ -96,6 +96,12 @@ loopfit: venv core
 	signoff sim $(CFG) loop --corner tt
 	for i in 100u 10m; do echo "== tt, iload $$i"; \
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
+
+# doc/datasheet.md from the last signoff run (made first where there is none) and the DC curves
+datasheet: cosim venv core
+	test -f build/signoff/ldo/report.json || signoff run $(CFG)
+	signoff sim $(CFG) curves --corner tt
+	$(PYTHON) scripts/datasheet.py
 
 test: cosim check-probes unit core
 	st=0; signoff run $(CFG) || st=1; signoff run signoff/ea.toml || st=1; exit $$st

@@ -22,6 +22,8 @@ noise v(vout) Vref dec 20 10 100k
 let vout_op_v = vdd_c - 0.5 * abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[ids]) - abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[vds])
 set vout_op_v_s = $&vout_op_v
 setplot noise1
+* the density, for the datasheet
+wrdata noise_density.txt onoise_spectrum
 * 20 points a decade from 10 Hz: index 40 is 1 kHz
 let vn_1k = onoise_spectrum[40]
 let f_1k = frequency[40]

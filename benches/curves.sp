@@ -1,0 +1,39 @@
+curves: VOUT against load and against VIN at DC, loop closed, code 32 (untrimmed)
+
+.include ip/ldo.spice
+.include benches/statics.inc
+Vvin vin_s 0 {vdd}
+Rvin vin_s vin 0.5
+Vvddl vddl_s 0 {vddl}
+Rvddl vddl_s vddl 1
+Vref vref_s 0 0.6
+Rref vref_s vref 1k noisy=0
+Xdut vin 0 vout vref vddl run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
+XCL vout 0 cap_cmim w=258u l=258u
+* the load as a conductance set by vctl (siemens), so .dc can sweep it
+Vld vout vld 0
+Vctl ctl 0 {0.01/1.2}
+Bload vld 0 I = v(vld) * v(ctl)
+
+.nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.ok_h)={vdd} v(xdut.run_h)={vdd} v(xdut.g)={vdd-1.1} v(xdut.v1)=0.4 v(xdut.vd)=0.4
+.nodeset v(pg)={vddl}
+.option rshunt=1e12
+
+.control
+* vout against load, vin at the corner's vdd
+dc Vctl 8.3333e-5 8.3334e-3 8.3333e-5
+wrdata vout_load.txt v(vout) i(vld)
+let vo = v(vout)
+let n = length(vo) - 1
+let vout_100u_v = vo[0]
+let vout_10m_v = vo[n]
+let load_reg_mv = (vo[0] - vo[n]) * 1000
+echo "vout_100u_v = $&vout_100u_v"
+echo "vout_10m_v = $&vout_10m_v"
+echo "load_reg_mv = $&load_reg_mv"
+* vout against vin at 10 mA
+alter Vctl dc = 8.3333e-3
+dc Vvin 1.2 2.2 0.01
+wrdata vout_vin.txt v(vout)
+.endc
+.end

@@ -36,33 +36,45 @@ schematic, the logic through d_cosim. Corners: tt (1.8 V, 27 C), slow (ss, 1.6 V
 res/cap wcs, VDDL 1.14 V), fast (ff, 2.2 V, 85 C, res/cap bcs, VDDL 1.26 V); "mismatch" is the
 fixed-seed run of 10 samples at tt.
 
-| row | limit | tt | slow | fast | worst |
-|---|---|---|---|---|---|
-| noise | ≤ 90 uVrms | 40.1 | 38.0 | 42.3 | 42.3 uVrms (fast) |
-| noise_stretch (stretch) | ≤ 60 uVrms | 40.1 | 38.0 | 42.3 | 42.3 uVrms (fast) |
-| vout_trimmed | ≤ 8 mV | 0.56 | 0.45 | 0.67 | 0.67 mV (fast) |
-| vout_trimmed_mismatch | ≤ 8 mV, 10 samples | 0.07 to 1.77 | – | – | 1.77 mV (sample 8) |
-| phase_margin, 0.1 / 10 mA | ≥ 45 deg | 54.9 / 56.2 | 58.7 / 55.8 | 49.4 / 54.3 | 49.4 deg (fast, 0.1 mA) |
-| gain_margin, 0.1 / 10 mA | ≥ 10 dB | 16.4 / 28.1 | 18.5 / 30.6 | 13.6 / 25.6 | 13.6 dB (fast, 0.1 mA) |
-| dropout | ≤ 300 mV, slow | – | 188 | – | 188 mV (slow) |
-| load_step | ≤ 150 mV | 116.0 | 115.9 | 117.6 | 117.6 mV (fast) |
-| load_step_settle | ≤ 1 % | 0.047 | 0.038 | 0.057 | 0.057 % (fast) |
-| ready | ≤ 60 us | 32.0 | 33.0 | 31.0 | 33.0 us (slow) |
-| quiescent | ≤ 120 uA, tt | 89.7 | – | – | 89.7 uA (tt) |
-| psrr_10k (stretch) | ≥ 40 dB | 69.6 | 63.9 | 72.6 | 63.9 dB (slow) |
-| tail_saturated | ≥ 0 mV, slow, VIN 1.5 V | – | 309.6 | – | 309.6 mV (slow) |
-| lv_stress | ≤ 1.3 V | 1.251 | 1.237 | 1.291 | 1.291 V (fast) |
-| regulates_typical | ≤ 1 %, tt | 0.048 | – | – | 0.048 % (tt) |
-| regulates | ≤ 1 % | 0.048 | 0.040 | 0.058 | 0.058 % (fast) |
-| bias_startup | ≤ 10 us | 0.99 | 1.07 | 0.94 | 1.07 us (slow) |
-| vout_trimmed_slow_ramp (own row) | ≤ 8 mV, 10 samples | 0.07 to 1.77 | – | – | 1.77 mV (sample 8) |
-| ready_after_vin (own row) | ≥ 1.2 V, 10 samples | 1.26 to 1.29 | – | – | 1.26 V |
-| node_low (own row) | ≥ -0.3 V | -0.132 | -0.137 | -0.160 | -0.160 V (fast) |
-| vout_at_ready (own row) | ≤ 12 mV | 0.56 | 0.45 | 0.67 | 0.67 mV (fast) |
-| ready_through_steps (own row) | ≥ 0.5 vddl | 1.00 | 1.00 | 1.00 | 1.00 vddl |
-| ready_dip_fall (own row) | ≤ 5 us | 3.91 | 3.84 | 3.96 | 3.96 us (fast) |
-| ready_back (own row) | ≤ 10 us | 4.66 | 5.70 | 4.56 | 5.70 us (slow) |
-| vout_peak_dip (own row) | ≤ 1.26 V | **1.306** | **1.285** | **1.335** | **1.335 V (fast): not met** |
+<!-- datasheet table, by make datasheet -->
+From the run of 2026-12-25 11:26 UTC on commit 3d9d079 (doc/datasheet.md says more):
+
+| row | what | limit | tt | slow | fast | view | status |
+|---|---|---|---|---|---|---|---|
+| noise | output noise, 10 Hz to 100 kHz at 10 mA, from .noise with the extracted core | ≤ 90 uVrms | 40.06 | 38 | 42.32 | extracted core | met |
+| vout_trimmed | \|VOUT - 1.2 V\| after trim at 1 mA, with the calibration logic acting | ≤ 8 mV | 0.555 | 0.45 | 0.67 | extracted core | met |
+| vout_trimmed_mismatch | \|VOUT - 1.2 V\| after trim at 1 mA, every sample of a fixed-seed mismatch run | ≤ 8 mV | 0.073 to 1.771 (10 samples) | – | – | extracted core | met |
+| phase_margin, iload=100u | loop phase margin at 0.1 and 10 mA, extracted core | ≥ 45 deg | 54.89 | 58.67 | 49.43 | extracted core | met |
+| phase_margin, iload=10m | loop phase margin at 0.1 and 10 mA, extracted core | ≥ 45 deg | 56.25 | 55.8 | 54.25 | extracted core | met |
+| gain_margin, iload=100u | loop gain margin at 0.1 and 10 mA, extracted core | ≥ 10 dB | 16.4 | 18.5 | 13.62 | extracted core | met |
+| gain_margin, iload=10m | loop gain margin at 0.1 and 10 mA, extracted core | ≥ 10 dB | 28.15 | 30.64 | 25.59 | extracted core | met |
+| dropout | VIN - VOUT where VOUT is 1% low, at 10 mA | ≤ 300 mV | – | 187.9 | – | extracted core | met |
+| load_step | worst VOUT excursion for load steps 0.1 to 5 mA and back, 1 us edges | ≤ 150 mV | 116 | 115.9 | 117.6 | extracted core | met |
+| load_step_settle | worst \|VOUT - 1.2 V\| from 10 us after each step edge to the end of its plateau | ≤ 1 % | 0.04717 | 0.03825 | 0.05742 | extracted core | met |
+| ready | enable to calibrated and VOUT within 1% | ≤ 60 us | 32.01 | 33 | 31 | extracted core | met |
+| quiescent | input current less load current, plus the 1.2 V supply's current, at 0.1 mA load | ≤ 120 uA | 89.71 | – | – | extracted core | met |
+| psrr_10k (stretch) | rejection of VIN ripple at 10 kHz, 10 mA | ≥ 40 dB | 69.6 | 63.85 | 72.63 | extracted core | met (stretch) |
+| noise_stretch (stretch) | output noise, 10 Hz to 100 kHz at 10 mA | ≤ 60 uVrms | 40.06 | 38 | 42.32 | extracted core | met (stretch) |
+| tail_saturated, vdd=1.5 | first-stage tail: V_SD less its saturation voltage | ≥ 0 mV | – | 309.6 | – | extracted core | met |
+| lv_stress | highest voltage between any two terminals of any sg13_lv device, through the whole run | ≤ 1.3 V | 1.251 | 1.237 | 1.291 | extracted core | met |
+| regulates_typical | worst \|VOUT - 1.2 V\| at the end of each load plateau, through enable, calibration and steps | ≤ 1 % | 0.04783 | – | – | extracted core | met |
+| regulates | worst \|VOUT - 1.2 V\| at the end of each load plateau, through enable, calibration and steps | ≤ 1 % | 0.04783 | 0.04033 | 0.05833 | extracted core | met |
+| bias_startup | from VIN reaching 90% to the bias current within 10% of its final value | ≤ 10 us | 0.986 | 1.074 | 0.9385 | extracted core | met |
+| model_noise | integrated noise of the model against the transistors' .noise, same corner | ≤ 20 % | – | – | – | model | not measured |
+| logic_bench | failed checks of the self-checking bench around the model | ≤ 0 | – | – | – | RTL | not measured |
+| logic_reset | outputs unknown after reset in Icarus | ≤ 0 | – | – | – | RTL | not measured |
+| flow_violations | routing and DRC violations of the logic's stock flow | ≤ 0 | – | – | – | routed | not measured |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | – | – | – | routed | not measured |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | – | – | – | routed | not measured |
+| vout_trimmed_slow_ramp | \|VOUT - 1.2 V\| at 1 mA after a calibration that ran during a slow VIN ramp | ≤ 8 mV | 0.073 to 1.77 (10 samples) | – | – | extracted core | met |
+| ready_after_vin | VIN when ready first rises: ready may not rise before VIN can hold VOUT at 1.2 V | ≥ 1.2 V | 1.262 to 1.3 (10 samples) | – | – | extracted core | met |
+| node_low | lowest voltage of any node of the IP through the whole run | ≥ -0.3 V | -0.1321 | -0.1367 | -0.1597 | extracted core | met |
+| vout_at_ready | \|VOUT - 1.2 V\| when ready first rises: ready says calibrated and VOUT in band | ≤ 12 mV | 0.555 | 0.45 | 0.669 | extracted core | met |
+| ready_through_steps | ready's lowest level over the scored load steps (130-140 and 160-170 us), as a fraction of vddl | ≥ 0.5 vddl | 1 | 1 | 1 | extracted core | met |
+| ready_dip_fall | ready's fall in the VIN dip after VOUT first falls below 1.164 V (999 if ready never falls) | ≤ 5 us | 3.914 | 3.843 | 3.956 | extracted core | met |
+| ready_back | ready's rise after VOUT's last return above 1.164 V from the dip (999 if ready never rises) | ≤ 10 us | 4.656 | 5.696 | 4.558 | extracted core | met |
+| vout_peak_dip | VOUT's peak after the VIN dip to 1.3 V and its return in 1 us, at 10 mA | ≤ 1.26 V | 1.306 | 1.285 | 1.335 | extracted core | missed |
+<!-- end of datasheet table -->
 
 Not met: vout_peak_dip at every corner, on signoff/pending with three recorded attempts
 (doc/failures.md); before them the peak was 1.457 V at fast. Printed, not bound: the code found
