@@ -1,0 +1,92 @@
+`timescale 1ns / 1ps
+
+module logic_reset_tb;
+
+  // one copy of the logic for each mix of unknown inputs: clk running, x, z or stopped; cmp,
+  // ok and pg each x or z. All start from x and share en.
+  localparam int NS = 32;
+  localparam real TCK = 1000.0;
+
+  logic clk = 1'bx, en = 1'bx, known = 1'b0;
+  logic [9:0] outs[NS];
+
+  genvar g;
+  generate
+    for (g = 0; g < NS; g++) begin : s
+      wire clk_g = known || g % 4 == 0 ? clk : g % 4 == 1 ? 1'bx : g % 4 == 2 ? 1'bz : 1'b0;
+      wire cmp_g = known ? 1'b0 : g & 4 ? 1'bz : 1'bx;
+      wire ok_g = known ? 1'b1 : g & 8 ? 1'bz : 1'bx;
+      wire pg_g = known ? 1'b1 : g & 16 ? 1'bz : 1'bx;
+      wire run, eq, cmpclk, ready;
+      wire [5:0] t;
+      cal_ctrl dut (.clk(clk_g), .en(en), .cmp(cmp_g), .ok(ok_g), .pg(pg_g), .run(run), .eq(eq),
+                    .cmpclk(cmpclk), .t(t), .ready(ready));
+      assign outs[g] = {run, eq, cmpclk, t, ready};
+    end
+  endgenerate
+
+  // each output bit of each copy counted once a stage
+  int checks = 0, unknowns = 0;
+  logic seen[NS][4][10];
+  string stage_name[4] = '{"en low from power-up, inputs unknown", "en low, inputs known",
+                           "after en's release, inputs known", "en low again, inputs unknown"};
+  string bit_name[10] = '{"ready", "t[0]", "t[1]", "t[2]", "t[3]", "t[4]", "t[5]", "cmpclk", "eq", "run"};
+
+  function automatic string state(input int k, input int b);
+    if (b == 0) return k % 4 == 0 ? "running" : k % 4 == 1 ? "x" : k % 4 == 2 ? "z" : "stopped";
+    return k & (1 << (b + 1)) ? "z" : "x";
+  endfunction
+
+  function automatic string inputs(input int k);
+    string c, m, o, p;
+    c = state(k, 0);
+    m = state(k, 1);
+    o = state(k, 2);
+    p = state(k, 3);
+    return $sformatf("clk %s, cmp %s, ok %s, pg %s", c, m, o, p);
+  endfunction
+
+  task automatic check(input int stage);
+    for (int k = 0; k < NS; k++)
+      for (int b = 0; b < 10; b++) begin
+        logic v;
+        v = outs[k][b];
+        checks++;
+        if (v !== 1'b0 && v !== 1'b1 && !seen[k][stage][b]) begin
+          seen[k][stage][b] = 1'b1;
+          unknowns++;
+          $display("UNKNOWN %s = %b at %0.1f ns; %s; %s", bit_name[b], v, $realtime,
+                   stage_name[stage], inputs(k));
+        end
+      end
+  endtask
+
+  initial begin
+    foreach (seen[k, st, b]) seen[k][st][b] = 1'b0;
+    #100;
+    en = 1'b0;
+    clk = 1'b0;
+    #50 check(0);
+    #2000 check(0);
+    #3000 check(0);
+    known = 1'b1;
+    #800 check(1);
+    @(posedge clk);
+    #300 en = 1'b1;
+    repeat (40) begin
+      @(posedge clk);
+      #1 check(2);
+    end
+    #300 en = 1'b0;
+    known = 1'b0;
+    #1 check(3);
+    #2000 check(3);
+    #3000 check(3);
+    $display("reset_checks = %0d", checks);
+    $display("reset_unknowns = %0d", unknowns);
+    $finish;
+  end
+
+  always #(TCK / 2) if (clk !== 1'bx) clk = ~clk;
+
+endmodule
