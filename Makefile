@@ -26,6 +26,11 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o build/cal_ctrl.vvp rtl/cal_ctrl.sv
 
+# the logic's self-checking bench and reset test, into build/logic
+.PHONY: logic
+logic:
+	bash benches/logic.sh
+
 # lv-stress and lowest-node probes of the regulator bench, generated and committed
 probes: venv
 	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc benches/regulator_nodelow.inc
