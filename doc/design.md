@@ -113,6 +113,61 @@ input inverters are not modelled); d_cosim's delay is 0.3 ns, about a kit flop's
 dac_bridges with 200 ps edges feed the kit's buffers on vddl (sg13g2_buf_1, buf_2 on cmpclk),
 whose outputs are the ports.
 
+## The logic's bench and reset test (benches/logic_tb.sv, benches/logic_reset_tb.sv)
+
+benches/logic.sh compiles both from rtl/cal_ctrl.sv with Icarus (`iverilog -g2012`) into the
+run's folder (build/logic for `make logic`) and runs them; the bench logic prints failures (row
+logic_bench) and reset_unknowns (row logic_reset). It has no corners: the RTL is zero-delay.
+
+The self-checking bench closes the SAR through a model of the analog side, in v1 - vd at the
+comparator's input: the first stage's offset vos; the trim DAC in offset binary, one code moving
+two of its 31 nA units from vd to v1, taken as 7.4 mV (one clock on 8.4 pF, Cm1's size; only the
+noise's ratio to it matters), so the balance is c* = 31.5 + vos / LSB and the range +-31.5 LSB; and
+the comparator, deciding at cmpclk's rise on that imbalance plus a seeded normal draw, its output 8
+ns later and held to its next rise. The noise is 0.074 mV (comparator_blk's worst resolution) or
+0.74 mV (the budget, half an LSB at 5 sigma). The SAR's one-sided end rounds down: it ends on the
+largest code below the balance, floor(c*), v1 left above vd by less than one LSB. With noise draws
+up to N LSB in a calibration it ends in [ceil(c* - N) - 1, ceil(c* + N) - 1]. A reference of the
+sequence as documented above (en through two flops, then ok and pg through two more; 2 clocks to
+settle, 3 a bit; ready after 4 high or 2 low samples of pg's second flop in the done state) steps
+at each rising edge, and every output is compared with it 1 ns later (t in the search, after run
+and in reset). Each check that fails counts once a case, with one line saying what.
+
+| case | what it sweeps |
+|---|---|
+| offset sweep | c* = k + 0.25 and k + 0.75 from -3.75 to 66.75, beyond the range both ways: 142 calibrations from en at spread phases; noise 0.074 mV |
+| random offsets | 200 seeded c* from -2 to 65; noise 0.74 mV |
+| ok | ok falling after each of the edges 0 to 34 after en (en's and ok's flops, settle, each bit's three clocks, run, ready's count, ready), low for no sample, 1, 2 and 5 samples; ok rising after each of the edges 0 to 8 after en |
+| en | en falling after each of the edges 0 to 36 after en, low for under a clock and for 3 clocks |
+| pg pulses | pg low for 0.9 us and for 1.1 us at 10 phases each, and for 2, 4 ... 12 samples; pg high for 3 to 5 samples while ready is low |
+| pg during a calibration | pg pulses of 2 samples during the search, pg rising at 31 points from the search into the done state |
+| pg held low through a restart | a restart by ok, then by en, with pg low; pg back 40 clocks later |
+| random | 1500 seeded actions: en, ok or pg low at random phases and lengths, a new offset while en is low; noise 0.74 mV |
+
+| check | fails when |
+|---|---|
+| run | run differs from the reference: it rises at the 24th rising edge after en with ok high, the 22nd after ok's return |
+| eq, cmpclk | eq is not high at steps 2 + 3j, or cmpclk at 4 + 3j, of the sequence |
+| trial | t in the search is not the decided bits with the trial bit set, each bit kept when cmp = 1 |
+| hold | t moves after run |
+| code | abs(code - c*), c* clamped to 0..63, exceeds 1 + N LSB |
+| rounding | code lies outside [ceil(c* - N) - 1, ceil(c* + N) - 1], clamped to 0..63 |
+| order | eq and cmpclk high together, either high with run, ready high with run low |
+| ready | ready differs from the reference: up 4 edges after pg's second flop in the done state, down after 2 low samples |
+| reset | an output is not 0 while en is low, or 1 ns after en falls |
+| edges | an output moves other than at clk's rise or en's fall |
+
+The reset test runs 32 copies of the logic, one for each mix of unknown inputs: clk running, x, z
+or stopped; cmp, ok and pg each x or z. All start from x, and en falls to 0 at 0.1 us. Every
+output bit of every copy is checked while en is low with those inputs (0.15, 2.15 and 5.15 us),
+with the inputs known and en still low, 1 ns after each of the 40 edges after en's release, and
+after en falls again as the inputs return to x or z. An unknown bit counts once a copy and stage.
+
+`signoff sim signoff/ldo.toml logic --corner tt` (RTL): failures = 0 over 835 calibrations,
+reset_unknowns = 0 over 15,040 bit checks. The planted fault tests/faults/ready_ok.patch (ready
+cleared outside the done state only, not as ok falls) gives failures = 4 on a patched copy run by
+hand: ready stays high for a clock after run falls, in the ok case and the random case.
+
 ## Sequence
 
 1. VIN alone: g held at vin and fb at vref; the bias starts and raises ok_h.
