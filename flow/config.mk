@@ -1,0 +1,36 @@
+here := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = cal_ctrl
+export PLATFORM    = ihp-sg13g2
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(here)/../rtl/cal_ctrl.sv
+export SDC_FILE           = $(here)/cal_ctrl.sdc
+# SDC_FILE is unset by the time POST_CTS_TCL runs
+export CAL_CTRL_SDC       = $(SDC_FILE)
+
+# repaired at both corners
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# 2100 um2 of cells after synthesis, 60% of it flops: a core of 69 by 68 um holds them at
+# 45%, with room for the tree and hold buffers. The platform's power ring takes 17.5 um on
+# each side. The core on the site's grid and the rows', 18 rows.
+export DIE_AREA      = 0 0 103.68 105.84
+export CORE_AREA     = 17.28 18.90 86.40 86.94
+export PLACE_DENSITY = 0.6
+
+# tracks on the cells' grid, and routing resources
+export MAKE_TRACKS   = $(here)/make_tracks.tcl
+export FASTROUTE_TCL = $(here)/fastroute.tcl
+
+# fanout of 8 holds on the clock too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# port budgets follow the built tree: the SDC is read again before repair
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(here)/post_cts.tcl
+
+# no decaps among the fillers, which go in after detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
