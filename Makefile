@@ -97,6 +97,11 @@ loopfit: venv core
 	for i in 100u 10m; do echo "== tt, iload $$i"; \
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
 
+# the logic's stock OpenROAD flow, timed at slow and fast
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 test: cosim check-probes unit core
 	st=0; signoff run $(CFG) || st=1; signoff run signoff/ea.toml || st=1; exit $$st
 
