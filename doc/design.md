@@ -173,3 +173,49 @@ transconductor ABCCBA with dummies, and their degeneration resistors sit between
 `make core` draws it into build/core/, adds the EXTBlock layer that Magic leaves off rppd
 (layout/extblock.py), and runs the project's own measurement of LU.b and wide-metal spacing
 (layout/rules.py), failing on any violation. `make core-plot` renders doc/ea_layout.png.
+
+## The logic's flow (flow/, make flow)
+
+`make flow` (flow/run.sh) runs OpenROAD-flow-scripts' stock flow ($FLOW_HOME, platform
+ihp-sg13g2) on rtl/cal_ctrl.sv, read by Yosys's read_slang, into build/flow, then times the
+final netlist with its extracted parasitics in OpenSTA, one corner loaded at a time (slow
+1.08 V 125 C, fast 1.32 V -40 C) with derates of 0.95 early and 1.05 late. It prints
+violations (the detailed router's report, its antenna check and the kit's KLayout deck by
+`make drc`), setup_slack_ns and hold_slack_ns, the worst of both corners, for the bench flow and
+the rows flow_violations, flow_setup and flow_hold; a missing report or figure fails it. The
+KLayout deck runs without its global density rules (its switch densityRules): they hold a whole
+chip with its fill, in 800 um windows, and a lone block without Activ or GatPoly fill fails each
+of its 15 density and coverage rules once. `make flow-plot` draws doc/cal_ctrl_layout.png.
+
+| setting (flow/config.mk) | value | why |
+|---|---|---|
+| CORNERS, HOLD_SLACK_MARGIN | slow fast, 0.1 ns | the flow repairs setup and hold at both corners, with a margin for extraction |
+| DIE_AREA, CORE_AREA | 103.68 x 105.84 um, core 69.12 x 68.04 um (18 rows) | 2100 um2 of cells after synthesis, 61% of it the 26 flops; 48% of the core after the tree and repair. The platform's TopMetal power ring takes 17.5 um on each side, more than half the die |
+| MAKE_TRACKS | Metal1 to Metal5 at 0.48 um in x, 0.42 um in y | the platform's tracks miss the cells' pins |
+| FASTROUTE_TCL | layer adjustment 0.3, Metal2 to Metal5 | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the library's fanout limit of 8 binds the clock tree too |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets count from the mean clock arrival at the registers (at_mean_arrival of /opt/signoff/sdc.tcl), known once the tree is built: the SDC is read again then, before repair |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decaps among fillers placed after detailed routing |
+| NUM_CORES | 2 | |
+
+| port (flow/cal_ctrl.sdc) | constraint | what the port sees |
+|---|---|---|
+| clk | 1000 ns, uncertainty 0.2 ns setup and 0.05 ns hold | a kit buffer (sg13g2_buf_1) |
+| en, ok, pg | input delay 0, no hold or removal check | asynchronous, into two flops each (en clears the first two): a whole cycle to the first flop |
+| cmp | 0.5 to 100 ns after the mean clock arrival, from an inv_1 | the comparator's latch, set within 8 ns of cmpclk rising at 2 mV overdrive (doc/crossings.md) and held to the next rise |
+| run, eq, cmpclk, t, ready | valid 0 to 10 ns after the mean clock arrival, 8 fF | a kit buffer on vddl (2.4 fF buf_1, 2.8 fF buf_2 on cmpclk) and about 50 um of wire; the analog benches see the outputs 0.3 ns after the edge |
+
+`make flow` (1 min 54 s with the picture, on 2 cores) and `signoff sim signoff/ldo.toml flow
+--corner tt` gave the same figures. 136 cells: 26 flops, 68 gates, 10 inverters, 5 clock buffers
+and 2 dummy clock loads, 25 buffers from repair (the 15 ports' buffers, 3 for hold), 2914 um of
+route. violations 0 (router 0, antenna nets 0, KLayout 0).
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack, ns | 9.203 | 9.556 |
+| hold slack, ns | 0.307 | 0.099 |
+
+The worst setup path is ready's flop to its port, against the outputs' 10 ns; the worst hold
+path is state[0] to state[3], at fast. The flow's own final report, with both corners in one
+session, gave 9.203 and 0.097 ns. Yosys recodes the sequencer one-hot and finds no latch and no
+problem in its check.
