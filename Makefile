@@ -97,10 +97,13 @@ loopfit: venv core
 	for i in 100u 10m; do echo "== tt, iload $$i"; \
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
 
-# the logic's stock OpenROAD flow, timed at slow and fast
-.PHONY: flow
+# the logic's stock OpenROAD flow, timed at slow and fast; the routed block's picture in doc/
+.PHONY: flow flow-plot
 flow:
 	bash flow/run.sh
+
+flow-plot: flow venv
+	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/cal_ctrl/base/6_final.gds doc/cal_ctrl_layout.png
 
 test: cosim check-probes unit core
 	st=0; signoff run $(CFG) || st=1; signoff run signoff/ea.toml || st=1; exit $$st

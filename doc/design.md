@@ -207,8 +207,10 @@ of its 15 density and coverage rules once. `make flow-plot` draws doc/cal_ctrl_l
 
 `make flow` (1 min 54 s with the picture, on 2 cores) and `signoff sim signoff/ldo.toml flow
 --corner tt` gave the same figures. 136 cells: 26 flops, 68 gates, 10 inverters, 5 clock buffers
-and 2 dummy clock loads, 25 buffers from repair (the 15 ports' buffers, 3 for hold), 2914 um of
-route. violations 0 (router 0, antenna nets 0, KLayout 0).
+and 2 dummy clock loads, 25 buffers from repair (14 at the ports, 8 in placement, and 3 delay
+cells for hold, one between the two flops of each synchroniser, where they take 0.6 ns at slow of
+the cycle that the first flop has to settle), 2914 um of route. violations 0 (router 0, antenna
+nets 0, KLayout 0).
 
 | figure | slow | fast |
 |---|---|---|
