@@ -27,7 +27,7 @@ orfs=(make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/
 
 # routing and DRC violations, from the flow's own reports
 [ -f "$rpt/5_route_drc.rpt" ] || fail "no 5_route_drc.rpt"
-route=$(grep -c '^violation type' "$rpt/5_route_drc.rpt" || true)
+route=$(grep -c 'violation type:' "$rpt/5_route_drc.rpt" || true)
 antenna=$(grep -o 'Found [0-9]* net violations' "$work/logs/ihp-sg13g2/cal_ctrl/base/5_2_route.log" \
   | tail -1 | grep -o '[0-9]*' || true)
 [[ $antenna =~ ^[0-9]+$ ]] || fail "no antenna count in 5_2_route.log"

@@ -205,8 +205,8 @@ of its 15 density and coverage rules once. `make flow-plot` draws doc/cal_ctrl_l
 | cmp | 0.5 to 100 ns after the mean clock arrival, from an inv_1 | the comparator's latch, set within 8 ns of cmpclk rising at 2 mV overdrive (doc/crossings.md) and held to the next rise |
 | run, eq, cmpclk, t, ready | valid 0 to 10 ns after the mean clock arrival, 8 fF | a kit buffer on vddl (2.4 fF buf_1, 2.8 fF buf_2 on cmpclk) and about 50 um of wire; the analog benches see the outputs 0.3 ns after the edge |
 
-`make flow` (1 min 54 s with the picture, on 2 cores) and `signoff sim signoff/ldo.toml flow
---corner tt` gave the same figures. 136 cells: 26 flops, 68 gates, 10 inverters, 5 clock buffers
+`make flow-plot` and `signoff sim signoff/ldo.toml flow --corner tt` (1 min 46 s on 2 cores)
+gave the same figures. 136 cells: 26 flops, 68 gates, 10 inverters, 5 clock buffers
 and 2 dummy clock loads, 25 buffers from repair (14 at the ports, 8 in placement, and 3 delay
 cells for hold, one between the two flops of each synchroniser, where they take 0.6 ns at slow of
 the cycle that the first flop has to settle), 2914 um of route. violations 0 (router 0, antenna
