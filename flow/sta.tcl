@@ -16,5 +16,11 @@ report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -violators
 
-puts "setup_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
-puts "hold_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+set setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
+set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
+# an unconstrained design reports an infinite slack
+if {abs($setup) > 1e3 || abs($hold) > 1e3} {
+  error "no constrained path at $corner"
+}
+puts "setup_slack_${corner}_ns = [format %.4f $setup]"
+puts "hold_slack_${corner}_ns = [format %.4f $hold]"
