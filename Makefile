@@ -108,6 +108,14 @@ datasheet: cosim venv core
 	signoff sim $(CFG) curves --corner tt
 	$(PYTHON) scripts/datasheet.py
 
+# the logic's stock OpenROAD flow, timed at slow and fast; the routed block's picture in doc/
+.PHONY: flow flow-plot
+flow:
+	bash flow/run.sh
+
+flow-plot: flow venv
+	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/cal_ctrl/base/6_final.gds doc/cal_ctrl_layout.png
+
 test: cosim check-probes unit core
 	st=0; signoff run $(CFG) || st=1; signoff run signoff/ea.toml || st=1; exit $$st
 
