@@ -4,7 +4,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
 
-.PHONY: all venv cosim probes check-probes unit rules core core-plot typ corners mismatch crossings loopfit test clean
+.PHONY: all venv cosim probes check-probes unit rules core core-plot typ corners mismatch crossings loopfit model-mc test clean
 
 all: cosim
 
@@ -96,6 +96,16 @@ loopfit: venv core
 	signoff sim $(CFG) loop --corner tt
 	for i in 100u 10m; do echo "== tt, iload $$i"; \
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
+
+# the model's trim and mismatch over 10,000 fixed-seed samples at each corner, from the model
+# bench's values there; outside CI
+MODELDIR := build/signoff/ldo.sim.model/spec/model
+model-mc: venv core
+	mkdir -p build/model-mc
+	for c in tt slow fast; do \
+	  signoff sim $(CFG) model --corner $$c || exit 1; \
+	  cp $(MODELDIR)/$$c/model.json build/model-mc/$$c.json || exit 1; done
+	$(PYTHON) -m model.mc build/model-mc/tt.json build/model-mc/slow.json build/model-mc/fast.json
 
 test: cosim check-probes unit core
 	st=0; signoff run $(CFG) || st=1; signoff run signoff/ea.toml || st=1; exit $$st
