@@ -146,6 +146,7 @@ at tt to 0.10, 1.01, 5.01 and 10.02 mA.
 | startup | bias_us, the worst of three cases: VIN at DC with the bias's nodes at their dead values under uic (timed from 0), a 1 ms ramp, and a dip to 0.3 V for 20 us and back (both timed from VIN at 90%); settled means a unit pb mirror's current within 10% of its final value |
 | ramp | vout_err_mv, okh_vin_v, ready_vin_v, code: en high through a 1 ms VIN ramp |
 | linestep | line10m_up_mv, line10m_down_mv, line100u_up_mv, line100u_down_mv: VOUT's peak deviation for VIN 1.6 to 2.2 V and back, 1 us edges (printed, not bound) |
+| model (command: model/bench.py, its own decks of the whole regulator, ea extracted) | noise_err_pct, noise_model_uvrms, noise_transistors_uvrms (10 mA); the model's pm_100u_deg, gm_100u_db, fc_100u_mhz and the same at 10m |
 
 Block benches, run while designing and at the crossings (`make crossings`):
 
@@ -173,3 +174,94 @@ transconductor ABCCBA with dummies, and their degeneration resistors sit between
 `make core` draws it into build/core/, adds the EXTBlock layer that Magic leaves off rppd
 (layout/extblock.py), and runs the project's own measurement of LU.b and wide-metal spacing
 (layout/rules.py), failing on any violation. `make core-plot` renders doc/ea_layout.png.
+
+## The model (model/)
+
+model/loop.py is the loop of Section III of "A Multistage Nested-Loops Stabilized Operational
+Amplifier" (eqs. 1 to 4) written for this regulator: node equations at v1, g and vout, with Cm1
+from vout to v1, Cm2 from vout to g, the feedforward from v1 to vout, the pass device from g to
+vout, and the 100 pF and the load at vout. Three parts of this circuit are added to it: half of
+stage 1's signal reaches v1 through the mirror, whose diode vd has a pole of its own; fb reaches g
+through vd, since stage 2's sink is gated by vd; and fb is a node of its own, the divider's tap
+(beta = 1/2) against fb's capacitance. From these it gives the loop gain, its poles and zeros, the
+phase and gain margins, the crossover, and VOUT's noise density and its integral from 10 Hz to
+100 kHz, each noise current taken through its own transfer to vout and the sources as
+uncorrelated.
+
+The model bench (model/bench.py, `signoff sim signoff/ldo.toml model --corner C`) writes its own
+decks of the whole regulator with ea extracted: closed at 0.1 and 10 mA for the operating point,
+then with fb, v1, g and vout held at those levels by voltage sources. An .ac from each source in
+turn gives the admittances Y(k, j) among the four ports, a current into vd gives the mirror, and a
+.noise of each source's current gives each port's short-circuit noise. At 10 mA the closed deck
+also runs the transistors' own .noise of VOUT, and noise_err_pct compares the two integrals.
+
+| value | what | from | tt, 0.1 / 10 mA |
+|---|---|---|---|
+| gm1 | stage 1, current into v1 per volt at fb | -Re Y(v1, fb) at 10 Hz | 106.4 / 106.4 uS |
+| g1, c1 | v1's own conductance and capacitance, Cm1 aside | Y(v1, v1) | 1/0.724 MOhm, 3.21 pF |
+| gm2 | stage 2, current into g per volt at v1 | -Re Y(g, v1) | 31.5 / 31.7 uS |
+| gm2f | fb to g, through vd and stage 2's sink | -Re Y(g, fb) | 44.2 / 44.1 uS |
+| g2, c2 | g's own conductance and capacitance (the pass device's gate), Cm2 aside | Y(g, g) | 1/11.9 and 1/16.5 MOhm; 1.46 / 1.87 pF |
+| gmp | the pass device | Re Y(vout, g) | 2.81 / 34.7 mS |
+| gmf | the feedforward | Re Y(vout, v1) | 446 / 445 uS |
+| gl, cl | at vout: the load, the pass device's and the divider's conductance; 100 pF and the rest, Cm1 and Cm2 aside | Y(vout, vout) | 1/9191 and 1/99.8 Ohm; 100.3 / 100.7 pF |
+| cm1, cm2 | the Miller capacitors (Cm2 with the pass device's Cgd) | -Im Y(v1, vout) / w, -Im Y(g, vout) / w at 10 kHz | 8.46 pF; 6.52 / 6.57 pF |
+| gmn, cvd | the mirror's diode vd | vd's admittance, a current injected there | 39.0 uS, 1.14 pF |
+| gfb, cfb | fb's conductance to the divider, and fb's capacitance | Y(fb, fb) | 19.9 uS, 0.325 pF |
+| beta | the divider | its drawn ratio, 1/2 (the ports give 0.49999) | |
+| i1, i2, io, ifb | short-circuit noise currents at v1, g, vout, fb (10 mA) | .noise of each holding source's current | |
+
+Each run prints the values and the poles and zeros into its command.log and writes them to
+model.json in its folder. At tt, 0.1 mA the model's poles are at 2.6 Hz, 0.56, 3.6, 5.4 (the
+mirror) and 9.7 MHz (the divider), its zeros at 0.78 MHz and 26 MHz in the left half-plane and
+18 MHz in the right; at 10 mA the poles are at 14 Hz, 0.42, 5.4, 9.7 and 56 MHz, the zeros at
+0.95 and 71 MHz (left) and 64 MHz (right).
+
+Runs of `signoff sim signoff/ldo.toml model --corner C` (ea extracted, the other blocks
+schematic) beside the loop bench (`signoff sim signoff/ldo.toml loop --corner tt`, extracted-core
+transistors) and the noise figures of the same model runs; the loop bench's slow and fast figures
+are those of the README's CI run:
+
+| figure, 0.1 / 10 mA | tt | slow | fast |
+|---|---|---|---|
+| noise at 10 mA, model, uVrms | 39.78 | 37.77 | 41.98 |
+| noise at 10 mA, transistors (the model bench's own .noise), uVrms | 40.06 | 38.00 | 42.32 |
+| noise_err_pct (row model_noise, at most 20) | 0.69 | 0.60 | 0.80 |
+| phase margin, model, deg | 55.1 / 56.3 | 58.1 / 55.3 | 50.4 / 55.0 |
+| phase margin, loop bench, extracted-core transistors, deg | 54.9 / 56.2 | 58.7 / 55.8 (CI) | 49.4 / 54.3 (CI) |
+| gain margin, model, dB | 15.5 / 27.3 | 17.0 / 29.6 | 13.4 / 24.8 |
+| gain margin, loop bench, extracted-core transistors, dB | 16.4 / 28.1 | 18.5 / 30.6 (CI) | 13.6 / 25.6 (CI) |
+| crossover, model, MHz | 0.787 / 0.642 | 0.643 / 0.499 | 0.989 / 0.809 |
+| crossover, loop bench, extracted-core transistors, MHz | 0.793 / 0.647 | | |
+
+Without the mirror's pole and the divider's the model's margin at tt would read 65.6 / 64.5 deg;
+at 0.1 mA the divider's pole costs 4.5 deg of it and the mirror's 6 deg.
+
+### Trim and mismatch (model/trim.py, make model-mc)
+
+VOUT's error after trim, from three parts. Stage 1's offset: the pair's and the mirror's delvto
+(2.2 mV um for the lv PMOS over the pair's 40 um2, 3.9 mV um for the lv NMOS over the mirror's 24
+um2, from the kit's sg13g2_moslv_mismatch.lib), the mirror's referred to fb by gmn / gm1. The
+trim's quantisation: the balancing code is 31.5 plus twice the offset over the step at VOUT; the
+successive approximation of rtl/cal_ctrl.sv keeps a trial bit while v1 is above vd, so it ends on
+the largest code at or below the balancing one and VOUT lies up to one step low, never high (and
+the code sticks at 0 and 63). The step is 1.2 mV at tt, as the regulator bench has it; at slow and
+fast it is scaled by the model's own dac unit current over gm1 (4 Iu / gm1 is the step at VOUT;
+the model's own figure at tt is 1.12 mV). The divider's ratio: each rppd unit of ip/divider.spice
+drawn alone, with the kit's 1.5 % um on sheet resistance over sqrt(W L) and 0.01 um^1.5 on width
+and length (resistors_mod_mismatch.lib, scaled as r3_cmc scales them), the contacts fixed.
+`make model-mc` runs the model bench at tt, slow and fast and then `python -m model.mc` over their
+model.json, 10,000 samples with seed 1 at each corner:
+
+| figure (model, 10,000 samples, seed 1), mV | tt | slow | fast |
+|---|---|---|---|
+| the dac's step at VOUT | 1.20 | 0.97 | 1.51 |
+| stage 1's offset at fb, 3 sigma | 1.90 | 1.94 | 1.84 |
+| left by the trim: worst / 3 sigma | -1.20 / 1.04 | -0.97 / 0.84 | -1.51 / 1.31 |
+| divider: worst / 3 sigma | -3.08 / 2.33 | -3.08 / 2.33 | -3.08 / 2.33 |
+| VOUT's error: mean / worst / 3 sigma | -0.60 / -3.57 / 2.53 | -0.48 / -3.43 / 2.49 | -0.75 / -3.87 / 2.67 |
+
+The divider's 2.3 mV at 3 sigma is more than the 1.8 mV that the architecture's budget of the
+trimmed error gives it; the worst sample stays under 4 mV, within the 8 mV of vout_trimmed. Not in
+the model: the comparator's offset and kickback, the dac's own
+mismatch, stage 2's offset, leakage.
