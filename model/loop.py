@@ -126,7 +126,7 @@ def _band(p):
 
 
 def _first_fall(x, y, level):
-    """Indices where y first falls through level along x."""
+    """The neighbouring x between which y first falls through level."""
     k = np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
     return None if len(k) == 0 else (x[k[0]], x[k[0] + 1])
 

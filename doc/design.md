@@ -234,8 +234,9 @@ are those of the README's CI run:
 | crossover, model, MHz | 0.787 / 0.642 | 0.643 / 0.499 | 0.989 / 0.809 |
 | crossover, loop bench, extracted-core transistors, MHz | 0.793 / 0.647 | | |
 
-Without the mirror's pole and the divider's the model's margin at tt would read 65.6 / 64.5 deg;
-at 0.1 mA the divider's pole costs 4.5 deg of it and the mirror's 6 deg.
+The model without the mirror's pole and the divider's, on the same tt values (a development run,
+not kept), read 65.6 / 64.5 deg; at 0.1 mA the divider's pole costs 4.5 deg of it and the
+mirror's 6 deg.
 
 ### Trim and mismatch (model/trim.py, make model-mc)
 
