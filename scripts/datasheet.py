@@ -297,9 +297,7 @@ def main():
     verdict, when, commit, changed = run_identity()
     model = {}
     for c in CORNERS:
-        p = f"{RUN}/spec/model/{c}/run.log"
-        if os.path.exists(p):
-            model[c] = printed(p)
+        model[c] = printed(f"{RUN}/spec/model/{c}/run.log")
     made = plots(doc)
     curves = printed(need(f"{CURVES}/run.log"))
 
@@ -355,6 +353,9 @@ def main():
             w.append(f"| {n} | " + " | ".join(fmt(model[c][n]) if n in model[c] else "–"
                                                for c in model) + " |")
         w.append("")
+    w.append("VOUT's error after trim over 10,000 samples of the model (trim quantisation, the "
+             "divider's and the first stage's mismatch) is a longer run than CI's, `make "
+             "model-mc`; doc/design.md (\"Trim and mismatch\") has its last figures and run.\n")
     w.append("## Curves\n")
     w.append(f"DC curves from `signoff sim {CFG} curves --corner tt` (made by `make datasheet` on "
              f"commit {commit}; extracted core, static controls with code 32, untrimmed): VOUT "
@@ -365,6 +366,9 @@ def main():
         w.append(f"{png}: {what} ({v}).\n")
     w.append("![the drawn core, ea](ea_layout.png)\n")
     w.append("ea_layout.png: the drawn error amplifier (`make core-plot`).\n")
+    w.append("![the routed logic, cal_ctrl](cal_ctrl_layout.png)\n")
+    w.append("cal_ctrl_layout.png: the calibration logic after the stock OpenROAD flow "
+             "(`make flow-plot`).\n")
     open(OUT, "w").write("\n".join(w))
     readme_table(table, commit, when)
     print(f"datasheet: wrote {OUT} and {len(made)} plots from the run of {when}")

@@ -29,106 +29,81 @@ sim/cal_ctrl.spice), the benches in benches/ (plain ngspice decks).
 
 ## Results
 
-The figures are from `signoff run signoff/ldo.toml` as CI runs it (`.ci/run` on a clean clone,
-2026-12-25, 15 min 51 s on 8 cores; reports in build/signoff/ldo/): the error amplifier ea
-extracted from its drawn layout (Magic, capacitance only), every other block as its transistor
-schematic, the logic through d_cosim. Corners: tt (1.8 V, 27 C), slow (ss, 1.6 V, -20 C,
-res/cap wcs, VDDL 1.14 V), fast (ff, 2.2 V, 85 C, res/cap bcs, VDDL 1.26 V); "mismatch" is the
-fixed-seed run of 10 samples at tt.
+The table is the datasheet's (doc/datasheet.md, written by `make datasheet` from the last
+`signoff run signoff/ldo.toml`, here CI's; it has the pins, the sequence, the model's figures and
+the plots). View "extracted core": the error amplifier ea extracted from its drawn layout (Magic,
+capacitance only) and every other block as its transistor schematic, the logic through d_cosim;
+"model": the Python model of the loop (model/); "RTL": the logic in Icarus; "routed": the logic
+after the stock OpenROAD flow. Corners: tt (1.8 V, 27 C), slow (ss, 1.6 V, -20 C, res/cap wcs,
+VDDL 1.14 V), fast (ff, 2.2 V, 85 C, res/cap bcs, VDDL 1.26 V); samples are the fixed-seed
+mismatch run at tt.
 
 <!-- datasheet table, by make datasheet -->
-From the run of 2026-12-25 11:26 UTC on commit 3d9d079 (doc/datasheet.md says more):
-
-| row | what | limit | tt | slow | fast | view | status |
-|---|---|---|---|---|---|---|---|
-| noise | output noise, 10 Hz to 100 kHz at 10 mA, from .noise with the extracted core | ≤ 90 uVrms | 40.06 | 38 | 42.32 | extracted core | met |
-| vout_trimmed | \|VOUT - 1.2 V\| after trim at 1 mA, with the calibration logic acting | ≤ 8 mV | 0.555 | 0.45 | 0.67 | extracted core | met |
-| vout_trimmed_mismatch | \|VOUT - 1.2 V\| after trim at 1 mA, every sample of a fixed-seed mismatch run | ≤ 8 mV | 0.073 to 1.771 (10 samples) | – | – | extracted core | met |
-| phase_margin, iload=100u | loop phase margin at 0.1 and 10 mA, extracted core | ≥ 45 deg | 54.89 | 58.67 | 49.43 | extracted core | met |
-| phase_margin, iload=10m | loop phase margin at 0.1 and 10 mA, extracted core | ≥ 45 deg | 56.25 | 55.8 | 54.25 | extracted core | met |
-| gain_margin, iload=100u | loop gain margin at 0.1 and 10 mA, extracted core | ≥ 10 dB | 16.4 | 18.5 | 13.62 | extracted core | met |
-| gain_margin, iload=10m | loop gain margin at 0.1 and 10 mA, extracted core | ≥ 10 dB | 28.15 | 30.64 | 25.59 | extracted core | met |
-| dropout | VIN - VOUT where VOUT is 1% low, at 10 mA | ≤ 300 mV | – | 187.9 | – | extracted core | met |
-| load_step | worst VOUT excursion for load steps 0.1 to 5 mA and back, 1 us edges | ≤ 150 mV | 116 | 115.9 | 117.6 | extracted core | met |
-| load_step_settle | worst \|VOUT - 1.2 V\| from 10 us after each step edge to the end of its plateau | ≤ 1 % | 0.04717 | 0.03825 | 0.05742 | extracted core | met |
-| ready | enable to calibrated and VOUT within 1% | ≤ 60 us | 32.01 | 33 | 31 | extracted core | met |
-| quiescent | input current less load current, plus the 1.2 V supply's current, at 0.1 mA load | ≤ 120 uA | 89.71 | – | – | extracted core | met |
-| psrr_10k (stretch) | rejection of VIN ripple at 10 kHz, 10 mA | ≥ 40 dB | 69.6 | 63.85 | 72.63 | extracted core | met (stretch) |
-| noise_stretch (stretch) | output noise, 10 Hz to 100 kHz at 10 mA | ≤ 60 uVrms | 40.06 | 38 | 42.32 | extracted core | met (stretch) |
-| tail_saturated, vdd=1.5 | first-stage tail: V_SD less its saturation voltage | ≥ 0 mV | – | 309.6 | – | extracted core | met |
-| lv_stress | highest voltage between any two terminals of any sg13_lv device, through the whole run | ≤ 1.3 V | 1.251 | 1.237 | 1.291 | extracted core | met |
-| regulates_typical | worst \|VOUT - 1.2 V\| at the end of each load plateau, through enable, calibration and steps | ≤ 1 % | 0.04783 | – | – | extracted core | met |
-| regulates | worst \|VOUT - 1.2 V\| at the end of each load plateau, through enable, calibration and steps | ≤ 1 % | 0.04783 | 0.04033 | 0.05833 | extracted core | met |
-| bias_startup | from VIN reaching 90% to the bias current within 10% of its final value | ≤ 10 us | 0.986 | 1.074 | 0.9385 | extracted core | met |
-| model_noise | integrated noise of the model against the transistors' .noise, same corner | ≤ 20 % | – | – | – | model | not measured |
-| logic_bench | failed checks of the self-checking bench around the model | ≤ 0 | – | – | – | RTL | not measured |
-| logic_reset | outputs unknown after reset in Icarus | ≤ 0 | – | – | – | RTL | not measured |
-| flow_violations | routing and DRC violations of the logic's stock flow | ≤ 0 | – | – | – | routed | not measured |
-| flow_setup | worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | – | – | – | routed | not measured |
-| flow_hold | worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | – | – | – | routed | not measured |
-| vout_trimmed_slow_ramp | \|VOUT - 1.2 V\| at 1 mA after a calibration that ran during a slow VIN ramp | ≤ 8 mV | 0.073 to 1.77 (10 samples) | – | – | extracted core | met |
-| ready_after_vin | VIN when ready first rises: ready may not rise before VIN can hold VOUT at 1.2 V | ≥ 1.2 V | 1.262 to 1.3 (10 samples) | – | – | extracted core | met |
-| node_low | lowest voltage of any node of the IP through the whole run | ≥ -0.3 V | -0.1321 | -0.1367 | -0.1597 | extracted core | met |
-| vout_at_ready | \|VOUT - 1.2 V\| when ready first rises: ready says calibrated and VOUT in band | ≤ 12 mV | 0.555 | 0.45 | 0.669 | extracted core | met |
-| ready_through_steps | ready's lowest level over the scored load steps (130-140 and 160-170 us), as a fraction of vddl | ≥ 0.5 vddl | 1 | 1 | 1 | extracted core | met |
-| ready_dip_fall | ready's fall in the VIN dip after VOUT first falls below 1.164 V (999 if ready never falls) | ≤ 5 us | 3.914 | 3.843 | 3.956 | extracted core | met |
-| ready_back | ready's rise after VOUT's last return above 1.164 V from the dip (999 if ready never rises) | ≤ 10 us | 4.656 | 5.696 | 4.558 | extracted core | met |
-| vout_peak_dip | VOUT's peak after the VIN dip to 1.3 V and its return in 1 us, at 10 mA | ≤ 1.26 V | 1.306 | 1.285 | 1.335 | extracted core | missed |
 <!-- end of datasheet table -->
 
 Not met: vout_peak_dip at every corner, on signoff/pending with three recorded attempts
-(doc/failures.md); before them the peak was 1.457 V at fast. Printed, not bound: the code found
-(31 at every corner; 29 to 33 over the mismatch run) and the untrimmed offset at VOUT it implies
-((code - 31.5) times 1.2 mV a code: -0.6 mV at every corner, -3.0 to +1.8 mV over the mismatch
-run), the 0.1 -> 10 mA edge's dip (67 mV at
-each corner), the plateaus' load currents (0.102, 1.008, 5.015, 10.017 mA at tt), ok's lowest
-level in the dip (at vddl: ok stays high, the trim is not rerun). The line step of the linestep
-bench (VIN 1.6 -> 2.2 -> 1.6 V, 1 us edges; `make corners` prints it at tt, slow and fast) moved
-VOUT by 67 / 77 mV at 10 mA and 66 / 86 mV at 0.1 mA (up / down; `signoff sim signoff/ldo.toml
-linestep --corner tt`, same circuit, ea extracted; not bound).
+(doc/failures.md); before them the peak was 1.457 V at fast.
 
-The drawn core: `signoff run signoff/ea.toml` (the same CI run) ends in SIGNOFF PASS: DRC clean,
-LVS match (44 devices), 30,225 um2, and ea's own row, the phase margin of ea with the pass device
-and divider at 0.1 mA, met at every corner. The project's own measurement of LU.b and the
-wide-metal spacing (layout/rules.py) finds no violation in it. Both planted faults are caught:
-the start-up injector's gate on nb (row bias_startup) and the hv NMOS group drawn without its
-ring (LU.b, make core).
+The model (doc/design.md, "The model") takes each stage's values from admittances and .noise at
+ea's ports in the whole regulator at the corner, and agrees with the transistors' own .noise
+within 1% at every corner; its phase margin is within about 1 degree of the loop bench's. Over
+10,000 fixed-seed samples (`make model-mc`, model, outside CI) VOUT's error after trim is at
+worst -3.6 / -3.4 / -3.9 mV at tt / slow / fast, 2.5 / 2.5 / 2.7 mV at 3 sigma, most of it the
+divider's mismatch.
 
-The model, the logic's bench and reset test, the logic's flow and the datasheet are not built
-yet; signoff/pending lists them, and CI prints that list. The crossings of the corners are run
-outside CI (`make crossings`) and recorded in doc/crossings.md.
+The logic's self-checking bench (benches/logic_tb.sv) closes the SAR through a model of the offset,
+the trim DAC and a noisy comparator, over 835 calibrations with ok, en and pg toggled at every
+step, and its reset test checks every output bit of 32 copies with unknown inputs. The stock
+OpenROAD flow of cal_ctrl (flow/run.sh, `make flow`) routes 136 cells on a 104 by 106 um die and
+times it at slow and fast with a 5% derate. Its KLayout deck runs without the kit's global density
+rules (800 um windows over a chip with its fill): this block alone, with no Activ or GatPoly fill,
+meets none of the 15 and is counted without them; doc/design.md says so with the settings.
+
+Four planted faults, each caught: the start-up injector's gate on nb (row bias_startup), Cm1
+drawn and netlisted at 45 um a side (row phase_margin; the model's phase margin falls with it,
+55.1 to 27.8 deg at tt, 0.1 mA), ready not cleared as ok falls (row logic_bench), and the hv NMOS
+group drawn without its ring (LU.b, make core, in signoff/ea.toml).
+
+The drawn core: `signoff run signoff/ea.toml` ends in SIGNOFF PASS: DRC clean, LVS match (44
+devices), and ea's own row, the phase margin of ea with the pass device and divider at 0.1 mA,
+met at every corner. The project's own measurement of LU.b and the wide-metal spacing
+(layout/rules.py) finds no violation in it. The crossings of the corners are run outside CI
+(`make crossings`) and recorded in doc/crossings.md.
 
 ![the regulator bench at tt](doc/typ.png)
 
-doc/typ.png: the regulator bench at tt (ea extracted, other blocks schematic), from the CI run's
-clone by `make typ` (scripts/plot_typ.py). doc/ea_layout.png: the drawn ea, by `make core-plot`.
+doc/typ.png: the regulator bench at tt, from the run of the table. The datasheet has the load
+steps, the loop gain, the noise density, the DC curves and the layouts.
 
 ![the drawn ea](doc/ea_layout.png)
 
 ## Commands
 
-    make typ     # the whole regulator bench at tt, and its plot doc/typ.png (it draws the core
-                 # first; it exits non-zero while a row is missed at tt, today vout_peak_dip)
-    make test    # the logic's d_cosim object, the project's own tests, the drawn core, then
-                 # signoff run on signoff/ldo.toml and signoff/ea.toml (what .ci/run runs)
+    make datasheet  # doc/datasheet.md and its plots from the last signoff run (one is made
+                    # first where there is none), with the DC curves at tt
+    make test       # the logic's d_cosim object, the project's own tests, the drawn core, then
+                    # signoff run on signoff/ldo.toml and signoff/ea.toml (what .ci/run runs)
 
-Also: `make corners` (the regulator bench at slow and fast, the line step at every corner),
-`make mismatch` (over 10 samples at tt), `make crossings` (each block's bench at the crossings of
-the ranges, doc/crossings.md), `make core` (draw ea, check LU.b and wide-metal spacing),
-`make core-plot`, `make loopfit` (the poles and zeros of the loop gain at tt). The targets build
-the pinned Python they need (requirements.txt) in build/venv, installing python3-venv where it is
-missing.
+Also: `make typ` (the regulator bench at tt and doc/typ.png; it exits non-zero while a row is
+missed at tt, today vout_peak_dip), `make corners` (the regulator bench at slow and fast, the line
+step at every corner), `make mismatch` (10 samples at tt), `make crossings`, `make core` (draw
+ea, check LU.b and wide-metal spacing), `make core-plot`, `make loopfit` (poles and zeros of the
+loop gain at tt), `make model-mc` (the model's 10,000 samples at each corner), `make logic` (the
+logic's bench and reset test), `make flow` and `make flow-plot` (the logic's OpenROAD flow and its
+picture). The targets build the pinned Python they need (requirements.txt) in build/venv,
+installing python3-venv where it is missing.
 
 The project needs `signoff`, its sign-off tool, with ngspice (with d_cosim and Icarus's
-ivlng.so), Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT. The last
-line that `signoff run` prints is its verdict: only SIGNOFF PASS is signed off. Today
-signoff/ldo.toml ends in SIGNOFF OPEN while rows and parts stand on signoff/pending, and
-signoff/ea.toml in SIGNOFF PASS.
+ivlng.so), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME and Yosys, and the IHP SG13G2 kit under $PDK_ROOT. The last line that `signoff run`
+prints is its verdict: only SIGNOFF PASS is signed off. signoff/ldo.toml ends in SIGNOFF OPEN
+while vout_peak_dip stands on signoff/pending, and signoff/ea.toml in SIGNOFF PASS.
 
 ## Documents
 
-- doc/design.md: blocks, ports, bias conventions, power-good, the logic, the sequence, the
-  benches and the drawn core.
+- doc/datasheet.md: the datasheet (generated by `make datasheet`).
+- doc/design.md: blocks, ports, bias conventions, power-good, the logic with its bench and flow,
+  the sequence, the benches, the drawn core and the model.
 - doc/design_review.rst: every review finding (the plan's, the first circuit's, power-good's),
   its fix and the test or run that covers it.
 - doc/failures.md: each design failure met, with cause and fix, and the attempts on missed rows.

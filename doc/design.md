@@ -341,6 +341,12 @@ The model without the mirror's pole and the divider's, on the same tt values (a 
 not kept), read 65.6 / 64.5 deg; at 0.1 mA the divider's pole costs 4.5 deg of it and the
 mirror's 6 deg.
 
+The planted fault cm1_small (tests/faults/cm1_small.patch: Cm1 netlisted and drawn at 45 um a
+side, about 3.0 pF, in place of 75 um) moves the model and the transistors together. On a patched
+copy with its core redrawn, at tt, 0.1 / 10 mA: the model bench gives a phase margin of 27.8 /
+32.2 deg (noise_err_pct 0.82) and the loop bench 27.2 / 31.5 deg; signoff's fault run (`signoff
+run signoff/ldo.toml --only faults`) failed phase_margin at 22.0 deg (fast, 0.1 mA).
+
 ### Trim and mismatch (model/trim.py, make model-mc)
 
 VOUT's error after trim, from three parts. Stage 1's offset: the pair's and the mirror's delvto
