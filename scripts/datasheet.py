@@ -17,6 +17,8 @@ RUN = "build/signoff/ldo"
 CURVES = "build/signoff/ldo.sim.curves/spec/curves/tt"
 OUT = "doc/datasheet.md"
 CORNERS = ["tt", "slow", "fast"]
+BESIDE = {"pm_100u_deg": ("phase_margin", "iload=100u"), "pm_10m_deg": ("phase_margin", "iload=10m"),
+          "gm_100u_db": ("gain_margin", "iload=100u"), "gm_10m_db": ("gain_margin", "iload=10m")}
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -69,7 +71,9 @@ def values():
 def printed(path):
     """The 'name = number' lines of a run's log."""
     out = {}
-    for line in open(need(path)).read().splitlines():
+    with open(need(path)) as f:
+        text = f.read()
+    for line in text.splitlines():
         m = LINE.match(line.strip())
         if m:
             try:
@@ -155,6 +159,8 @@ def row_lines(spec, status, figs):
                 cells.append(f"{fmt(min(vs))} to {fmt(max(vs))} ({len(vs)} samples)")
             else:
                 cells.append(fmt(worst(spec, vs)))
+        if view(spec["figure"]) in ("RTL", "routed"):
+            cells = [cells[0] + " (no corner)"] + cells[1:]
         out.append(f"| {label} | {spec.get('about', '')} | {limit_text(spec)} | "
                    + " | ".join(cells) + f" | {view(spec['figure'])} | {status} |")
     return out
@@ -297,7 +303,7 @@ def main():
     verdict, when, commit, changed = run_identity()
     model = {}
     for c in CORNERS:
-        model[c] = printed(f"{RUN}/spec/model/{c}/run.log")
+        model[c] = printed(f"{RUN}/spec/model/{c}/command.log")
     made = plots(doc)
     curves = printed(need(f"{CURVES}/run.log"))
 
@@ -352,7 +358,24 @@ def main():
         for n in names:
             w.append(f"| {n} | " + " | ".join(fmt(model[c][n]) if n in model[c] else "–"
                                                for c in model) + " |")
+            if n in BESIDE:
+                row, cond = BESIDE[n]
+                got = {w_.split()[0]: v for w_, v, _ in vals.get(row, [])
+                       if w_.endswith(cond)}
+                w.append(f"| {n}, loop bench (extracted core) | "
+                         + " | ".join(fmt(got[c]) if c in got else "–" for c in model) + " |")
         w.append("")
+    flow = printed(f"{RUN}/spec/flow/tt/command.log")
+    w.append("## The logic's flow\n")
+    w.append("The stock OpenROAD flow of cal_ctrl (flow/run.sh), from the same run (view: routed, "
+             "with the flow's extracted parasitics; OpenSTA one corner at a time, 5% derate). The "
+             "KLayout deck runs without the kit's global density rules, which hold a whole chip "
+             "with its fill (doc/design.md).\n")
+    w.append("| figure | value |")
+    w.append("|---|---|")
+    for n, v in flow.items():
+        w.append(f"| {n} | {fmt(v)} |")
+    w.append("")
     w.append("VOUT's error after trim over 10,000 samples of the model (trim quantisation, the "
              "divider's and the first stage's mismatch) is a longer run than CI's, `make "
              "model-mc`; doc/design.md (\"Trim and mismatch\") has its last figures and run.\n")

@@ -39,6 +39,43 @@ VDDL 1.14 V), fast (ff, 2.2 V, 85 C, res/cap bcs, VDDL 1.26 V); samples are the 
 mismatch run at tt.
 
 <!-- datasheet table, by make datasheet -->
+From the run of 2026-12-25 12:13 UTC on commit 78cb823 (doc/datasheet.md says more):
+
+| row | what | limit | tt | slow | fast | view | status |
+|---|---|---|---|---|---|---|---|
+| noise | output noise, 10 Hz to 100 kHz at 10 mA, from .noise with the extracted core | ≤ 90 uVrms | 40.06 | 38 | 42.32 | extracted core | met |
+| vout_trimmed | \|VOUT - 1.2 V\| after trim at 1 mA, with the calibration logic acting | ≤ 8 mV | 0.555 | 0.45 | 0.67 | extracted core | met |
+| vout_trimmed_mismatch | \|VOUT - 1.2 V\| after trim at 1 mA, every sample of a fixed-seed mismatch run | ≤ 8 mV | 0.073 to 1.771 (10 samples) | – | – | extracted core | met |
+| phase_margin, iload=100u | loop phase margin at 0.1 and 10 mA, extracted core | ≥ 45 deg | 54.89 | 58.67 | 49.43 | extracted core | met |
+| phase_margin, iload=10m | loop phase margin at 0.1 and 10 mA, extracted core | ≥ 45 deg | 56.25 | 55.8 | 54.25 | extracted core | met |
+| gain_margin, iload=100u | loop gain margin at 0.1 and 10 mA, extracted core | ≥ 10 dB | 16.4 | 18.5 | 13.62 | extracted core | met |
+| gain_margin, iload=10m | loop gain margin at 0.1 and 10 mA, extracted core | ≥ 10 dB | 28.15 | 30.64 | 25.59 | extracted core | met |
+| dropout | VIN - VOUT where VOUT is 1% low, at 10 mA | ≤ 300 mV | – | 187.9 | – | extracted core | met |
+| load_step | worst VOUT excursion for load steps 0.1 to 5 mA and back, 1 us edges | ≤ 150 mV | 116 | 115.9 | 117.6 | extracted core | met |
+| load_step_settle | worst \|VOUT - 1.2 V\| from 10 us after each step edge to the end of its plateau | ≤ 1 % | 0.04717 | 0.03825 | 0.05742 | extracted core | met |
+| ready | enable to calibrated and VOUT within 1% | ≤ 60 us | 32.01 | 33 | 31 | extracted core | met |
+| quiescent | input current less load current, plus the 1.2 V supply's current, at 0.1 mA load | ≤ 120 uA | 89.71 | – | – | extracted core | met |
+| psrr_10k (stretch) | rejection of VIN ripple at 10 kHz, 10 mA | ≥ 40 dB | 69.6 | 63.85 | 72.63 | extracted core | met (stretch) |
+| noise_stretch (stretch) | output noise, 10 Hz to 100 kHz at 10 mA | ≤ 60 uVrms | 40.06 | 38 | 42.32 | extracted core | met (stretch) |
+| tail_saturated, vdd=1.5 | first-stage tail: V_SD less its saturation voltage | ≥ 0 mV | – | 309.6 | – | extracted core | met |
+| lv_stress | highest voltage between any two terminals of any sg13_lv device, through the whole run | ≤ 1.3 V | 1.251 | 1.237 | 1.291 | extracted core | met |
+| regulates_typical | worst \|VOUT - 1.2 V\| at the end of each load plateau, through enable, calibration and steps | ≤ 1 % | 0.04783 | – | – | extracted core | met |
+| regulates | worst \|VOUT - 1.2 V\| at the end of each load plateau, through enable, calibration and steps | ≤ 1 % | 0.04783 | 0.04033 | 0.05833 | extracted core | met |
+| bias_startup | from VIN reaching 90% to the bias current within 10% of its final value | ≤ 10 us | 0.986 | 1.074 | 0.9385 | extracted core | met |
+| model_noise | integrated noise of the model against the transistors' .noise, same corner | ≤ 20 % | 0.6895 | 0.5981 | 0.797 | model | met |
+| logic_bench | failed checks of the self-checking bench around the model | ≤ 0 | 0 (no corner) | – | – | RTL | met |
+| logic_reset | outputs unknown after reset in Icarus | ≤ 0 | 0 (no corner) | – | – | RTL | met |
+| flow_violations | routing and DRC violations of the logic's stock flow | ≤ 0 | 0 (no corner) | – | – | routed | met |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 9.203 (no corner) | – | – | routed | met |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.0992 (no corner) | – | – | routed | met |
+| vout_trimmed_slow_ramp | \|VOUT - 1.2 V\| at 1 mA after a calibration that ran during a slow VIN ramp | ≤ 8 mV | 0.073 to 1.77 (10 samples) | – | – | extracted core | met |
+| ready_after_vin | VIN when ready first rises: ready may not rise before VIN can hold VOUT at 1.2 V | ≥ 1.2 V | 1.262 to 1.3 (10 samples) | – | – | extracted core | met |
+| node_low | lowest voltage of any node of the IP through the whole run | ≥ -0.3 V | -0.1321 | -0.1367 | -0.1597 | extracted core | met |
+| vout_at_ready | \|VOUT - 1.2 V\| when ready first rises: ready says calibrated and VOUT in band | ≤ 12 mV | 0.555 | 0.45 | 0.669 | extracted core | met |
+| ready_through_steps | ready's lowest level over the scored load steps (130-140 and 160-170 us), as a fraction of vddl | ≥ 0.5 vddl | 1 | 1 | 1 | extracted core | met |
+| ready_dip_fall | ready's fall in the VIN dip after VOUT first falls below 1.164 V (999 if ready never falls) | ≤ 5 us | 3.914 | 3.843 | 3.956 | extracted core | met |
+| ready_back | ready's rise after VOUT's last return above 1.164 V from the dip (999 if ready never rises) | ≤ 10 us | 4.656 | 5.696 | 4.558 | extracted core | met |
+| vout_peak_dip | VOUT's peak after the VIN dip to 1.3 V and its return in 1 us, at 10 mA | ≤ 1.26 V | 1.306 | 1.285 | 1.335 | extracted core | missed |
 <!-- end of datasheet table -->
 
 Not met: vout_peak_dip at every corner, on signoff/pending with three recorded attempts
