@@ -279,6 +279,25 @@ Attempts on a row that is still missed are numbered under that row.
   reset.** Fix: the figure is read after the analysis from the pass device's own operating-point
   values (VIN less its V_SD, less 0.5 Ohm times its current), so it is the analysis's own point.
 
+## Model (model/)
+
+- **The bare three-node loop read 10 degrees too much phase margin.** The node equations at v1, g
+  and vout alone, with values from the tt run of the model bench, gave 65.6 / 64.5 deg at 0.1 /
+  10 mA against the loop bench's 54.9 / 56.2 deg (a development run of model/loop.py, not kept).
+  Cause: two poles and a path of this circuit are not in the reference's three nodes: the
+  mirror's diode vd (5.4 MHz at tt, 6 deg at 0.1 mA), the divider's tap against fb's capacitance
+  (9.7 MHz, 4.5 deg), and fb's path to g through vd and stage 2's sink (44 uS, more than gm2's
+  31 uS). Fix: all three added to the equations; the model now reads 55.1 / 56.3 deg at tt and is
+  within about 1 deg of the loop bench at every corner (doc/design.md, "The model").
+
+## Logic's flow (flow/)
+
+- **The kit's KLayout deck counted 15 density markers on the routed block.** Its global density
+  and coverage rules (Activ, GatPoly and the metals over 800 um windows) hold a whole chip with
+  its fill; a 104 by 106 um block with no Activ or GatPoly fill meets none of them (`make flow`
+  with the deck as installed, one-off run). Not a fault of the block: flow/run.sh runs the deck
+  with its own densityRules switch off, and the README and doc/design.md say so.
+
 ## Missed rows: recorded attempts
 
 ### lv_stress at slow and fast (regulator.lv_peak_v <= 1.3 V)
