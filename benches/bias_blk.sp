@@ -6,7 +6,7 @@ rsup vsup vin 10
 * the supply's own decoupling at the block (estimate)
 csup vin 0 10p
 vib vin vinb 0
-xdut vinb 0 vref pb nb cb it okh bias
+xdut vinb 0 vref vinb pb nb cb it okh bias
 
 vref0 vref0 0 0.6
 rref vref0 vref 10k

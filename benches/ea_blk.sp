@@ -14,7 +14,7 @@ XCbd cb cb cbx 0 sg13_hv_nmos w=1u l=1u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.
 XRcb cbx 0 0 rppd w=1u l=1346u
 Xea vin 0 vref fba vd v1 g vout pb nb cb vin ea
 Xpass vin g vout pass
-Xdiv vout x pgt 0 divider
+Xdiv vout x pgt pgh 0 divider
 Vi x fba dc 0 ac 0
 Ii 0 x dc 0 ac 0
 XCL vout 0 cap_cmim w=258u l=258u

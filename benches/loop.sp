@@ -9,28 +9,33 @@ Vref vref_s 0 0.6
 Rref vref_s vref 1k noisy=0
 
 * the blocks of ip/ldo.spice, with the loop broken at fb
-Xbias vin 0 vref pb nb cb it ok_h bias
+Xlse vin vddl 0 en en_h en_hb lshift
+Xbias vin 0 vref en_h pb nb cb it ok_h bias
 Xea vin 0 vref fba vd v1 g vout pb nb cb run_h ea
 Xpass vin g vout pass
-Xdiv vout tap pgt 0 divider
+Xdiv vout tap pgt pgh 0 divider
 Xcalsw vin 0 vref tap x g v1 vd run_h ok_h eq calsw
 Xls vin vddl 0 run run_h run_hb lshift
 Xds vddl 0 ok_h ok dshift
 Xdac vd v1 0 it vddl t0 t1 t2 t3 t4 t5 trimdac
 Xcmp vddl 0 v1 vd cmpclk cmpout comparator
-Xpg vin vddl 0 pb vref pgt pg pgood
+Xpg vin vddl 0 pb vref pgt pgh pg pgood
 Cw_v1 v1 0 15f
 Cw_vd vd 0 15f
 Cw_fb fba 0 10f
 Cw_vout vout 0 60f
 Cw_pgt pgt 0 5f
+Cw_pgh pgh 0 5f
 Cw_pg pg 0 10f
 * the break: Vi from the return side x to the amplifier's input fba; Ii into x
 Vi x fba dc 0 ac 0
 Ii 0 x dc 0 ac 0
 
 XCL vout 0 cap_cmim w=258u l=258u
+* iload = 0 is no load: the IP's own currents alone
+.if (iload > 0)
 Rload vout 0 {1.2/iload}
+.endif
 
 * operating-point hints (the latches and the start-up have more than one DC solution; g from the
 * pass device's V_SG at the load)

@@ -4,33 +4,33 @@ Vvin vin 0 PWL(0 0 2u {vdd})
 Vddl vddl 0 {vddl}
 Vref vref_s 0 0.6
 Rref vref_s vref 1k noisy=0
-Xbias vin 0 vref pb nb cb it ok_h bias
+Xbias vin 0 vref vin pb nb cb it ok_h bias
 
 * main copy, supplies through ammeters; vout: tap at 0 V, 1.2 V, 0.8 mV/us down and up for the
 * trips, then 60 mV under the falling trip and back
 Vo vo 0 PWL(0 0 10u 0 10.01u 1.2 20u 1.2 120u 1.12 220u 1.2 230u 1.2 230.01u 1.103 240u 1.103 240.01u 1.2 250u 1.2)
-Xdiv vo fb pgt 0 divider
+Xdiv vo fb pgt pgh 0 divider
 Vpgin vin vin_pg 0
 Vpgl vddl vddl_pg 0
-Xpg vin_pg vddl_pg 0 pb vref pgt pg pgood
+Xpg vin_pg vddl_pg 0 pb vref pgt pgh pg pgood
 Cw_pg pg 0 10f
 Xl_pg pg_l pg vddl 0 sg13g2_buf_1
 
 * fixed tap in band (vout 1.2 V)
 Vo2 vo2 0 1.2
-Xdiv2 vo2 fb2 pgt2 0 divider
+Xdiv2 vo2 fb2 pgt2 pgh2 0 divider
 * vin absent: the bias block unpowered, pb at vss
-Xpn 0 vddl 0 0 vref pgt2 pg_nv pgood
+Xpn 0 vddl 0 0 vref pgt2 pgh2 pg_nv pgood
 Xl_nv nv_l pg_nv vddl 0 sg13g2_buf_1
 * bias dead: pb at vin
-Xpd vin vddl 0 vin vref pgt2 pg_nb pgood
+Xpd vin vddl 0 vin vref pgt2 pgh2 pg_nb pgood
 Xl_nb nb_l pg_nb vddl 0 sg13g2_buf_1
 * bias starting: pb pulled to vss by the start-up, tap at 0 V
-Xps vin vddl 0 0 vref 0 pg_st pgood
+Xps vin vddl 0 0 vref 0 0 pg_st pgood
 Xl_st st_l pg_st vddl 0 sg13g2_buf_1
 * tap capacitance: 20 mV in 200 ns at 100 us
 Vtc ptc 0 PWL(0 0.619 100u 0.619 100.2u 0.639 250u 0.639)
-Xpc vin vddl 0 pb vref ptc pg_c pgood
+Xpc vin vddl 0 pb vref ptc ptc pg_c pgood
 Xl_c c_l pg_c vddl 0 sg13g2_buf_1
 
 .csparam vdl = {vddl}

@@ -25,7 +25,7 @@ rref vref0 vref 10k
 vsa vsa 0 {vdd}
 rsa vsa vina 10
 csa vina 0 10p
-xdut_a vina 0 vref pba nba cba ita okha bias
+xdut_a vina 0 vref vina pba nba cba ita okha bias
 xl_a vina pba nba cba ita okha bload
 .ic v(vina)={vdd} v(vsa)={vdd} v(pba)={vdd} v(nba)=0 v(xdut_a.x)={vdd} v(xdut_a.xu)={vdd}
 
@@ -33,14 +33,14 @@ xl_a vina pba nba cba ita okha bload
 vsb vsb 0 pwl(0 0 1m {vdd})
 rsb vsb vinb 10
 csb vinb 0 10p
-xdut_b vinb 0 vref pbb nbb cbb itb okhb bias
+xdut_b vinb 0 vref vinb pbb nbb cbb itb okhb bias
 xl_b vinb pbb nbb cbb itb okhb bload
 
 * (c) dip and return
 vsc vsc 0 pwl(0 0 1u {vdd} 100u {vdd} 101u 0.3 121u 0.3 122u {vdd})
 rsc vsc vinc 10
 csc vinc 0 10p
-xdut_c vinc 0 vref pbc nbc cbc itc okhc bias
+xdut_c vinc 0 vref vinc pbc nbc cbc itc okhc bias
 xl_c vinc pbc nbc cbc itc okhc bload
 
 .control

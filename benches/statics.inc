@@ -1,6 +1,8 @@
 Vst_hi st_hi 0 {vddl}
 Rst_hi st_hi st_hi_r 1k
 Rst_lo st_lo_r 0 1k
+Rst_en st_hi st_en_r 1k
+Xb_en en st_en_r vddl 0 sg13g2_buf_2
 Xb_run run st_hi_r vddl 0 sg13g2_buf_2
 Xb_eq eq st_lo_r vddl 0 sg13g2_buf_2
 Xb_cclk cmpclk st_lo_r vddl 0 sg13g2_buf_2

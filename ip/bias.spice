@@ -1,4 +1,4 @@
-.subckt bias vin vss vref pb nb cb it ok_h
+.subckt bias vin vss vref en_h pb nb cb it ok_h
 
 * beta multiplier
 * pb unit: 1 uA in w=2u l=2u

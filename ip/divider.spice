@@ -1,4 +1,4 @@
-.subckt divider vout fb pgt vss
+.subckt divider vout fb pgt pgh vss
 * legs of 100 kOhm: 6 uA at 1.2 V, R1 || R2 = 50 kOhm for about 18 uVrms at vout (budget 20);
 * 8 units of rppd 1u x 48u a leg, to be drawn interleaved with a dummy at each end
 * r1, vout to fb
@@ -16,8 +16,9 @@ XRA9 a8 a9 vss rppd w=1u l=12u
 XRA10 a9 pgt vss rppd w=1u l=12u
 XRA11 pgt fb vss rppd w=1u l=12u
 * r2, fb to vss
-XRB1 fb b1 vss rppd w=1u l=12u
-XRB2 b1 b2 vss rppd w=1u l=12u
+* pgh a quarter unit below fb, 0.4844 of vout: the power-good window's upper tap
+XRB1 fb pgh vss rppd w=1u l=12u
+XRB2 pgh b2 vss rppd w=1u l=12u
 XRB3 b2 b3 vss rppd w=1u l=12u
 XRB4 b3 b4 vss rppd w=1u l=12u
 XRB5 b4 b5 vss rppd w=1u l=48u

@@ -1,4 +1,4 @@
-.subckt pgood vin vddl vss pb vref pgt pg
+.subckt pgood vin vddl vss pb vref pgt pgh pg
 
 * tail bias: half a pb unit from vin, 0.5 uA at tt, into an lv diode; all of the mirror in 1u
 * fingers, since in weak inversion the lv nmos's current per um grows with its finger width

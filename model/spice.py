@@ -49,7 +49,7 @@ def ldo_body():
 def statics(run=True, code=32):
     """The logic's static levels through the kit's buffers, as the logic would drive them."""
     lines = ["Vst_hi st_hi 0 {vddl}", "Rst_hi st_hi st_hi_r 1k", "Rst_lo st_lo_r 0 1k"]
-    level = {"run": run, "eq": False, "cmpclk": False}
+    level = {"en": True, "run": run, "eq": False, "cmpclk": False}
     level.update({f"t{k}": bool(code >> k & 1) for k in range(6)})
     for net, high in level.items():
         src = "st_hi_r" if high else "st_lo_r"
