@@ -37,15 +37,40 @@ XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 {1.2/iload}
 .endif
 
-* operating-point hints (the latches and the start-up have more than one DC solution; g from the
-* pass device's V_SG at the load)
-.nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(ok_h)={vdd} v(run_h)={vdd} v(g)={vdd-0.65-45*iload} v(v1)=0.4 v(vd)=0.4
+* operating-point hints: the controls at their rails, the shifters' latches set, the loop near
+* regulation (g from the pass device's V_SG at the load); ngspice's transient fallback is off
+* below, so an operating point that does not converge is an error
+.nodeset v(vin)={vdd} v(vddl)={vddl} v(en)={vddl} v(run)={vddl} v(eq)=0 v(cmpclk)=0 v(cmpout)=0
+.nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)={vddl}
+.nodeset v(en_h)={vdd} v(en_hb)=0 v(run_h)={vdd} v(run_hb)=0 v(ok_h)={vdd} v(ok)={vddl}
+.nodeset v(xlse.x)=0 v(xlse.xb)={vdd} v(xlse.okh)={vdd} v(xlse.nr)=0
+.nodeset v(xls.x)=0 v(xls.xb)={vdd} v(xls.okh)={vdd} v(xls.nr)=0
+.nodeset v(xcalsw.sel)={vdd} v(xcalsw.selb)=0 v(xds.n)=0 v(xcmp.q)=0 v(xcmp.qb)={vddl}
+.nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(pgt)=0.619 v(pgh)=0.581
+.nodeset v(g)={vdd-0.65-45*iload} v(v1)=0.4 v(vd)=0.4
 * pgood in band: without it the op at 10 mA failed (tt)
-.nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1}
+.nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1} v(xpg.o2)={vddl-0.1}
 
 * 1 TOhm from every node to ground: the operating point at 10 mA failed without it (tt)
 .option rshunt=1e12
 .control
+optran 1 1 1 0 10u 0
+* the operating point: VOUT within 1% and the controls at their rails, or the figures are void
+op
+let op_ok = 1
+if abs(v(vout) - 1.2) > 0.012
+  let op_ok = 0
+end
+if v(run_h) < 0.95 * vdd_c
+  let op_ok = 0
+end
+if v(ok_h) < 0.95 * vdd_c
+  let op_ok = 0
+end
+if v(xcalsw.sel) < 0.95 * vdd_c
+  let op_ok = 0
+end
+set op_ok_s = $&op_ok
 alter vi acmag=1
 ac dec 40 10 1g
 alter vi acmag=0
@@ -73,7 +98,11 @@ let pm_deg = 180 + ph_ugf
 let gm_db = -t_180
 let ugf_mhz = f_ugf / 1e6
 * an operating point off regulation voids the margins
-if abs(vout_op_v - 1.2) > 0.06
+let op_ok = $op_ok_s
+if abs(vout_op_v - 1.2) > 0.012
+  let op_ok = 0
+end
+if op_ok < 1
   let pm_deg = -999
   let gm_db = -999
 end
