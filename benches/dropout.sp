@@ -14,7 +14,38 @@ XCL vout 0 cap_cmim w=258u l=258u
 Vld vout vld 0
 Rload vld 0 118.8
 
+* operating-point hints: the controls at their rails, the shifters' latches set, the loop near
+* regulation (g from the pass device's V_SG at the load); ngspice's transient fallback is off
+* below, so an operating point that does not converge is an error
+.nodeset v(vin)={vdd} v(vddl)={vddl} v(en)={vddl} v(run)={vddl} v(eq)=0 v(cmpclk)=0 v(cmpout)=0
+.nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)={vddl}
+.nodeset v(xdut.en_h)={vdd} v(xdut.en_hb)=0 v(xdut.run_h)={vdd} v(xdut.run_hb)=0 v(xdut.ok_h)={vdd} v(ok)={vddl}
+.nodeset v(xdut.xlse.x)=0 v(xdut.xlse.xb)={vdd} v(xdut.xlse.okh)={vdd} v(xdut.xlse.nr)=0
+.nodeset v(xdut.xls.x)=0 v(xdut.xls.xb)={vdd} v(xdut.xls.okh)={vdd} v(xdut.xls.nr)=0
+.nodeset v(xdut.xcalsw.sel)={vdd} v(xdut.xcalsw.selb)=0 v(xdut.xds.n)=0 v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vddl}
+.nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.pgt)=0.619 v(xdut.pgh)=0.581
+* g 1.05 V under vin: at 1.1 V the operating point failed at slow
+.nodeset v(xdut.g)={vdd-1.05} v(xdut.v1)=0.4 v(xdut.vd)=0.4
+.nodeset v(pg)={vddl} v(xdut.xpg.yb)=0 v(xdut.xpg.o1)={vddl-0.1} v(xdut.xpg.o2)={vddl-0.1}
+
 .control
+optran 1 1 1 0 10u 0
+* the operating point: VOUT within 1% and the controls at their rails, or the figures are void
+op
+let op_ok = 1
+if abs(v(vout) - 1.2) > 0.012
+  let op_ok = 0
+end
+if v(xdut.run_h) < 0.95 * vdd_c
+  let op_ok = 0
+end
+if v(xdut.ok_h) < 0.95 * vdd_c
+  let op_ok = 0
+end
+if v(xdut.xcalsw.sel) < 0.95 * vdd_c
+  let op_ok = 0
+end
+set op_ok_s = $&op_ok
 save vout vin i(vld)
 tran 20n 250u 0 100n
 meas tran vout_start_v find v(vout) at=49u
@@ -23,11 +54,16 @@ meas tran vin_do find v(vin) at=t_do
 meas tran i_do find i(vld) at=t_do
 let vdo_mv = (vin_do - 1.188) * 1000
 let iload_ma = i_do * 1000
-if abs(vout_start_v - 1.2) > 0.06
+let op_ok = $op_ok_s
+if abs(vout_start_v - 1.2) > 0.012
+  let op_ok = 0
+end
+if op_ok < 1
   let vdo_mv = 9999
 end
 echo "vdo_mv = $&vdo_mv"
 echo "iload_ma = $&iload_ma"
 echo "vout_start_v = $&vout_start_v"
 .endc
+.csparam vdd_c = {vdd}
 .end

@@ -28,7 +28,14 @@ Ii 0 x dc 0 ac 0
 XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 {1.2/iload}
 
+* operating-point hints: the loop near regulation; ngspice's transient fallback is off below,
+* so an operating point that does not converge is an error
+.nodeset v(vout)=1.2 v(x)=0.6 v(fba)=0.6 v(g)={vdd-0.7-45*iload} v(v1)=0.45 v(vd)=0.45
+* 1 TOhm from every node to ground: the operating point at slow converges directly with it
+.option rshunt=1e12
+
 .control
+optran 1 1 1 0 10u 0
 op
 let vout_op_v = v(vout)
 set vout_op_v_s = $&vout_op_v
@@ -54,7 +61,7 @@ let pm_deg = 180 + ph_ugf
 let gm_db = -t_180
 let ugf_mhz = f_ugf / 1e6
 * an operating point off regulation voids the margins
-if abs(vout_op_v - 1.2) > 0.06
+if abs(vout_op_v - 1.2) > 0.012
   let pm_deg = -999
   let gm_db = -999
 end
