@@ -26,11 +26,11 @@ xm3u d2 d2 vddl vddl sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xm4u o2 d2 vddl vddl sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hysteresis: a long finger sinks from each output while out of band, so each trip moves
-* about 1.3% towards 1.2 V on the way back; the switch on yb below the sink
-xmh2 o1 nbl hs vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmh1 hs yb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmh2u o2 nbl hsu vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmh1u hsu yb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* about 1.3% towards 1.2 V on the way back
+xmh1 o1 yb hs vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmh2 hs nbl vss vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmh1u o2 yb hsu vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmh2u hsu nbl vss vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * 14 fF on o2: as run rises, calsw's switch-over lifts the tap, and pgh with it, for a few ns;
 * through m2u's gate-drain capacitance this took o2, at vddl with vout low, 37 mV over vddl
