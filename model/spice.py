@@ -14,8 +14,8 @@ NOISE_BAND = "dec 20 10 100k"
 AC_BAND = "dec 20 10 100meg"
 
 
-# gmin and source stepping may fail on the way to an operating point that the transient op
-# then finds; the loop's own level (vout) is checked after
+# the transient fallback is off in every deck: an operating point that does not converge is an
+# error; the loop's own level (vout) is checked after
 FAILED = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|op failed"
                     r"|iteration limit|no such", re.I)
 
@@ -78,11 +78,22 @@ def regulator(header, netlist, iload, title):
     lines += ldo_body()
     lines += ["XCL vout 0 cap_cmim w=258u l=258u",
               f"Rload vout 0 {1.2 / iload:.6g} noisy=0"]
-    # operating-point hints: the latches and the start-up have more than one dc solution
+    # operating-point hints: the controls at their rails, the shifters' latches set, the loop
+    # near regulation; the transient fallback is off (optran below), so an operating point that
+    # does not converge is an error
     g0 = f"{{vdd-0.65-{45 * iload:.6g}}}"
-    lines += [f".nodeset v(vout)=1.2 v(tap)=0.6 v(fb)=0.6 v(ok_h)={{vdd}} v(run_h)={{vdd}} "
-              f"v(g)={g0} v(v1)=0.4 v(vd)=0.4",
-              ".nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1}"]
+    lines += [".nodeset v(vin)={vdd} v(vddl)={vddl} v(en)={vddl} v(run)={vddl} v(eq)=0 "
+              "v(cmpclk)=0 v(cmpout)=0",
+              ".nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)={vddl}",
+              ".nodeset v(en_h)={vdd} v(en_hb)=0 v(run_h)={vdd} v(run_hb)=0 v(ok_h)={vdd} "
+              "v(ok)={vddl}",
+              ".nodeset v(xlse.x)=0 v(xlse.xb)={vdd} v(xlse.okh)={vdd} v(xlse.nr)=0",
+              ".nodeset v(xls.x)=0 v(xls.xb)={vdd} v(xls.okh)={vdd} v(xls.nr)=0",
+              ".nodeset v(xcalsw.sel)={vdd} v(xcalsw.selb)=0 v(xds.n)=0 v(xcmp.q)=0 "
+              "v(xcmp.qb)={vddl}",
+              ".nodeset v(vout)=1.2 v(tap)=0.6 v(fb)=0.6 v(pgt)=0.619 v(pgh)=0.581",
+              f".nodeset v(g)={g0} v(v1)=0.4 v(vd)=0.4",
+              ".nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1} v(xpg.o2)={vddl-0.1}"]
     # 1 TOhm from every node to ground: without it the operating point at 10 mA, slow, was
     # found only by the transient op, or not at all
     lines += [".option rshunt=1e12"]
@@ -93,6 +104,7 @@ def closed_deck(header, netlist, iload, noise, tag):
     """Operating point of the closed loop; with noise, the transistors' own .noise at vout."""
     lines = regulator(header, netlist, iload, f"closed loop at {iload:g} A")
     ctl = [".control",
+           "optran 1 1 1 0 10u 0",
            "op",
            "set wr_singlescale",
            "set wr_vecnames",
@@ -118,6 +130,7 @@ def forced_deck(header, netlist, iload, op, noise, tag):
     lines += ["Ivd 0 vd dc 0 ac 0"]
     currents = " ".join(f"i(vf_{n})" for n in PORTS)
     ctl = [".control",
+           "optran 1 1 1 0 10u 0",
            "op",
            "set wr_singlescale",
            "set wr_vecnames",
