@@ -217,6 +217,23 @@ Attempts on a row that is still missed are numbered under that row.
   before), 10 mA 59.5 / 27.2 (59.8 / 27.5); slow 60.1 / 16.8 and 59.0 / 29.6; fast 48.4 / 12.0
   and 57.6 / 24.9. The small loss is most likely pgt's 21 fF a quarter unit above fb
   (not run apart).
+- **No upper trip.** A release from 10 mA to 14 uA took VOUT to 1.286 V at fast with ready high
+  throughout (design review, D2). Fix: pg a window. A second pair of the same size, inputs
+  crossed, compares the divider's tap pgh (a quarter unit below fb, 0.4844 of vout) with vref,
+  and either side out of band pulls yb up; each side has its own switched hysteresis sink.
+  pgood_blk, tt: trips 97.20 / 98.42% under and 102.99 / 101.68% over (rising / falling back),
+  2.87 uA worst (budget 3).
+- **The window's second output over vddl.** With both pairs in, regulator at fast: lv_stress
+  1.296 V, set by o2 37 mV over vddl at 54.006 us, as run rose. Cause: calsw's switch-over of fb
+  lifts the tap to 0.46 V, and pgh to 0.44 V, for a few ns with VOUT at 5 mV; pgh's rise reaches
+  o2, then at vddl (pgh under vref), through m2u's gate-drain capacitance (copies of the run
+  measuring o2, pgh and the tap, outside the project). Attempt 1: 14 fF on o1 and o2: 1.2907 V,
+  but ready_dip_fall at fast went from 3.96 to 4.96 us (limit 5): in that row pg must fall before
+  the clock edge at 221 us, and o1's added load moved it past. Attempt 2: the yb switch of each
+  hysteresis sink below its sink, m5 and m5u at 0.5u: 1.301 V, worse (most likely as o2
+  lost half of m5u's gate capacitance; not run apart); with the switches below the sinks pg's rising edge on the slow ramp also grew from
+  35 to 180 ns at tt (pgood_blk). Fix: 14 fF on o2 alone, o1 bare, the switches back above the
+  sinks (regulator, fast).
 
 ## Drawn core (ea, layout/ea.tcl)
 
@@ -278,6 +295,19 @@ Attempts on a row that is still missed are numbered under that row.
 - **Loop, noise and psrr benches printed vout_op_v from an operating point taken before their
   reset.** Fix: the figure is read after the analysis from the pass device's own operating-point
   values (VIN less its V_SD, less 0.5 Ohm times its current), so it is the analysis's own point.
+- **Small-signal benches took their operating point from the transient fallback.** At slow,
+  loop, noise, psrr, dropout and ea_loop reached their operating point only by ngspice's
+  transient op after gmin and source stepping failed (design review, D3); their check held VOUT
+  within 60 mV only. Fix: each deck turns the fallback off (optran with a zero step), so a point
+  that does not converge is an error and voids the run; nodesets on the logic's levels, the
+  shifters' latches (x, xb, okh, nr), calsw's sel, the comparator's latch and pgood in band,
+  besides the loop's own nets; rshunt 1e12 in every one; and each voids its figures unless
+  VOUT is within 1% and run_h, ok_h and sel are within 5% of vin. Convergence with nodesets
+  is fragile: in development decks of the loop at slow (outside the project) the same
+  nodesets with pb 4 mV off its settled value failed, and with every top-level net at its
+  settled value but the logic's levels left free also failed; ea_loop at slow failed with v1
+  and vd at 0.43 V and converged at 0.45 V. A netlist change can break it again; the run then
+  fails loudly.
 
 ## Model (model/)
 
