@@ -47,7 +47,8 @@ Rload vout 0 {1.2/iload}
 .nodeset v(xls.x)=0 v(xls.xb)={vdd} v(xls.okh)={vdd} v(xls.nr)=0
 .nodeset v(xcalsw.sel)={vdd} v(xcalsw.selb)=0 v(xds.n)=0 v(xcmp.q)=0 v(xcmp.qb)={vddl}
 .nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(pgt)=0.619 v(pgh)=0.581
-.nodeset v(g)={vdd-0.65-45*iload} v(v1)=0.4 v(vd)=0.4
+* v1 and vd at 0.42 V: at 0.4 V the operating point at slow with no load failed
+.nodeset v(g)={vdd-0.65-45*iload} v(v1)=0.42 v(vd)=0.42
 * pgood in band: without it the op at 10 mA failed (tt)
 .nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1} v(xpg.o2)={vddl-0.1}
 
