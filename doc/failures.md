@@ -301,13 +301,18 @@ Attempts on a row that is still missed are numbered under that row.
   within 60 mV only. Fix: each deck turns the fallback off (optran with a zero step), so a point
   that does not converge is an error and voids the run; nodesets on the logic's levels, the
   shifters' latches (x, xb, okh, nr), calsw's sel, the comparator's latch and pgood in band,
-  besides the loop's own nets; rshunt 1e12 in every one; and each voids its figures unless
+  besides the loop's own nets; rshunt 1e12 in all but dropout; and each voids its figures unless
   VOUT is within 1% and run_h, ok_h and sel are within 5% of vin. Convergence with nodesets
   is fragile: in development decks of the loop at slow (outside the project) the same
   nodesets with pb 4 mV off its settled value failed, and with every top-level net at its
   settled value but the logic's levels left free also failed; ea_loop at slow failed with v1
-  and vd at 0.43 V and converged at 0.45 V. A netlist change can break it again; the run then
-  fails loudly.
+  and vd at 0.43 V and converged at 0.45 V; the loop at slow with no load failed with v1 and vd
+  at 0.40 V and converged at 0.42 V, after the window's last change; dropout's transient stopped
+  with "timestep too small" at slow and tt with rshunt, so it has none, and its g at 1.05 V under
+  vin. A netlist change can break convergence again; the run then fails loudly. The model
+  bench's closed loop at 0.1 mA took the same fallback at slow; with it off and the same
+  nodesets it converges, and its phase margin reads 57.842 deg against 57.840 from the transient
+  op (model, slow, the same netlist).
 
 ## Model (model/)
 
