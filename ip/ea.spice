@@ -57,16 +57,16 @@ XKB s e vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=
 
 * overshoot catch
 * a second pair on fb and ref; the ref side's current above 1.6 times the fb side's (fb about
-* 16 mV above ref), times 48, into g; a ratio, not a bias current, sets the threshold
+* 16 mV above ref) sinks from vout through the feedforward's cascode, times 16: a path from vout
+* to vout of about 0.5 mS on 100 pF, which crosses near 1 MHz, far below the catch's own poles,
+* and never reaches g, where it closed a relay loop with the boost at light load
 XOT oc pb vin vin sg13_hv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XO1 od1 fb oc oc sg13_lv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XO2 od2 ref oc oc sg13_lv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XON1 od1 od1 vss vss sg13_hv_nmos w=2u l=4u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 XOM od2 od1 vss vss sg13_hv_nmos w=3.2u l=4u ad=1.09e-12 as=1.09e-12 pd=7.08e-6 ps=7.08e-6
 XON3 od2 od2 vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
-XO3 ob od2 vss vss sg13_hv_nmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-XOPD ob ob vin vin sg13_hv_pmos w=2u l=0.45u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XO4 g ob vin vin sg13_hv_pmos w=24u l=0.45u ng=3 ad=8.16e-12 as=8.16e-12 pd=48.68e-6 ps=48.68e-6
+XOS nf od2 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=5.44e-12 as=5.44e-12 pd=32.68e-6 ps=32.68e-6
 
 * v1 high clamp
 * off while v1 is within |Vtp| of vd; keeps v1 off the pair's source while stage 1 is unbalanced
@@ -75,8 +75,10 @@ XO4 g ob vin vin sg13_hv_pmos w=24u l=0.45u ng=3 ad=8.16e-12 as=8.16e-12 pd=48.6
 XPH vss vd v1 v1 sg13_lv_pmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 
 * compensation
-* Cm1, 8.4 pF, the kit's largest single cap_cmim
+* Cm1, 12.2 pF: the kit's largest single cap_cmim and a second beside it, for the margins at no
+* load, where gmp is least
 XCM1 vout cm1b cap_cmim w=75u l=75u
+XCM1B vout cm1b cap_cmim w=50u l=50u
 * S1 isolates Cm1 from v1 while run_h is low
 XS1 cm1b run_h v1 vss sg13_hv_nmos w=4u l=0.45u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 * S2 holds the free plate at vss meanwhile; it carries Cm1 * dVOUT/dt, about 0.9 mA as VOUT

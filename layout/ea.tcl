@@ -10,10 +10,6 @@ set rows {
   {
     {hvnw vin {
       {XP4   hv_pmos 4  1    g      d2    vin}
-      {XO4.1 hv_pmos 8  0.45 g      ob    vin}
-      {XO4.2 hv_pmos 8  0.45 g      ob    vin}
-      {XO4.3 hv_pmos 8  0.45 g      ob    vin}
-      {XOPD  hv_pmos 2  0.45 ob     ob    vin}
       {XP3   hv_pmos 4  1    d2     d2    vin}
       {XT.1  hv_pmos 10 2    cs     pb    vin}
       {XT.2  hv_pmos 10 2    cs     pb    vin}
@@ -76,7 +72,8 @@ set rows {
       {XON1  hv_nmos 2   4    od1    od1    vss}
       {XOM   hv_nmos 3.2 4    od2    od1    vss}
       {XON3  hv_nmos 1   0.5  od2    od2    vss}
-      {XO3   hv_nmos 4   0.5  ob     od2    vss}
+      {XOS.1 hv_nmos 8   0.5  nf     od2    vss}
+      {XOS.2 hv_nmos 8   0.5  nf     od2    vss}
       {XIN   hv_nmos 0.5 0.45 run_hb run_h  vss}
       {XCD   hv_nmos 10  0.5  vcl    vcl    ncr}
       {XCF1  hv_nmos 10  0.5  fd     vcl    v1}
@@ -110,15 +107,15 @@ set rows {
 # tracks of each channel, top down: channel k lies above row k, the last one below the rows; a
 # net named twice has a track for the row above and one for the row below
 set channels {
-  {pb d2 ob fd run_h}
-  {vin g d2 ob s vcl oc fd e run_hb cs ref fb}
+  {pb d2 fd run_h}
+  {vin g d2 s vcl oc fd e run_hb cs ref fb}
   {oc od1 od2 cs vd v1 vss vd v1}
   {vd n3d n4d vss v1 s n5s n4s n3s vss v1 s ncr cb vcl e nb od1 od2 run_h run_hb}
-  {g d2 n4d n3d vout nf cm1b vss ncr vcl fd v1 s e od1 od2 ob run_hb}
+  {g d2 n4d n3d vout nf cm1b vss ncr vcl fd v1 s e od1 od2 run_hb}
 }
 
 # caps below the rows, left to right: {name side bottom-plate}
-set caps {{XCM2 65 g} {XCM1 75 cm1b}}
+set caps {{XCM2 65 g} {XCM1 75 cm1b} {XCM1B 50 cm1b}}
 
 set ports {vin vss ref fb vd v1 g vout pb nb cb run_h}
 
@@ -309,6 +306,7 @@ set ctop [expr {$ybottom - 4.0}]
 set x 0.0
 set sx {}
 set sext {}
+set tabs {}
 set plates {}
 foreach c $caps {
     lassign $c name w net
@@ -325,11 +323,20 @@ foreach c $caps {
     set tab [expr {$ctop + 1.5}]
     set tx [dict get $sx $net]
     rect metal5 [expr {$tx - 0.5}] [expr {$ctop - 1.0}] [expr {$tx + 0.5}] [expr {$tab + 0.5}]
-    via via4 $tx $tab
     dict lappend sext $net $tab
+    dict lappend tabs $net $tx
     lappend plates $cx
     set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $capgap}]
     if {[llength $plates] == 1} {set vx [q [expr {$x - $capgap / 2.0}]]}
+}
+# the tabs of a net with more than one cap joined on Metal5, and one via to the spine's Metal4,
+# which stands over the last of them
+dict for {net txs} $tabs {
+    set tab [expr {$ctop + 1.5}]
+    via via4 [dict get $sx $net] $tab
+    if {[llength $txs] < 2} continue
+    rect metal5 [expr {[tcl::mathfunc::min {*}$txs] - 0.5}] [expr {$tab - 0.5}] \
+        [expr {[tcl::mathfunc::max {*}$txs] + 0.5}] [expr {$tab + 0.5}]
 }
 set strap [expr {$ctop - 20.0}]
 dict set sx vout $vx
