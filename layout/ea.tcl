@@ -11,6 +11,13 @@ set rows {
     {hvnw vin {
       {XP4   hv_pmos 4  1    g      d2    vin}
       {XP3   hv_pmos 4  1    d2     d2    vin}
+      {XPG.1 hv_pmos 8  0.5  g      u     vin}
+      {XPG.2 hv_pmos 8  0.5  g      u     vin}
+      {XPG.3 hv_pmos 8  0.5  g      u     vin}
+      {XPG.4 hv_pmos 8  0.5  g      u     vin}
+      {XPD   hv_pmos 2  0.5  u      u     vin}
+      {XPU.1 hv_pmos 6  2    u      pb    vin}
+      {XPU.2 hv_pmos 6  2    u      pb    vin}
       {XT.1  hv_pmos 10 2    cs     pb    vin}
       {XT.2  hv_pmos 10 2    cs     pb    vin}
       {XPB   hv_pmos 4  2    s      pb    vin}
@@ -51,12 +58,14 @@ set rows {
       {XN1.2 lv_nmos 2 6 vd  vd  vss}
       {XD.4  lv_nmos 2 6 vss vss vss}
       {XD.5  lv_nmos 3 6 vss vss vss}
+      {XN6.1 lv_nmos 3 6 n6d v1  n6s}
       {XN3.1 lv_nmos 3 6 n3d v1  n3s}
       {XN4.1 lv_nmos 3 6 n4d vd  n4s}
       {XN5.1 lv_nmos 3 6 s   v1  n5s}
       {XN5.2 lv_nmos 3 6 s   v1  n5s}
       {XN4.2 lv_nmos 3 6 n4d vd  n4s}
       {XN3.2 lv_nmos 3 6 n3d v1  n3s}
+      {XN6.2 lv_nmos 3 6 n6d v1  n6s}
       {XD.6  lv_nmos 3 6 vss vss vss}
     }}
   }
@@ -79,6 +88,7 @@ set rows {
       {XCF1  hv_nmos 10  0.5  fd     vcl    v1}
       {XC4   hv_nmos 4   1    g      cb     n4d}
       {XC3   hv_nmos 4   1    d2     cb     n3d}
+      {XC6   hv_nmos 4   1    u      cb     n6d}
       {XCF.1 hv_nmos 10  1    vout   cb     nf}
       {XCF.2 hv_nmos 10  1    vout   cb     nf}
       {XCF.3 hv_nmos 10  1    vout   cb     nf}
@@ -92,6 +102,7 @@ set rows {
       {XR4   rppd 1 30.8 n4s vss}
       {XR3   rppd 1 30.8 n3s vss}
       {XR5   rppd 1 30.8 n5s vss}
+      {XR6   rppd 1 30.8 n6s vss}
       {XRD.2 rppd 1 30.8 vss vss}
     }}
     {p vss {
@@ -107,11 +118,11 @@ set rows {
 # tracks of each channel, top down: channel k lies above row k, the last one below the rows; a
 # net named twice has a track for the row above and one for the row below
 set channels {
-  {pb d2 fd run_h}
-  {vin g d2 s vcl oc fd e run_hb cs ref fb}
+  {pb u d2 fd run_h}
+  {vin g u d2 s vcl oc fd e run_hb cs ref fb}
   {oc od1 od2 cs vd v1 vss vd v1}
-  {vd n3d n4d vss v1 s n5s n4s n3s vss v1 s ncr cb vcl e nb od1 od2 run_h run_hb}
-  {g d2 n4d n3d vout nf cm1b vss ncr vcl fd v1 s e od1 od2 run_hb}
+  {vd n6d n3d n4d vss v1 s n5s n4s n3s n6s vss v1 s ncr cb vcl e nb od1 od2 run_h run_hb}
+  {g u d2 n4d n3d n6d vout nf cm1b vss ncr vcl fd v1 s e od1 od2 run_hb}
 }
 
 # caps below the rows, left to right: {name side bottom-plate}
