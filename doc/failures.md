@@ -79,6 +79,36 @@ Attempts on a row that is still missed are numbered under that row.
   8u/2u: 0.05 to 2.78 mV over the same 10 samples (regulator, tt, schematic); loop at fast on
   the extracted core 49.4 deg and 13.6 dB at 0.1 mA.
 
+- **Light-load limit cycle of the overshoot catch and the boost.** At fast, enable into 1 to 30 uA,
+  VOUT ran between 1.011 and 1.389 V at about 2.1 MHz to the end of the run, and the loop bench at
+  no load read 38.85 deg and 10.02 dB (`signoff sim signoff/ldo.toml loop --corner fast --at
+  iload=0`, extracted). Cause: the catch sourced up to 190 uA into g (x48), the boost sinks up to
+  80 uA from it, and at no load nothing but the divider and the feedforward (about 63 uA) takes
+  charge off VOUT, so the two acted as a relay round the pass device; and at no load gmp is least,
+  which moves the non-dominant pair in. Fix: the catch's excess current, times 16, now sinks from
+  VOUT through the feedforward's cascode XCF (XOS beside XNF), and XO3, XOPD and XO4 are gone: a
+  path from VOUT to VOUT of at most 64 uA, off at the operating point. Cm1 to 12.2 pF (the 75 um
+  cap and a 50 um one beside it; Cm1 + Cm2 = 18.5 pF). Loop bench at no load, schematic: tt 56.8
+  deg / 13.5 dB, slow 60.7 / 15.2, fast 51.5 / 11.5 (38.6 / 9.9 before, `signoff sim
+  signoff/ldo.toml loop --corner C --at iload=0 --schematic`); enable at fast, no load and 30 uA:
+  peaks 1.218 and 1.216 V, no ring (`signoff sim signoff/ldo.toml enable --corner fast --at
+  iload=0|30u --schematic`).
+- **Release to no load overshot 90 mV.** The release bench at fast (10 mA to none in 1 us) peaked
+  at 1.2915 V, 10 mA to 0.1 mA at 1.285 V, after the catch change above (`signoff sim
+  signoff/ldo.toml release --corner fast --schematic`). Cause: at the end of the ramp the pass
+  device must fall from about 1 mA to 60 uA within 0.1 us, and g rises only as fast as the
+  degenerated stage 2 lifts it (a few uA into Cm2 and the gate); VOUT peaks as the last milliamp
+  goes. Sinks on VOUT were tried first, all at fast on the schematic (copies of the deck outside
+  the project): the catch's gain x48, 1.2916 V; Cm2 at 56 um (5 pF), 1.281 V; the catch's tail at
+  16 uA, 1.2888 V (and with a 1 : 1.3 ratio the catch was on at the operating point); ratio 1 : 1.3,
+  x64 and XCF at 100 um, 1.2863 V (the catch gave only 17 to 24 uA at the peak: its pair, 8u/2u at
+  2 uA, is near strong inversion); the catch's pair at 32u/1u, 1.2827 V, but on at the operating
+  point. Fix: a pull-up boost, a fourth copy of the transconductor (XN6) against 6 uA from pb, whose
+  excess, times 16 (XPD, XPG), lifts g once v1 is some 40 mV above its operating point; off at the
+  operating point at every corner. Release at fast 1.237 V on the schematic; extracted 1.2383 V
+  fast, 1.2427 V tt (`signoff sim signoff/ldo.toml release --corner fast|tt`). The loop bench at
+  fast did not move (no load 51.1 deg / 11.7 dB, schematic).
+
 ## Bias and start-up (bias)
 
 - **cb out of its window over temperature.** cb built as an hv diode over rppd gave a cascode
