@@ -16,8 +16,8 @@ set rows {
       {XPG.3 hv_pmos 8  0.5  g      u     vin}
       {XPG.4 hv_pmos 8  0.5  g      u     vin}
       {XPD   hv_pmos 2  0.5  u      u     vin}
-      {XPU.1 hv_pmos 6  2    u      pb    vin}
-      {XPU.2 hv_pmos 6  2    u      pb    vin}
+      {XPU.1 hv_pmos 7  2    u      pb    vin}
+      {XPU.2 hv_pmos 7  2    u      pb    vin}
       {XT.1  hv_pmos 10 2    cs     pb    vin}
       {XT.2  hv_pmos 10 2    cs     pb    vin}
       {XPB   hv_pmos 4  2    s      pb    vin}
