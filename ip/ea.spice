@@ -35,14 +35,14 @@ XMB g s vss vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6e-12 as=13.6e-12 pd=80.68e
 
 * pull-up boost
 * a fourth copy of the transconductor against 7 uA from pb: above about 7 uA (v1 some 50 mV over
-* its operating point) the excess, times 16, lifts g; off at the operating point at every corner.
-* A release to no load or a line step needs g to rise faster than the degenerated stage 2 lets it
+* its operating point) the excess, times 8, lifts g; off at the operating point at every corner.
+* a release to light load needs g to rise faster than the degenerated stage 2 lifts it
 XN6 n6d v1 n6s vss sg13_lv_nmos w=6u l=6u ad=2.04e-12 as=2.04e-12 pd=12.68e-6 ps=12.68e-6
 XR6 n6s vss vss rppd w=1u l=30.8u
 XC6 u cb n6d vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XPU u pb vin vin sg13_hv_pmos w=14u l=2u ng=2 ad=4.76e-12 as=4.76e-12 pd=28.68e-6 ps=28.68e-6
 XPD u u vin vin sg13_hv_pmos w=2u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XPG g u vin vin sg13_hv_pmos w=32u l=0.5u ng=4 ad=10.9e-12 as=10.9e-12 pd=66.7e-6 ps=66.7e-6
+XPG g u vin vin sg13_hv_pmos w=16u l=0.5u ng=2 ad=5.44e-12 as=5.44e-12 pd=32.68e-6 ps=32.68e-6
 
 * feedforward, v1 to vout
 * 10 times the mirror's width at its length: about 57 uA and gmf about 0.5 mS, for the

@@ -13,8 +13,6 @@ set rows {
       {XP3   hv_pmos 4  1    d2     d2    vin}
       {XPG.1 hv_pmos 8  0.5  g      u     vin}
       {XPG.2 hv_pmos 8  0.5  g      u     vin}
-      {XPG.3 hv_pmos 8  0.5  g      u     vin}
-      {XPG.4 hv_pmos 8  0.5  g      u     vin}
       {XPD   hv_pmos 2  0.5  u      u     vin}
       {XPU.1 hv_pmos 7  2    u      pb    vin}
       {XPU.2 hv_pmos 7  2    u      pb    vin}

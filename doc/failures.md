@@ -108,6 +108,13 @@ Attempts on a row that is still missed are numbered under that row.
   operating point at every corner. Release at fast 1.237 V on the schematic; extracted 1.2383 V
   fast, 1.2427 V tt (`signoff sim signoff/ldo.toml release --corner fast|tt`). The loop bench at
   fast did not move (no load 51.1 deg / 11.7 dB, schematic).
+- **Loop bench's operating point failed at slow, 10 mA, with the pull-up boost drawn.** gmin
+  and source stepping and the transient operating point all failed ("timestep too small"), on the
+  extracted core only; the schematic converged (66.7 deg), and so did the drawn core without the
+  pull-up (66.5 deg) (`signoff sim signoff/ldo.toml loop --corner slow --at iload=10m`). Fix: the
+  pull-up's threshold source XPU from 12u to 14u (6 to 7 uA): 66.2 deg, converged. The slow
+  corner's small-signal operating points rest on the transient fallback; this one is as fragile
+  as the earlier entries under Benches say.
 
 ## Bias and start-up (bias)
 
@@ -389,6 +396,18 @@ compensation change).
 - A fourth run, the boost also released while the catch acts (an hv NMOS from the catch's diode node
   to the boost's gate node): regulator fast 1.304 V, no better; not kept.
 
+- Attempt 5, the light-load repair (Loop, above): the catch now sinks from VOUT and no longer
+  sources into g, Cm1 is 12.2 pF, and the pull-up boost lifts g once v1 is 50 mV high. In the dip
+  v1 sits on its clamp, so the pull-up waits for it as stage 2 did: 1.385 V tt, 1.325 V slow,
+  1.471 V fast (`signoff sim signoff/ldo.toml regulator --corner tt|slow|fast`, ea extracted).
+  Kept, for the light-load rows; the catch into g was what had held the peak near 1.3 V.
+- Attempt 6, the catch also driving the pull-up (an hv NMOS from the catch's diode node od2 to
+  the pull-up's node u, times 2 or 4 of the catch's current, so that the catch's excess above the
+  pull-up's threshold lifts g 16 times over): regulator fast 1.392 V (x2), 1.372 V (x4), on the
+  schematic (a copy of the project with the device added), enable into 30 uA at fast without a
+  ring. Not kept: it brings back a path from fb into g, the relay's half, and does not reach the
+  limit.
+
 ### phase_margin at fast, 0.1 mA, on the extracted core (loop.pm_deg >= 45 deg)
 
 The loop bench with ea extracted (`signoff sim signoff/ldo.toml loop --corner C`, view: extracted
@@ -415,3 +434,27 @@ extracted with its wiring capacitance removed, 45.06 / 11.19; extracted, 43.85 /
 
 2. The schematic given the drawn fingers (ng) and the compensation re-tuned (Loop, above):
    49.4 deg and 13.6 dB at fast, 0.1 mA, extracted (CI); met. The aim of 54 deg is not reached.
+
+### vout_peak_line (linestep.vout_peak_line_v <= 1.26 V, project row)
+
+VIN 1.6 to 2.2 V and back in 1 us at no load, 0.1 and 10 mA. With the light-load repair (Loop,
+above), ea extracted: LINE_FIGS (`signoff sim signoff/ldo.toml linestep --corner tt|slow|fast`).
+The up step peaks 62 to 71 mV at every load: g lags VIN by 30 mV within 0.1 us of the ramp (Cm2
+holds it to VOUT), which at no load, with the pass device in weak inversion, doubles its current;
+VOUT has risen 60 mV before stage 2 moves g. The down step is worse: V_SG shrinks, VOUT dips 80 to
+100 mV, v1 falls 130 mV, the boost pulls g down, and VOUT overshoots as VIN stops (tt, no load,
+1.288 V). During the up ramp the pull-up boost switches on and off at about 2.5 MHz until VIN
+stops (a copy of the bench saving g, v1, u at tt, schematic, outside the project).
+
+1. A capacitor from VIN to g, 2 pF (cap_cmim 36u), so that g follows VIN at once, before the
+   pull-up: linestep at fast 1.269 V (1.261 V without it), and the loop at fast, no load, 47.1 deg
+   and 10.8 dB instead of 51.5 and 11.5 (`signoff sim signoff/ldo.toml linestep|loop --corner
+   fast --schematic`, a copy of the project). It helps the up step a little and the down step not
+   at all: 2 pF is a third of Cm2 + Cg. Not kept.
+2. The pull-up boost (kept for the release): linestep at fast 1.2615 V on the schematic, 1.2756 V
+   extracted (the down step at 0.1 mA).
+3. The catch's gain at VOUT from 16 to 4, and the catch also driving the pull-up (x4, as attempt 6
+   on vout_peak_dip): 1.2615 V each at fast on the schematic (copies). The peak does not come from
+   the catch.
+
+The row stays open on signoff/pending with its best figure, 1.2615 V at fast on the schematic.
