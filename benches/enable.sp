@@ -32,7 +32,7 @@ Rload vout 0 {1.2/iload}
 
 .control
 save vout run ready
-tran 50n 70u 0 20n
+tran 50n 70u 0 10n
 let hv = vddl_c / 2
 * run's rise; not found, every figure is void
 let t_run = 0

@@ -103,18 +103,21 @@ Attempts on a row that is still missed are numbered under that row.
   16 uA, 1.2888 V (and with a 1 : 1.3 ratio the catch was on at the operating point); ratio 1 : 1.3,
   x64 and XCF at 100 um, 1.2863 V (the catch gave only 17 to 24 uA at the peak: its pair, 8u/2u at
   2 uA, is near strong inversion); the catch's pair at 32u/1u, 1.2827 V, but on at the operating
-  point. Fix: a pull-up boost, a fourth copy of the transconductor (XN6) against 6 uA from pb, whose
-  excess, times 16 (XPD, XPG), lifts g once v1 is some 40 mV above its operating point; off at the
-  operating point at every corner. Release at fast 1.237 V on the schematic; extracted 1.2383 V
-  fast, 1.2427 V tt (`signoff sim signoff/ldo.toml release --corner fast|tt`). The loop bench at
-  fast did not move (no load 51.1 deg / 11.7 dB, schematic).
+  point. Fix: a pull-up boost, a fourth copy of the transconductor (XN6) against 7 uA from pb, whose
+  excess, times 8 (XPD, XPG), lifts g once v1 is some 50 mV above its operating point; off at the
+  operating point at every corner. Release at fast 1.237 V on the schematic with 7 uA and x8 (a
+  copy); as drawn, 1.2426 V tt, 1.2506 V slow, 1.2433 V fast, with VOUT then down to 1.144, 1.148
+  and 1.123 V (`signoff sim signoff/ldo.toml release --corner tt|slow|fast`). The loop bench did
+  not move (fast, no load, 51.1 deg / 11.7 dB, schematic).
 - **Loop bench's operating point failed at slow, 10 mA, with the pull-up boost drawn.** gmin
   and source stepping and the transient operating point all failed ("timestep too small"), on the
   extracted core only; the schematic converged (66.7 deg), and so did the drawn core without the
-  pull-up (66.5 deg) (`signoff sim signoff/ldo.toml loop --corner slow --at iload=10m`). Fix: the
-  pull-up's threshold source XPU from 12u to 14u (6 to 7 uA): 66.2 deg, converged. The slow
-  corner's small-signal operating points rest on the transient fallback; this one is as fragile
-  as the earlier entries under Benches say.
+  pull-up (66.5 deg) (`signoff sim signoff/ldo.toml loop --corner slow --at iload=10m`). The
+  pull-up's threshold source XPU from 12u to 14u (6 to 7 uA) mended slow (66.2 deg) and broke tt
+  at 10 mA the same way. Fix: the pull-up's gain from 16 to 8 (XPG 32u to 16u): 67.0 / 66.2 / 65.2
+  deg at tt / slow / fast, 10 mA, all converged (same command, a copy with its core redrawn). The
+  operating points of the small-signal benches rest on the transient fallback at some corners and
+  stay as fragile as the entries under Benches say.
 
 ## Bias and start-up (bias)
 
