@@ -319,6 +319,11 @@ Attempts on a row that is still missed are numbered under that row.
   reset.** Fix: the figure is read after the analysis from the pass device's own operating-point
   values (VIN less its V_SD, less 0.5 Ohm times its current), so it is the analysis's own point.
 
+- **Enable bench stopped in the calibration at tt, 1 mA.** "Timestep too small" at 31.005 us, 5 ns
+  after a clock edge, with the maximum step at 20 ns; 0 and 0.1 mA ran (`signoff sim
+  signoff/ldo.toml enable --corner tt --at iload=1m`). Fix: the maximum step to 10 ns; the peak
+  moved by 0.5 mV where both ran.
+
 ## Model (model/)
 
 - **The bare three-node loop read 10 degrees too much phase margin.** The node equations at v1, g
@@ -441,8 +446,9 @@ extracted with its wiring capacitance removed, 45.06 / 11.19; extracted, 43.85 /
 ### vout_peak_line (linestep.vout_peak_line_v <= 1.26 V, project row)
 
 VIN 1.6 to 2.2 V and back in 1 us at no load, 0.1 and 10 mA. With the light-load repair (Loop,
-above), ea extracted: LINE_FIGS (`signoff sim signoff/ldo.toml linestep --corner tt|slow|fast`).
-The up step peaks 62 to 71 mV at every load: g lags VIN by 30 mV within 0.1 us of the ramp (Cm2
+above), ea extracted: 1.288 V tt (no load, down step), 1.277 V slow (no load, down step), 1.278 V
+fast (0.1 mA, down step) (`signoff sim signoff/ldo.toml linestep --corner tt|slow|fast`).
+The up step peaks 62 to 76 mV at every load: g lags VIN by 30 mV within 0.1 us of the ramp (Cm2
 holds it to VOUT), which at no load, with the pass device in weak inversion, doubles its current;
 VOUT has risen 60 mV before stage 2 moves g. The down step is worse: V_SG shrinks, VOUT dips 80 to
 100 mV, v1 falls 130 mV, the boost pulls g down, and VOUT overshoots as VIN stops (tt, no load,
@@ -460,4 +466,5 @@ stops (a copy of the bench saving g, v1, u at tt, schematic, outside the project
    on vout_peak_dip): 1.2615 V each at fast on the schematic (copies). The peak does not come from
    the catch.
 
-The row stays open on signoff/pending with its best figure, 1.2615 V at fast on the schematic.
+The row stays open on signoff/pending with its best figure, 1.2615 V at fast on the schematic
+(attempts 2 and 3); every corner misses it drawn.
