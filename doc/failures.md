@@ -92,7 +92,10 @@ Attempts on a row that is still missed are numbered under that row.
   deg / 13.5 dB, slow 60.7 / 15.2, fast 51.5 / 11.5 (38.6 / 9.9 before, `signoff sim
   signoff/ldo.toml loop --corner C --at iload=0 --schematic`); enable at fast, no load and 30 uA:
   peaks 1.218 and 1.216 V, no ring (`signoff sim signoff/ldo.toml enable --corner fast --at
-  iload=0|30u --schematic`).
+  iload=0|30u --schematic`). As drawn, with the pull-up boost below, PM / GM at no load 57.1 deg /
+  13.9 dB tt, 61.6 / 15.9 slow, 51.3 / 11.7 fast; at 0.1 mA 66.9 / 17.6, 70.5 / 19.6, 61.6 / 15.0;
+  at 10 mA 67.0 / 28.8, 66.2 / 31.1, 65.2 / 26.4 (`signoff sim signoff/ldo.toml loop --corner
+  tt|slow|fast`).
 - **Release to no load overshot 90 mV.** The release bench at fast (10 mA to none in 1 us) peaked
   at 1.2915 V, 10 mA to 0.1 mA at 1.285 V, after the catch change above (`signoff sim
   signoff/ldo.toml release --corner fast --schematic`). Cause: at the end of the ramp the pass
@@ -321,8 +324,8 @@ Attempts on a row that is still missed are numbered under that row.
 
 - **Enable bench stopped in the calibration at tt, 1 mA.** "Timestep too small" at 31.005 us, 5 ns
   after a clock edge, with the maximum step at 20 ns; 0 and 0.1 mA ran (`signoff sim
-  signoff/ldo.toml enable --corner tt --at iload=1m`). Fix: the maximum step to 10 ns; the peak
-  moved by 0.5 mV where both ran.
+  signoff/ldo.toml enable --corner tt --at iload=1m`). Fix: the maximum step to 10 ns; where both
+  ran (fast at 0, 0.1 and 1 mA, tt at 0 and 0.1 mA) the peaks agree to 0.1 mV.
 
 ## Model (model/)
 
