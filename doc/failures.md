@@ -79,6 +79,49 @@ Attempts on a row that is still missed are numbered under that row.
   8u/2u: 0.05 to 2.78 mV over the same 10 samples (regulator, tt, schematic); loop at fast on
   the extracted core 49.4 deg and 13.6 dB at 0.1 mA.
 
+- **Light-load limit cycle of the overshoot catch and the boost.** At fast, enable into 1 to 30 uA,
+  VOUT ran between 1.011 and 1.389 V at about 2.1 MHz to the end of the run, and the loop bench at
+  no load read 38.85 deg and 10.02 dB (`signoff sim signoff/ldo.toml loop --corner fast --at
+  iload=0`, extracted). Cause: the catch sourced up to 190 uA into g (x48), the boost sinks up to
+  80 uA from it, and at no load nothing but the divider and the feedforward (about 63 uA) takes
+  charge off VOUT, so the two acted as a relay round the pass device; and at no load gmp is least,
+  which moves the non-dominant pair in. Fix: the catch's excess current, times 16, now sinks from
+  VOUT through the feedforward's cascode XCF (XOS beside XNF), and XO3, XOPD and XO4 are gone: a
+  path from VOUT to VOUT of at most 64 uA, off at the operating point. Cm1 to 12.2 pF (the 75 um
+  cap and a 50 um one beside it; Cm1 + Cm2 = 18.5 pF). Loop bench at no load, schematic: tt 56.8
+  deg / 13.5 dB, slow 60.7 / 15.2, fast 51.5 / 11.5 (38.6 / 9.9 before, `signoff sim
+  signoff/ldo.toml loop --corner C --at iload=0 --schematic`); enable at fast, no load and 30 uA:
+  peaks 1.218 and 1.216 V, no ring (`signoff sim signoff/ldo.toml enable --corner fast --at
+  iload=0|30u --schematic`). As drawn, with the pull-up boost below, PM / GM at no load 57.1 deg /
+  13.9 dB tt, 61.6 / 15.9 slow, 51.3 / 11.7 fast; at 0.1 mA 66.9 / 17.6, 70.5 / 19.6, 61.6 / 15.0;
+  at 10 mA 67.0 / 28.8, 66.2 / 31.1, 65.2 / 26.4 (`signoff sim signoff/ldo.toml loop --corner
+  tt|slow|fast`).
+- **Release to no load overshot 90 mV.** The release bench at fast (10 mA to none in 1 us) peaked
+  at 1.2915 V, 10 mA to 0.1 mA at 1.285 V, after the catch change above (`signoff sim
+  signoff/ldo.toml release --corner fast --schematic`). Cause: at the end of the ramp the pass
+  device must fall from about 1 mA to 60 uA within 0.1 us, and g rises only as fast as the
+  degenerated stage 2 lifts it (a few uA into Cm2 and the gate); VOUT peaks as the last milliamp
+  goes. Sinks on VOUT were tried first, all at fast on the schematic (copies of the deck outside
+  the project): the catch's gain x48, 1.2916 V; Cm2 at 56 um (5 pF), 1.281 V; the catch's tail at
+  16 uA, 1.2888 V (and with a 1 : 1.3 ratio the catch was on at the operating point); ratio 1 : 1.3,
+  x64 and XCF at 100 um, 1.2863 V (the catch gave only 17 to 24 uA at the peak: its pair, 8u/2u at
+  2 uA, is near strong inversion); the catch's pair at 32u/1u, 1.2827 V, but on at the operating
+  point. Fix: a pull-up boost, a fourth copy of the transconductor (XN6) against 7 uA from pb, whose
+  excess, times 8 (XPD, XPG), lifts g once v1 is some 50 mV above its operating point; off at the
+  operating point at every corner. Release at fast 1.237 V on the schematic with 7 uA and x8 (a
+  copy); as drawn, 1.2426 V tt, 1.2506 V slow, 1.2433 V fast, with VOUT then down to 1.144, 1.148
+  and 1.123 V (`signoff sim signoff/ldo.toml release --corner tt|slow|fast`). The loop bench did
+  not move (fast, no load, 51.1 deg / 11.7 dB, schematic).
+- **Loop bench's operating point failed at slow, 10 mA, with the pull-up boost drawn.** gmin
+  and source stepping and the transient operating point all failed ("timestep too small"), on the
+  extracted core only; the schematic converged (66.7 deg), and so did the drawn core without the
+  pull-up (66.5 deg) (`signoff sim signoff/ldo.toml loop --corner slow --at iload=10m`). The
+  pull-up's threshold source XPU from 12u to 14u (6 to 7 uA) mended slow (66.2 deg) and broke tt
+  at 10 mA the same way. Fix: the pull-up's gain from 16 to 8 (XPG 32u to 16u): 67.0 / 66.2 / 65.2
+  deg at tt / slow / fast, 10 mA, all converged (same command, a copy with its core redrawn). The
+  operating points of the small-signal benches rest on the transient fallback at some corners and
+  stay as fragile as the entries under Benches say.
+
 ## Bias and start-up (bias)
 
 - **cb out of its window over temperature.** cb built as an hv diode over rppd gave a cascode
@@ -314,6 +357,11 @@ Attempts on a row that is still missed are numbered under that row.
   nodesets it converges, and its phase margin reads 57.842 deg against 57.840 from the transient
   op (model, slow, the same netlist).
 
+- **Enable bench stopped in the calibration at tt, 1 mA.** "Timestep too small" at 31.005 us, 5 ns
+  after a clock edge, with the maximum step at 20 ns; 0 and 0.1 mA ran (`signoff sim
+  signoff/ldo.toml enable --corner tt --at iload=1m`). Fix: the maximum step to 10 ns; where both
+  ran (fast at 0, 0.1 and 1 mA, tt at 0 and 0.1 mA) the peaks agree to 0.1 mV.
+
 ## Model (model/)
 
 - **The bare three-node loop read 10 degrees too much phase margin.** The node equations at v1, g
@@ -394,6 +442,18 @@ compensation change).
 - A fourth run, the boost also released while the catch acts (an hv NMOS from the catch's diode node
   to the boost's gate node): regulator fast 1.304 V, no better; not kept.
 
+- Attempt 5, the light-load repair (Loop, above): the catch now sinks from VOUT and no longer
+  sources into g, Cm1 is 12.2 pF, and the pull-up boost lifts g once v1 is 50 mV high. In the dip
+  v1 sits on its clamp, so the pull-up waits for it as stage 2 did: 1.385 V tt, 1.325 V slow,
+  1.471 V fast (`signoff sim signoff/ldo.toml regulator --corner tt|slow|fast`, ea extracted).
+  Kept, for the light-load rows; the catch into g was what had held the peak near 1.3 V.
+- Attempt 6, the catch also driving the pull-up (an hv NMOS from the catch's diode node od2 to
+  the pull-up's node u, times 2 or 4 of the catch's current, so that the catch's excess above the
+  pull-up's threshold lifts g 16 times over): regulator fast 1.392 V (x2), 1.372 V (x4), on the
+  schematic (a copy of the project with the device added), enable into 30 uA at fast without a
+  ring. Not kept: it brings back a path from fb into g, the relay's half, and does not reach the
+  limit.
+
 ### phase_margin at fast, 0.1 mA, on the extracted core (loop.pm_deg >= 45 deg)
 
 The loop bench with ea extracted (`signoff sim signoff/ldo.toml loop --corner C`, view: extracted
@@ -420,3 +480,29 @@ extracted with its wiring capacitance removed, 45.06 / 11.19; extracted, 43.85 /
 
 2. The schematic given the drawn fingers (ng) and the compensation re-tuned (Loop, above):
    49.4 deg and 13.6 dB at fast, 0.1 mA, extracted (CI); met. The aim of 54 deg is not reached.
+
+### vout_peak_line (linestep.vout_peak_line_v <= 1.26 V, project row)
+
+VIN 1.6 to 2.2 V and back in 1 us at no load, 0.1 and 10 mA. With the light-load repair (Loop,
+above), ea extracted: 1.288 V tt (no load, down step), 1.277 V slow (no load, down step), 1.278 V
+fast (0.1 mA, down step) (`signoff sim signoff/ldo.toml linestep --corner tt|slow|fast`).
+The up step peaks 62 to 76 mV at every load: g lags VIN by 30 mV within 0.1 us of the ramp (Cm2
+holds it to VOUT), which at no load, with the pass device in weak inversion, doubles its current;
+VOUT has risen 60 mV before stage 2 moves g. The down step is worse: V_SG shrinks, VOUT dips 80 to
+100 mV, v1 falls 130 mV, the boost pulls g down, and VOUT overshoots as VIN stops (tt, no load,
+1.288 V). During the up ramp the pull-up boost switches on and off at about 2.5 MHz until VIN
+stops (a copy of the bench saving g, v1, u at tt, schematic, outside the project).
+
+1. A capacitor from VIN to g, 2 pF (cap_cmim 36u), so that g follows VIN at once, before the
+   pull-up: linestep at fast 1.269 V (1.261 V without it), and the loop at fast, no load, 47.1 deg
+   and 10.8 dB instead of 51.5 and 11.5 (`signoff sim signoff/ldo.toml linestep|loop --corner
+   fast --schematic`, a copy of the project). It helps the up step a little and the down step not
+   at all: 2 pF is a third of Cm2 + Cg. Not kept.
+2. The pull-up boost (kept for the release): linestep at fast 1.2615 V on the schematic, 1.2756 V
+   extracted (the down step at 0.1 mA).
+3. The catch's gain at VOUT from 16 to 4, and the catch also driving the pull-up (x4, as attempt 6
+   on vout_peak_dip): 1.2615 V each at fast on the schematic (copies). The peak does not come from
+   the catch.
+
+The row stays open on signoff/pending with its best figure, 1.2615 V at fast on the schematic
+(attempts 2 and 3); every corner misses it drawn.
