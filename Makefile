@@ -3,6 +3,7 @@ CFG    := signoff/ldo.toml
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 RUNDIR := build/signoff/ldo.sim.regulator/spec/regulator/tt
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv cosim probes check-probes unit rules core core-plot typ corners mismatch crossings loopfit datasheet model-mc test clean
 
@@ -22,9 +23,15 @@ $(VENV)/ok: requirements.txt
 # the logic for ngspice's d_cosim
 cosim: build/cal_ctrl.vvp
 
+# the kit's clock gate from its own Verilog; Icarus's apologies for the kit's specify blocks,
+# which it ignores, are dropped
+KITV := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build
-	iverilog -g2012 -Wall -o build/cal_ctrl.vvp rtl/cal_ctrl.sv
+	iverilog -g2012 -Wall -o build/cal_ctrl.vvp rtl/cal_ctrl.sv \
+	  -l $(KITV)/sg13g2_stdcell.v -l $(KITV)/sg13g2_udp.v 2>build/cal_ctrl.iverilog.log; \
+	  st=$$?; grep -v 'sorry: ifnone with an edge-sensitive path' build/cal_ctrl.iverilog.log >&2; \
+	  exit $$st
 
 # the logic's self-checking bench and reset test, into build/logic
 .PHONY: logic
@@ -50,7 +57,6 @@ rules: venv
 	$(PYTHON) -m unittest discover -s tests -p 'test_rules.py' -v
 
 # ea drawn in Magic, EXTBlock added over its rppd, then LU.b and wide-metal spacing measured
-PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 core: venv
 	mkdir -p build/core

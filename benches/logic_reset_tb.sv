@@ -9,6 +9,8 @@ module logic_reset_tb;
 
   logic clk = 1'bx, en = 1'bx, known = 1'b0;
   logic [9:0] outs[NS];
+  // gated clock edges while en is not high, where clk is running or stopped
+  int gedges[NS];
 
   genvar g;
   generate
@@ -22,6 +24,7 @@ module logic_reset_tb;
       cal_ctrl dut (.clk(clk_g), .en(en), .cmp(cmp_g), .ok(ok_g), .pg(pg_g), .run(run), .eq(eq),
                     .cmpclk(cmpclk), .t(t), .ready(ready));
       assign outs[g] = {run, eq, cmpclk, t, ready};
+      always @(posedge dut.gclk) if (en !== 1'b1 && (g % 4 == 0 || g % 4 == 3)) gedges[g]++;
     end
   endgenerate
 
@@ -63,6 +66,7 @@ module logic_reset_tb;
 
   initial begin
     foreach (seen[k, st, b]) seen[k][st][b] = 1'b0;
+    foreach (gedges[k]) gedges[k] = 0;
     #100;
     en = 1'b0;
     clk = 1'b0;
@@ -82,6 +86,11 @@ module logic_reset_tb;
     #1 check(3);
     #2000 check(3);
     #3000 check(3);
+    for (int k = 0; k < NS; k++)
+      if (gedges[k] != 0) begin
+        unknowns++;
+        $display("GATED CLOCK: %0d edges with en low; %s", gedges[k], inputs(k));
+      end
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

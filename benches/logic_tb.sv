@@ -14,7 +14,7 @@ module logic_tb;
   localparam real TCK = 1000.0;
   localparam real TPD_CMP = 8.0;
 
-  logic clk = 1'b0, en = 1'b0, cmp = 1'b0, ok = 1'b0, pg = 1'b0;
+  logic clk = 1'b0, en = 1'bx, cmp = 1'b0, ok = 1'b0, pg = 1'b0;
   wire run, eq, cmpclk, ready;
   wire [5:0] t;
 
@@ -24,7 +24,7 @@ module logic_tb;
 
   // checks, each counted once a case
   localparam int K_RUN = 0, K_EQ = 1, K_CK = 2, K_T = 3, K_HOLD = 4, K_CODE = 5, K_ROUND = 6,
-                 K_ORDER = 7, K_RDY = 8, K_RESET = 9, K_EDGE = 10, K_NK = 11;
+                 K_ORDER = 7, K_RDY = 8, K_RESET = 9, K_EDGE = 10, K_GCLK = 11, K_NK = 12;
   int failures = 0, calibrations = 0;
   string case_name = "power-up";
   logic [K_NK-1:0] failed = '0;
@@ -185,6 +185,24 @@ module logic_tb;
     if ($realtime != t_edge && $realtime != t_enfall && $realtime > 0)
       fail(K_EDGE, $sformatf("an output moved at %0.1f ns, off clk's rising edge", $realtime));
 
+  // the gated clock rises only at clk's rise with en high, and at every such rise once en has
+  // been high through clk's low phase before it
+  int gclk_edges = 0;
+  logic en_lo_phase = 1'b0;
+  always @(negedge clk) en_lo_phase = en;
+  always @(posedge dut.gclk) begin
+    gclk_edges++;
+    if (en !== 1'b1)
+      fail(K_GCLK, $sformatf("gated clock edge at %0.1f ns with en = %b", $realtime, en));
+    if ($rtoi($realtime) % $rtoi(TCK) != $rtoi(TCK / 2) || clk !== 1'b1)
+      fail(K_GCLK, $sformatf("gated clock edge at %0.1f ns, off clk's rising edge", $realtime));
+  end
+  always @(posedge clk) begin
+    #0.5;
+    if (en_lo_phase === 1'b1 && en === 1'b1 && dut.gclk !== 1'b1)
+      fail(K_GCLK, $sformatf("no gated clock edge at %0.1f ns with en high", $realtime - 0.5));
+  end
+
   // stimulus: inputs change only at a phase of the clock, never on its rising edge
   task automatic upto(input int k, input real ph);
     realtime last;
@@ -211,6 +229,8 @@ module logic_tb;
   endfunction
 
   initial begin
+    // en from unknown to low at power-up, as the supply comes up under it
+    #10 en = 1'b0;
     upto(2, 0.5);
 
     // codes at quarter steps, over and beyond the range: 0.25 LSB is 25 sigma of the noise,
@@ -389,6 +409,7 @@ module logic_tb;
     en = 1'b0;
     upto(2, 0.5);
 
+    $display("gated_clock_edges = %0d", gclk_edges);
     $display("calibrations = %0d", calibrations);
     $display("failures = %0d", failures);
     $finish;

@@ -13,9 +13,18 @@ module cal_ctrl (
     output logic       ready
 );
 
+  // clock held low while en is low; the kit's gate latches en while clk is low, so gclk
+  // has no runt pulse when en changes with clk high
+  logic gclk;
+  sg13g2_lgcp_1 u_cg (
+      .GCLK(gclk),
+      .CLK (clk),
+      .GATE(en)
+  );
+
   // reset: asynchronous assert, synchronous release
   logic en_q1, en_q2;
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge gclk or negedge en) begin
     if (!en) begin
       en_q1 <= 1'b0;
       en_q2 <= 1'b0;
@@ -28,7 +37,7 @@ module cal_ctrl (
 
   // synchronisers
   logic ok_q1, ok_q2, pg_q1, pg_q2;
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       ok_q1 <= 1'b0;
       ok_q2 <= 1'b0;
@@ -56,7 +65,7 @@ module cal_ctrl (
   logic [2:0] bit_n;
   logic [5:0] code;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       state  <= S_WAIT;
       bit_n  <= 3'd5;
@@ -116,7 +125,7 @@ module cal_ctrl (
 
   // ready: calibrated and pg, 2 low samples to fall, 4 high to rise
   logic [1:0] pg_run;
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       ready  <= 1'b0;
       pg_run <= 2'd0;
