@@ -57,6 +57,12 @@ hold_slow=$(slack hold_slack_slow_ns slow)
 hold_fast=$(slack hold_slack_fast_ns fast)
 min() { awk -v a="$1" -v b="$2" 'BEGIN { print (a < b) ? a : b }'; }
 
+# the final netlist as the kit's transistor cells, for the shutdown bench
+cd "$root"
+python3 scripts/vlog2spice.py build/flow/results/ihp-sg13g2/cal_ctrl/base/6_final.v \
+  build/flow/cal_ctrl_cells.spice || fail "vlog2spice failed"
+cd "$work"
+
 cells=$(grep -c '^ *sg13g2_' "$res/6_final.v" || true)
 echo "route_drc = $route"
 echo "antenna_nets = $antenna"
