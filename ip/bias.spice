@@ -18,10 +18,31 @@ xrcb cbs vss vss rhigh w=0.5u l=115u
 * it: two units into the trim DAC's diode
 xpit it pb vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* power-down: en_h low holds pb at vin, nb, cb, x and a at vss; no current flows
+* enb = not en_h
+xpei enb en_h vin vin sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnei enb en_h vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdpb pb  en_h vin vin sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak, so that nb falls in some 100 ns: a fast fall drew the pull-ups' channel charge from xu
+* and took it 1.3 V below vss
+xdnb nb  enb  vss vss sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdcb cb  enb  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdx  x   enb  vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* a low keeps ok_h low through n1
+xda  a   enb  vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* hy and bd, free once ok_h falls and pb rises, would follow nb's fall below vss
+xdhy hy  enb  vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdbd bd  enb  vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* about 24 fF: pb's fall from vin at enable, through xmc's overlap, took bd to -0.32 V at fast
+xcbd bd  vss cap_cmim w=4u l=4u
+
 * start-up
 * x high while the bias is dead; long pull-ups fall to 36 nA once nb is up
 xpu1 xu  nb vin vin sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpu2 x   nb xu  vin sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpu2 xu2 nb xu  vin sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* xpu0 cuts the pull-ups in power-down, where nb at vss turns them fully on; at the foot, so
+* that xu and xu2 sit at vin: left floating, nb's fall pulls them below vss
+xpu0 x   enb xu2 vin sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xns3 x   nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * injector: pulls pb down only while x is high
 xinj pb  x  vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -55,7 +76,8 @@ xl1n n1 a  nn  vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xl2n nn e  vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl3p np  n1 vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl4p ok_h x  np  vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl3n ok_h n1 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long: a faster fall of ok_h at power-down kicked dshift's lv node below vss
+xl3n ok_h n1 vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl4n ok_h x  vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads, estimated

@@ -8,6 +8,8 @@ Xea vin vss vref fb vd v1 g vout pb nb cb run_h ea
 * pass device and divider
 Xpass vin g vout pass
 Xdiv vout tap pgt pgh vss divider
+* vout discharge in power-down
+Xdis vout en_hb vss discharge
 * calibration switches
 Xcalsw vin vss vref tap fb g v1 vd run_h ok_h eq calsw
 * level shifters
