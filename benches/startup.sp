@@ -1,4 +1,4 @@
-* startup: the bias block from its zero-current state, three cases in one deck
+* startup: the bias block from its zero-current state, four cases in one deck
 
 .subckt bload vin pb nb cb it okh
 * pb: a unit mirror into an NMOS diode (measured by viu), and w=88u of other gates
@@ -43,6 +43,19 @@ csc vinc 0 10p
 xdut_c vinc 0 vref vinc pbc nbc cbc itc okhc bias
 xl_c vinc pbc nbc cbc itc okhc bload
 
+* (d) en rising at 50 us with VIN up, through the enable's level shifter on vddl
+vsd vsd 0 {vdd}
+rsd vsd vind 10
+csd vind 0 10p
+vld vld 0 {vddl}
+rld vld vddld 10
+ved ved 0 pwl(0 0 50u 0 50.01u {vddl})
+red ved en_d 1k
+xls_d vind vddld 0 en_d enhd enhbd lshift
+xdut_d vind 0 vref enhd pbd nbd cbd itd okhd bias
+xl_d vind pbd nbd cbd itd okhd bload
+.ic v(vind)={vdd} v(vsd)={vdd} v(vddld)={vddl}
+
 .control
 tran 0.1u 1.2m 0 0.25u uic
 let i_a = i(v.xl_a.viu)
@@ -86,6 +99,28 @@ let bias_us_dip = (tc_set - tc_90)*1e6
 if bias_us_dip < 0
   let bias_us_dip = 0
 end
+* (d): final value at 300 us; timed from en at half vddl; the bias held at zero before en
+let i_d = i(v.xl_d.viu)
+let hl = 0.5*vecmax(v(vld))
+meas tran id_fin find i_d at=300u
+meas tran id_pre max i_d from=10u to=49u
+let td_en = -1
+let td_set = -1
+meas tran td_en when v(ved)=$&hl rise=1
+let dd = abs(i_d - id_fin)/id_fin - 0.1
+meas tran td_set when dd=0 cross=last from=10u to=300u
+let bias_us_en = 999
+if td_set > td_en
+  if td_en > 0
+    let bias_us_en = (td_set - td_en)*1e6
+  end
+end
+* the zero-current state: under 1 % of the final current before en
+if id_pre > 0.01*id_fin
+  let bias_us_en = 999
+end
+let i_pre_en_na = id_pre*1e9
+let i_fin_en_ua = id_fin*1e6
 * worst of the three
 let bias_us = bias_us_dc
 if bias_us_ramp > bias_us
@@ -147,5 +182,6 @@ let i_fin_ramp_ua = ib_fin*1e6
 let i_fin_dip_ua = ic_fin*1e6
 print bias_us bias_us_dc bias_us_ramp bias_us_dip
 print i_fin_dc_ua i_fin_ramp_ua i_fin_dip_ua okh_after_half_us okh_ramp_v half_ramp_v bias_settle_ramp_v lv_peak_v
+print bias_us_en i_pre_en_na i_fin_en_ua
 .endc
 .end
