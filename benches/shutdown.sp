@@ -74,7 +74,7 @@ meas tran okh_max max v(xdut.ok_h) from=10u to=60u
 meas tran vout_max max v(vout) from=10u to=60u
 meas tran gclk_max max v(xlogic.n_gclk) from=5u to=60u
 meas tran g_min min v(xdut.g) from=55u to=60u
-meas tran vin_end find v(vin) at=60u
+meas tran vin_end find v(vin) at=59.9u
 if out_max > 0.1*vddl_v
   let seq_ok = 0
 end

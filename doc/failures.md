@@ -298,6 +298,35 @@ Attempts on a row that is still missed are numbered under that row.
   with the deck as installed, one-off run). Not a fault of the block: flow/run.sh runs the deck
   with its own densityRules switch off, and the README and doc/design.md say so.
 
+## Power-down (bias, discharge, cal_ctrl, shutdown bench)
+
+- **Start-up pull-up node below vss at disable.** With the power-down switch xpu0 at the top of
+  the pull-up stack (vin to xu0), en falling at 10 mA took xu to -9.3 V at tt (row node_low;
+  regulator bench, schematic, `signoff sim signoff/ldo.toml regulator --corner tt --samples 0`).
+  Cause: xu and xu0 floated between off devices and nb's fall pulled them down through the long
+  pull-ups' gates. xpu0 moved to the stack's foot (xu and xu2 then sit at vin through the on
+  pull-ups): xu at -1.35 V, from nb pulled to vss in about a nanosecond, whose fall drew the
+  pull-ups' channel charge out of xu (a copy of the tt run that wrote xu's waveform). Fix: xdnb
+  weak (0.3u/8u), so nb falls in some 100 ns: xu stays above vss.
+- **hy and bd below vss.** Next lowest at tt: the hysteresis node hy at -0.347 V (free once ok_h
+  falls, then pulled down by nb's fall), then bd at -0.210 V; at fast bd reached -0.321 V at
+  en's rise, where pb falls from vin and couples into bd through xmc's overlap (a copy of the
+  fast run). Fix: hy and bd held at vss by enb, and 24 fF of cap_cmim on bd. Regulator bench at
+  fast afterwards: node_low -0.247 V (the replica tail's csr), ready 28.0 us.
+- **dshift's lv node past 1.3 V at disable.** With a at vss through a 0.5u/0.45u switch, ok_h
+  fell in about a nanosecond at en's fall and kicked dshift's node n to -0.042 V through the
+  input's gate overlap: lv_stress 1.302 V at fast (vddl to n of xmpu). Fix: ok_h's pull-down
+  xl3n at l = 1 um: lv_stress 1.291 V at fast.
+- **Kit flops stopped the shutdown bench.** The logic as the kit's transistor cells stopped on
+  a too small step (2.5e-20 s) at clock edges where flops toggled, with the project's options
+  (gear, reltol 1e-4), also with the logic alone on an ideal supply and with the clock gate
+  replaced by a buffer; one flop toggling alone ran. trap, rshunt, cshunt, gmin, maxord, itl4
+  and a 100 pF decoupling of vddl did not help; chgtol=1e-16 did (in that deck only). With the
+  transistor logic calibrating, a 105 us run at tt had not finished after 25 minutes, so the
+  shutdown bench holds en low from power-up (no flop toggles; 8.7 minutes at tt) and the
+  discharge, which needs no supply current from the logic, has its own bench with the d_cosim
+  logic.
+
 ## Missed rows: recorded attempts
 
 ### lv_stress at slow and fast (regulator.lv_peak_v <= 1.3 V)
@@ -385,3 +414,19 @@ extracted with its wiring capacitance removed, 45.06 / 11.19; extracted, 43.85 /
 
 2. The schematic given the drawn fingers (ng) and the compensation re-tuned (Loop, above):
    49.4 deg and 13.6 dB at fast, 0.1 mA, extracted (CI); met. The aim of 54 deg is not reached.
+
+### shutdown at fast (shutdown.shutdown_ua <= 1 uA, project row)
+
+The shutdown bench (en low from power-up, VIN, VDDL and the 1 MHz clock present, the logic as
+the kit's transistor cells from the flow's final netlist) gives 1.168 uA at fast: 23.5 nA from
+VIN and 1144 nA from VDDL; tt 0.054 uA (0.22 nA and 53.5 nA), slow 0.014 uA (0.085 nA and
+13.9 nA) (`signoff sim signoff/ldo.toml shutdown --corner tt|slow|fast`, schematic; the runs
+before the vin_end measure was moved off the run's last point, figures from their logs). The
+gated clock stays below 21 uV in all three. Where the current goes: an operating point of the
+fast deck with the clock low and the logic on its own supply (a copy outside the project) puts
+1.058 uA in the logic's 137 cells, the leakage of its lv devices at ff and 85 C; the rest of
+the transient's VDDL current, about 0.09 uA, is the analog side's and the clock's. The clock gate removes the flops' clock
+power, so what is left is static: it needs the logic's supply switched off in power-down, with
+its outputs held (run, eq, cmpclk, t0 to t5 into the IP) and en kept alive, which is not done.
+No attempt yet.
+
