@@ -430,3 +430,12 @@ power, so what is left is static: it needs the logic's supply switched off in po
 its outputs held (run, eq, cmpclk, t0 to t5 into the IP) and en kept alive, which is not done.
 No attempt yet.
 
+### discharge at fast (discharge.discharge_us <= 20 us, project row)
+
+At fast and no load VOUT does not settle before en falls (1.0695 V and ready low at 44.5 us): the
+light-load relay between ea's overshoot catch and its boost, which ea's own repair addresses. The
+bench voids its figure when VOUT is not within 12 mV of 1.2 V with ready high before en falls, so
+the row reads 999 at fast; VOUT fell from there to 0.1 V in 0.28 us (tt 0.418 us, slow
+0.579 us) (`signoff sim signoff/ldo.toml discharge --corner tt|slow|fast`, ea extracted, other
+blocks schematic). No attempt in the discharge path: it is not the cause.
+
