@@ -420,8 +420,8 @@ extracted with its wiring capacitance removed, 45.06 / 11.19; extracted, 43.85 /
 The shutdown bench (en low from power-up, VIN, VDDL and the 1 MHz clock present, the logic as
 the kit's transistor cells from the flow's final netlist) gives 1.168 uA at fast: 23.5 nA from
 VIN and 1144 nA from VDDL; tt 0.054 uA (0.22 nA and 53.5 nA), slow 0.014 uA (0.085 nA and
-13.9 nA) (`signoff sim signoff/ldo.toml shutdown --corner tt|slow|fast`, schematic; the runs
-before the vin_end measure was moved off the run's last point, figures from their logs). The
+13.9 nA) (`signoff sim signoff/ldo.toml shutdown --corner tt|slow|fast`, ea extracted, other blocks
+schematic). The
 gated clock stays below 21 uV in all three. Where the current goes: an operating point of the
 fast deck with the clock low and the logic on its own supply (a copy outside the project) puts
 1.058 uA in the logic's 137 cells, the leakage of its lv devices at ff and 85 C; the rest of
