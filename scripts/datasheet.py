@@ -125,7 +125,8 @@ def worst(spec, vals):
 
 def view(figure):
     bench = figure.split(".")[0]
-    return {"model": "model", "logic": "RTL", "flow": "routed"}.get(bench, "extracted core")
+    return {"model": "model", "logic": "RTL", "flow": "routed",
+            "shutdown": "extracted core, logic as cells"}.get(bench, "extracted core")
 
 
 def split_where(where):
@@ -164,6 +165,14 @@ def row_lines(spec, status, figs):
         out.append(f"| {label} | {spec.get('about', '')} | {limit_text(spec)} | "
                    + " | ".join(cells) + f" | {view(spec['figure'])} | {status} |")
     return out
+
+
+def span(vals, row, unit):
+    """'0.05 to 1.17 uA at tt, slow and fast' from a row's figures, or 'not run'."""
+    vs = [v for _, v, _ in vals.get(row, [])]
+    if not vs:
+        return "not run"
+    return f"{fmt(min(vs))} to {fmt(max(vs))} {unit} over {len(vs)} runs"
 
 
 def pending_rows():
@@ -276,22 +285,23 @@ PINS = """| pin | domain | what |
 | vref | 0.6 V | reference input, through its own source resistance |
 | vddl | 1.2 V | supply of the comparator, the trim switches and the logic |
 | clk | vddl | 1 MHz clock of the calibration logic |
-| en | vddl | enable: low resets the logic and holds the pass device off |
-| ready | vddl | high once the offset is trimmed and VOUT is in band |
+| en | vddl | enable; low is power-down: the logic reset with its clock gated, the bias at zero current, the pass device off and VOUT discharged |
+| ready | vddl | high once the offset is trimmed and VOUT is in band, about 3% either side of 1.2 V |
 | run, eq, cmpclk, cmpout, ok, pg, t0..t5 | vddl | between the analog block (ldo) and the logic (cal_ctrl); ports of the analog block for its benches |
 """
 
-SEQUENCE = """1. VIN first: with VDDL absent or en low the pass device is held off (its gate at VIN) and the
-   feedback input at VREF; the bias starts by itself.
-2. VDDL, then en. en must stay low until VDDL is valid.
-3. Calibration: two clocks to settle, then six bits from the MSB at three clocks a bit (20 us at
-   1 MHz); the pass device stays off meanwhile.
+SEQUENCE = """1. VIN first: with VDDL absent or en low the IP is in power-down: the bias held at zero current,
+   the pass device off (its gate at VIN), VOUT discharged to VSS by an hv NMOS of about 2 kOhm.
+2. VDDL, then en. en must stay low until VDDL is valid, and the clock must run while en is high.
+3. en rising starts the bias from zero (about 1 us); once it is up, calibration: two clocks to
+   settle, then six bits from the MSB at three clocks a bit (20 us at 1 MHz); the pass device stays
+   off meanwhile.
 4. run: the loop closes with the code held; VOUT rises, and ready follows four clocks after the
-   power-good comparator sees VOUT in band.
-5. A brown-out (VOUT below the power-good trip for two samples) drops ready; it rises again once
-   VOUT is back, with no new calibration.
-6. en low, or VDDL or the bias lost: the pass device is off at once. The bias falling while en is
-   high restarts the calibration when it returns.
+   power-good window sees VOUT in band.
+5. VOUT out of the window either way (about 3% low or 3% high) for two samples drops ready; it
+   rises again once VOUT is back, with no new calibration.
+6. en low, or VDDL or the bias lost: the pass device is off at once; with en low the IP returns to
+   power-down. The bias falling while en is high restarts the calibration when it returns.
 """
 
 
@@ -342,6 +352,17 @@ def main():
         table.extend(row_lines(spec, status[spec["name"]], vals.get(spec["name"], [])))
     w.extend(table)
     w.append("")
+    w.append("## Load range and power-down\n")
+    w.append("The load may be anything from none (the IP's own currents only, the divider and the "
+             "feedforward, about 63 uA through the pass device) to 10 mA, with the 100 pF on chip "
+             "and no load capacitor of the user's required. The project's rows cover both ends: "
+             "phase_margin_noload and gain_margin_noload (the loop bench with no load element), "
+             "vout_peak_enable and vout_ring (enable into no load, 0.1 and 1 mA), vout_peak_line "
+             "and vout_peak_release. In power-down (en low) the current from VIN and VDDL together "
+             f"is the row shutdown ({span(vals, 'shutdown', 'uA')}, with the logic as the kit's "
+             "transistor cells and its clock running), and VOUT falls to 0.1 V after en falls "
+             f"within the row discharge ({span(vals, 'discharge', 'us')}); both from the run "
+             f"above (commit {commit}).\n")
     pend = pending_rows()
     if pend:
         w.append("Open on signoff/pending at this commit:\n")

@@ -35,6 +35,17 @@ class Worst(unittest.TestCase):
         self.assertIn("0.07 to 1.77 (2 samples)", datasheet.row_lines(spec, "met", figs)[0])
 
 
+class Span(unittest.TestCase):
+    def test_least_and_greatest_both_orders(self):
+        for order in ([("tt", 0.054, "uA"), ("fast", 1.17, "uA")],
+                      [("fast", 1.17, "uA"), ("tt", 0.054, "uA")]):
+            self.assertEqual(datasheet.span({"shutdown": order}, "shutdown", "uA"),
+                             "0.054 to 1.17 uA over 2 runs")
+
+    def test_row_not_run(self):
+        self.assertEqual(datasheet.span({}, "discharge", "us"), "not run")
+
+
 class Inputs(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
