@@ -2,8 +2,9 @@ Design review
 =============
 
 One table of every finding met in review: the plan's review (O, L, B), a second reading of the
-plan (S), the review of the first whole circuit (R), and a review by reading of the power-good
-change (P). Each row gives the failing case, its severity, the fix or the reason for none, and the
+plan (S), the review of the first whole circuit (R), a review by reading of the power-good
+change (P), the review of the built specification by short runs outside the scored points (D),
+and the review by reading of the modes' plan (M; M1 and M4 belong to the 0.9 V range, not built). Each row gives the failing case, its severity, the fix or the reason for none, and the
 bench, row or run that covers it. Figures are schematic unless marked extracted; "CI" is the run
 of `signoff run signoff/ldo.toml` that the README's table reports.
 
@@ -190,3 +191,44 @@ of `signoff run signoff/ldo.toml` that the README's table reports.
      - medium
      - probes regenerated; the pair's gate about 17 fF on the tap
      - rows lv_stress, phase_margin, gain_margin, noise
+   * - D1
+     - at light load the overshoot catch (x48 into g) and the class-AB boost close a relay loop
+     - high
+     - the catch sinks from vout under the feedforward's cascode (x16, at most 64 uA) and no longer
+       reaches g; Cm1 12.2 pF in two cap_cmim; a pull-up boost on g for releases. Loop at no load,
+       extracted: 56.9 / 61.4 / 51.0 deg and 13.8 / 15.7 / 11.6 dB at tt / slow / fast
+     - rows phase_margin_noload, gain_margin_noload (loop, iload = 0), vout_ring and
+       vout_ring_mismatch (enable bench at no load, 0.1 and 1 mA, and 10 samples at no load)
+   * - D2
+     - VOUT passes 1.26 V in cases that no row bound: enable, line steps, load release; ready high
+       through an overshoot
+     - high
+     - the same repair; pg a window with an upper trip at about 3.2% over 1.2 V. Enable and release
+       met; the line step is not (down step at no load 1.288 V at tt), nor the VIN dip (1.385 V tt,
+       1.472 V fast), whose peak rose once the catch stopped pulling g up
+     - rows vout_peak_enable, vout_peak_release, ready_over (met); vout_peak_line and
+       vout_peak_dip on signoff/pending with their attempts (doc/failures.md)
+   * - D3
+     - small-signal figures at slow came from ngspice's transient-fallback operating point
+     - medium
+     - the fallback off in the loop, noise, psrr, dropout and ea_loop benches and the model's decks,
+       so a failed operating point is an error; nodesets on the controls and latches; each bench
+       voids its figures unless VOUT is within 1% and run_h, ok_h and calsw's sel are at vin
+     - those benches' own checks, every corner and load they run
+   * - D4, M3
+     - en low was not power-down (about 43 uA at tt); holding nb at vss turns the start-up
+       pull-up stack fully on
+     - high
+     - en shifted to vin by a second lshift; en_h low holds the bias at zero current (pb at vin,
+       nb, cb and the flag nodes at vss), the start-up pull-ups cut at their foot; an hv NMOS of
+       about 2 kOhm discharges VOUT
+     - rows shutdown, discharge, bias_startup_en; fault discharge_vin (the discharge device's drain
+       on vin) caught by shutdown
+   * - M2
+     - in power-down the logic's clock still toggles its flops, and d_cosim draws no current, so a
+       shutdown row would pass blind
+     - high
+     - cal_ctrl gates its clock with sg13g2_lgcp_1 while en is low; the shutdown bench runs the
+       flow's final netlist as the kit's transistor cells (scripts/vlog2spice.py, compared by
+       signoff's rebuilt check). The logic's own leakage at ff, 85 C is about 1.06 uA
+     - row shutdown (every corner); the logic bench and reset test count gated clock edges

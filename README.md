@@ -13,15 +13,18 @@ VIN ─┬─────────────┬─────────�
 VREF─┼─[calsw]─ref─▶ stage 1 ─v1─▶ stage 2 ──g──┼───┴──── g ─────┤ (g is a VIN-domain node)
      │    └──fb─▶ lv PMOS pair,   degenerated   │  Cm1: VOUT→v1   ├── VOUT ── load: 100 pF + I
      │   ▲        hv tail, lv    gm2, hv mirror,│  Cm2: VOUT→g    │
-     │   │        NMOS mirror    class-AB sink  │  ffwd NMOS sinks VOUT
-     │   │          vd   v1 ── v1 low clamp     │              [divider] rppd, fb = VOUT/2
+     │   │        NMOS mirror    class-AB sink  │  ffwd NMOS sinks VOUT, and the
+     │   │          vd   v1 ── v1 low clamp     │  overshoot catch with it [divider] fb = VOUT/2
      │   │          │ ▲  ▲
      │   │     [trimdac]◀─ t[5:0]      [comparator] StrongARM (v1, vd) on VDDL
      │   └ run_h ◀─[lshift]◀─ run ─ [cal_ctrl] ◀─ cmp, clk 1 MHz, en, ok ◀─[dshift]◀─ ok_h
-     │                                 ▲ pg ◀─[pgood]◀─ pgt (divider, 8.25/16 of VOUT)
+     │                                 ▲ pg ◀─[pgood]◀─ pgt, pgh (divider, VOUT × 0.516, 0.484)
+     └ en_h ◀─[lshift]◀─ en: power-down holds the bias at zero; [discharge] empties VOUT
 ```
 
-ready = calibrated and VOUT in band (pg, about 3% below 1.2 V, with hysteresis).
+ready = calibrated and VOUT in band (pg, a window about 3% either side of 1.2 V, with
+hysteresis). en low is power-down: the bias held at zero current, the pass device off, VOUT
+discharged, the logic's clock gated. The load may be anything from none to 10 mA.
 
 Blocks, ports and conventions: doc/design.md. One block a file in ip/ (hand-written SPICE
 subcircuits), the calibration logic in rtl/cal_ctrl.sv (run in ngspice through d_cosim by

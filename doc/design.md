@@ -30,17 +30,18 @@ devices only.
 
 | block | ports, in order | function |
 |---|---|---|
-| ea | vin vss ref fb vd v1 g vout pb nb cb run_h | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls, released while v1 is on its low clamp), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp (follower from a replica of stage 2's cut-off) and high clamp (lv PMOS from v1 to vss, gate on vd), overshoot catch (a second pair on fb and ref sourcing into g once its ref side carries 1.6 times its fb side, fb about 16 mV above ref), Cm1 8.4 pF (vout to v1, isolated by S1 while run_h is low, its free plate then held at vss by S2), Cm2 6.3 pF (vout to g) |
+| ea | vin vss ref fb vd v1 g vout pb nb cb run_h | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls, released while v1 is on its low clamp), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp (follower from a replica of stage 2's cut-off) and high clamp (lv PMOS from v1 to vss, gate on vd), overshoot catch (a second pair on fb and ref; once its ref side carries 1.6 times its fb side, fb about 16 mV above ref, the excess times 16 sinks from vout through the feedforward's cascode, at most 64 uA; it never reaches g), pull-up boost (a fourth copy of the transconductor against 7 uA from pb; its excess, times 8, lifts g once v1 is about 50 mV high; off at the operating point), Cm1 12.2 pF in two cap_cmim, 75u and 50u (vout to v1, isolated by S1 while run_h is low, its free plate then held at vss by S2), Cm2 6.3 pF (vout to g) |
 | pass | vin g vout | sg13_hv_pmos pass device |
-| divider | vout fb pgt vss | rppd R1 = R2, fb = vout/2; pgt a quarter unit above fb, vout × 8.25/16 (0.5159 with the contacts) |
-| bias | vin vss vref pb nb cb it ok_h | beta multiplier on vin, start-up, ok_h as above |
+| divider | vout fb pgt pgh vss | rppd R1 = R2, fb = vout/2; pgt a quarter unit above fb, vout × 8.25/16 (0.5159 with the contacts); pgh a quarter unit below fb (0.4844) |
+| bias | vin vss vref en_h pb nb cb it ok_h | beta multiplier on vin, start-up, ok_h as above; while en_h is low (power-down) pb is held at vin and nb, cb and the flag's nodes at vss, the start-up pull-ups are cut at their foot and ok_h is low |
 | trimdac | vd v1 vss it vddl t0 t1 t2 t3 t4 t5 | 6-bit binary current steering; bit k steers 2^k unit currents into v1 when t_k = 1, into vd when t_k = 0; full scale about 2 uA |
 | comparator | vddl vss inp inn clk out | StrongARM with SR latch on vddl; out goes high at a rising clk when inp > inn, and holds until the next rising clk |
 | lshift | vin vddl vss a y yb | vddl to vin, non-inverting y and inverting yb; fail-safe: y high only while a is high and vddl is present, weakly pulled low otherwise |
 | dshift | vddl vss a y | vin-level a (ok_h) to vddl-level y (ok), hv NMOS input against a long lv PMOS pull-up (ratioed, no latch: about 0.5 uA from vddl while a is high); y low whenever a is low or undriven (VIN absent), with a weak holder on a |
 | calsw | vin vss vref tap fb g v1 vd run_h ok_h eq | sel = run_h AND ok_h (VIN domain); fb = tap when sel, else vref; g held at vin by an hv PMOS unless sel (on by default with no vddl and no bias); lv NMOS equaliser v1 to vd while eq (vddl level) is high |
-| pgood | vin vddl vss pb vref pgt pg | power good on vddl: lv NMOS pair, pgt against vref (through 100 kOhm and 0.2 pF), tail from half a pb unit on vin mirrored by an lv NMOS diode; hysteresis by a sink switched onto the output while out of band; a current-limited second stage with a weak pull-up and a kit inverter (sg13g2_inv_1) to pg. pg = 1 needs the bias: pg is 0 with vin absent, the bias dead or starting, or pgt at 0 V |
-| ldo | vin vss vout vref vddl run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 | the analog top (ip/ldo.spice), a parent, never a listed cell |
+| pgood | vin vddl vss pb vref pgt pgh pg | power-good window on vddl: two lv NMOS pairs, pgt against vref (under-trip) and pgh against vref with its inputs crossed (over-trip), vref through 100 kOhm and 0.2 pF, one tail mirror from half a pb unit on vin; either side out of band pulls pg low; hysteresis by a sink switched onto each pair's output while out of band; a current-limited second stage with a weak pull-up and a kit inverter (sg13g2_inv_1) to pg. pg = 1 needs the bias: pg is 0 with vin absent, the bias dead or starting, or pgt at 0 V |
+| discharge | vout en_hb vss | an hv NMOS of 2.5u/0.45u, about 2 kOhm, from vout to vss while en_hb is high (power-down, also with vddl absent) |
+| ldo | vin vss vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 | the analog top (ip/ldo.spice), a parent, never a listed cell; en (vddl level) reaches the bias and the discharge through a second lshift, en_h and en_hb |
 
 The divider's tap is the net tap in ldo; calsw passes it to fb. Its second tap, pgt, feeds pgood: pgood
 compares the divider itself, not fb, which calsw holds at vref while calibrating. The comparator is wired inp = v1,
@@ -49,33 +50,73 @@ steered into v1).
 
 ## Power good (ip/pgood.spice)
 
-The falling trip is set by the divider's ratio alone: pgt = vref at vout = 0.6 V / 0.5159 =
-1.163 V (3.1% low). While pg is low, one finger of the tail's mirror sinks from the first stage's
-output, so the rising trip lies about 1.3% higher; while pg is high that sink is off. The gate on
-pgt is a 3u x 2u lv NMOS in weak inversion (about 16 fF), so the comparator's switching hardly
-reaches fb. Figures of `signoff sim signoff/ldo.toml pgood_blk --corner C` (schematic), vout
-ramped at 0.8 mV/us through the real divider, the bias block's pb:
+pgood is a window on the divider. Two lv NMOS pairs in weak inversion share one tail mirror fed by
+half a pb unit. One compares pgt (a quarter unit above fb, 0.5159 of vout) with vref; the other,
+its inputs crossed, compares pgh (a quarter unit below fb, 0.4844 of vout) with vref. Both trips are
+set by the divider's ratio alone: 1.163 V (3.1% low) and 1.239 V (3.2% high). Either side out of
+band pulls the second stage's yb up and pg falls. While yb is high a long finger sinks from each
+pair's output, so each trip moves about 1.3% back towards 1.2 V. The over-trip's output o2 carries
+14 fF, since calsw's switch-over lifts the tap for a few ns as run rises. pg = 1 needs the bias.
+Each tap sees about 16 fF of gate. ready falls after two low samples whichever side trips.
+Figures of `signoff sim signoff/ldo.toml pgood_blk --corner C` (schematic: bias, divider and pgood),
+the taps ramped and stepped through both trips:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| falling trip, % of 1.2 V | 97.20 | 97.09 | 97.39 |
-| rising trip, % of 1.2 V | 98.42 | 98.52 | 98.51 |
-| hysteresis at vout, mV | 14.6 | 17.1 | 13.3 |
+| under-trip falling / rising, % of 1.2 V | 97.20 / 98.42 | 97.09 / 98.52 | 97.40 / 98.51 |
+| under hysteresis, mV | 14.7 | 17.1 | 13.4 |
+| over-trip rising / falling back, % | 102.99 / 101.68 | 103.10 / 101.56 | 102.78 / 101.59 |
+| over hysteresis, mV | 15.8 | 18.5 | 14.4 |
+| pg delay at 60 mV past the under-trip, fall / back, ns | 23 / 138 | 28 / 170 | 19 / 116 |
+| pg delay at 60 mV past the over-trip, fall / back, ns | 40 / 175 | 54 / 219 | 30 / 147 |
 | current from vin, uA | 0.52 | 0.38 | 0.75 |
-| current from vddl in band / out of band, uA | 0.94 / 1.36 | 0.63 / 0.93 | 1.42 / 2.03 |
-| total, worst state, uA (budget 3 at typical) | 1.88 | 1.31 | 2.78 |
-| pg fall / rise, 10-90%, slow ramp, ns | 4.4 / 34 | 4.3 / 17 | 6.0 / 81 |
-| delay from 1.2 V to 60 mV under the falling trip, ns | 21 | 26 | 18 |
-| delay from 60 mV under the falling trip to 1.2 V, ns | 134 | 164 | 111 |
-| pg with vin absent / bias dead / bias starting and pgt at 0 V, V | 0.000 / 0.000 / 0.000 | 0.000 / 0.000 / 0.000 | 0.000 / 0.000 / 0.000 |
-| capacitance on pgt, in band, fF | 16.5 | 15.0 | 18.3 |
+| current from vddl in band / under / over, uA | 1.79 / 2.30 / 2.34 | 1.20 / 1.58 / 1.61 | 2.75 / 3.46 / 3.51 |
+| total, worst state, uA (budget 3 at typical) | 2.87 | 1.99 | 4.26 |
+| pg with vin absent / bias dead / bias starting | < 0.1 mV | < 0.1 mV | < 0.1 mV |
+| gate load on pgt / pgh, fF | 16.5 / 17.2 | 15.1 / 15.4 | 18.3 / 19.8 |
+
+The row ready_over forces VOUT to 1.26 V from a 1.265 V bench supply through 2 Ohm and an hv PMOS
+switch of 2000u/0.45u (its gate through 1 kOhm, 100 ns edge) at 80 us, well after ready has risen
+(benches/ready_over.sp, the logic acting, 0.1 mA of hv NMOS mirror load). The figure runs from
+VOUT first reaching 1.26 V to ready falling through vddl/2; it is 999 when ready was not high
+before, never falls, or VOUT over 90-100 us is not within 5 mV of 1.26 V.
+
+## Light load
+
+At no load only the divider and the feedforward, about 63 uA, take charge off VOUT, and the pass
+device's gm is least. An overshoot path that turns the pass device off waits and then overcorrects,
+and with enough gain it closes a relay loop with the class-AB boost: the landed core's catch,
+sourcing up to 190 uA into g, did at fast below 60 uA. The catch now sinks from VOUT itself: its
+excess current, times 16, flows in XOS beside the feedforward's XNF under the feedforward's hv
+cascode, so no device is added on VOUT; it removes charge only above its threshold and cannot pull
+VOUT below it, so it has nothing to relay with. Releases to light load need g to rise faster than
+the degenerated stage 2 lets it: a fourth copy of the transconductor against 7 uA from pb lifts g
+with its excess, times 8, once v1 is about 50 mV high. Cm1 is 12.2 pF, two cap_cmim, for the
+margins at no load. The catch responds slowly to edges of 1 us: its 8u/2u pair is not in weak
+inversion, and on such edges it acts nearer 35 mV at fb than 16 (doc/failures.md, vout_peak_line).
+
+## Power-down
+
+Power-down is en low. en_h, from a second lshift (low while VDDL is absent), holds the bias in its
+zero-current state: pb at vin, and nb, cb and the flag's nodes x, a, hy and bd at vss, through
+switches driven by a local inverter. The start-up pull-ups are cut at their foot, and nb falls
+through a weak 0.3u/8u switch, so no floating node goes below vss. Everything in ea, pgood and the
+trim DAC stops with pb, nb and cb; ok_h is held low, so calsw holds g at vin. The discharge leaf
+(an hv NMOS of 2.5u/0.45u, about 2 kOhm, gate on en_hb) empties VOUT. On en rising the bias starts
+from zero in about 1 us (startup.bias_us_en) and ready follows as before, so the row ready now
+counts the bias's start. cal_ctrl gates its clock with sg13g2_lgcp_1 (GATE = en), so no flop
+toggles in power-down. The shutdown bench (benches/shutdown.sp) holds en low from power-up with
+VIN, VDDL and the 1 MHz clock present and reads both supplies' current after 50 us, with the logic
+as the kit's transistor cells: sim/cal_ctrl_cells.spice, written by scripts/vlog2spice.py from the
+flow's final netlist and rebuilt by flow/run.sh, signoff's rebuilt check comparing the two. At
+ff, 85 C the logic's own leakage is about 1.06 uA of the total (doc/failures.md, shutdown at fast).
 
 ## The logic (rtl/cal_ctrl.sv, on vddl)
 
 | port | dir | what |
 |---|---|---|
 | clk | in | 1 MHz |
-| en | in | enable; low resets everything (asynchronous assert, release through two flops) |
+| en | in | enable; low resets everything (asynchronous assert, release through two flops) and gates the flops' clock (sg13g2_lgcp_1) |
 | cmp | in | the StrongARM's decision, read at the end of its compare clock |
 | ok | in | bias up and vin sufficient (ok_h shifted to vddl), through two flops |
 | pg | in | vout in band (pgood), through two flops |
@@ -170,14 +211,17 @@ hand: ready stays high for a clock after run falls, in the ok case and the rando
 
 ## Sequence
 
-1. VIN alone: g held at vin and fb at vref; the bias starts and raises ok_h.
-2. vddl, then en: cal_ctrl leaves reset; en and ok through two flops.
+1. VIN alone, or en low: power-down; g held at vin, fb at vref, the bias at zero current, VOUT
+   discharged.
+2. vddl, then en: the bias starts from zero and raises ok_h; cal_ctrl leaves reset; en and ok
+   through two flops.
 3. Calibration: 2 + 18 clocks of 1 MHz (20 us), pass device held off.
 4. run: fb to the divider, g released, Cm1 reconnected, code held; vout rises, pg rises at its
    rising trip and ready follows 4 clocks after pg's second flop.
-5. A brown-out (vout under its falling trip for 2 us or more) drops ready; ready rises again once
-   vout is back in band, with no new calibration.
-6. en low, loss of vddl or of ok_h: g to vin at once; ok falling with en high restarts calibration.
+5. vout out of the window either way for 2 us or more (a brown-out, or held or ringing high)
+   drops ready; ready rises again once vout is back in band, with no new calibration.
+6. en low, loss of vddl or of ok_h: g to vin at once; en low returns to power-down; ok falling with
+   en high restarts calibration.
 
 ## Benches
 
@@ -192,15 +236,30 @@ at tt to 0.10, 1.01, 5.01 and 10.02 mA.
 | bench | figures |
 |---|---|
 | regulator | ready_us, vout_err_mv (1 mA), step_mv and settle_pct (edges A and B), reg_pct (end of every plateau), lv_peak_v and node_low_v (whole run, from the generated probes), vout_at_ready_mv, ready_steps_min, ready_dip_fall_us, ready_back_us, vout_peak_dip_v; printed: code, offset_untrimmed_mv, dip10_mv, the plateaus' currents |
-| loop (broken between calsw's fb output and ea's fb input by Tian's double injection; load 1.2 V / iload and 100 pF) | pm_deg, gm_db, ugf_mhz, lg_dc_db, lg_10k_db, vout_op_v, cg_pf; loop_gain.txt |
+| loop (broken between calsw's fb output and ea's fb input by Tian's double injection; load 1.2 V / iload and 100 pF; iload = 0 is no load element) | pm_deg, gm_db, ugf_mhz, lg_dc_db, lg_10k_db, vout_op_v, cg_pf; loop_gain.txt |
 | noise | vn_uvrms, vn_1k_nv, vout_op_v |
 | psrr | psrr_db (10 kHz), psrr_100_db, psrr_1m_db, vout_op_v |
 | dropout | vdo_mv, iload_ma, vout_start_v |
+
+The loop, noise, psrr and dropout benches, ea_loop and the model's decks turn ngspice's
+transient fallback off (`optran`), so an operating point that gmin and source stepping cannot find
+is an error that voids the run; their nodesets cover the logic's levels, the shifters' latches,
+calsw's sel, the comparator's latch, pgood in band and v1, vd and g. Each takes an explicit op
+first and voids its figures unless VOUT is within 12 mV of 1.2 V and run_h, ok_h and sel are at
+least 0.95 of vin; VOUT is checked again on the analysis's own operating point.
+
+| bench | figures |
+|---|---|
 | iq | iq_ua, ivin_ua, ivddl_ua, iload_ua, vout_ss_v |
 | headroom | tail_margin_mv, tail_vsd_mv, tail_vdsat_mv, vout_ss_v |
-| startup | bias_us, the worst of three cases: VIN at DC with the bias's nodes at their dead values under uic (timed from 0), a 1 ms ramp, and a dip to 0.3 V for 20 us and back (both timed from VIN at 90%); settled means a unit pb mirror's current within 10% of its final value |
+| startup | bias_us_en, en rising through an lshift with VIN up, from the zero-current state (row bias_startup_en); bias_us, the worst of three cases: VIN at DC with the bias's nodes at their dead values under uic (timed from 0), a 1 ms ramp, and a dip to 0.3 V for 20 us and back (both timed from VIN at 90%); settled means a unit pb mirror's current within 10% of its final value |
 | ramp | vout_err_mv, okh_vin_v, ready_vin_v, code: en high through a 1 ms VIN ramp |
-| linestep | line10m_up_mv, line10m_down_mv, line100u_up_mv, line100u_down_mv: VOUT's peak deviation for VIN 1.6 to 2.2 V and back, 1 us edges (printed, not bound) |
+| linestep | vout_peak_line_v, the worst peak of VIN 1.6 to 2.2 V and back (1 us edges) at 10 mA, 0.1 mA (resistors) and no load; printed: each load's peak deviation both ways |
+| enable | vout_peak_enable_v (VOUT's peak after run rises), vout_ring_mv (peak-to-peak over 60-70 us, 26 us after run): VIN, then VDDL, then en through 1 kOhm, the logic through d_cosim, into no load, 0.1 or 1 mA (a resistor; iload = 0 is none); void if run never rises or VOUT ends more than 12 mV off |
+| release | vout_peak_release_v, the worst peak as hv NMOS mirror sinks fall in 1 us from 10 mA to 0.1 mA and to none (static controls); printed: vout_low_release_v, the undershoot that follows |
+| ready_over | ready_over_us: ready's fall after VOUT is forced to 1.26 V (Power good, above) |
+| shutdown | shutdown_ua, and the VIN and VDDL currents apart: en low from power-up, VIN, VDDL and the 1 MHz clock present, the logic as the kit's transistor cells, after 50 us |
+| discharge | discharge_us: en falling at no load to VOUT at 0.1 V, the logic through d_cosim; void unless VOUT is within 12 mV of 1.2 V with ready high before en falls |
 | model (command: model/bench.py, its own decks of the whole regulator, ea extracted) | noise_err_pct, noise_model_uvrms, noise_transistors_uvrms (10 mA); the model's pm_100u_deg, gm_100u_db, fc_100u_mhz and the same at 10m |
 
 Block benches, run while designing and at the crossings (`make crossings`):
@@ -212,7 +271,7 @@ Block benches, run while designing and at the crossings (`make crossings`):
 | calsw_blk | VIN ramp with run_h = ok_h = 0, then ok_h, vddl, eq, run_h up and down; g loaded by 5 pF and 100 uA | switch resistances, g held at vin |
 | comparator_blk | ramps of +-2 mV at 0.45 V common mode, 1 MHz clock from a kit buffer; a copy on 10 MOhm for kickback | cmp_offset_mv, cmp_res_mv, cmp_tpd_ns, cmp_iq_na, cmp_kick_mv |
 | trimdac_blk | codes 0 to 63 from kit buffers, v1 and vd held at 0.45 V | dac_lsb_na, dac_fs_ua, dac_dnl_lsb, dac_inl_lsb, dac_iq_ua, dac_noise_vout_uvrms |
-| pgood_blk | the tap ramped and stepped against vref | trips falling and rising, hysteresis, current, delays, pg with VIN absent or the bias dead |
+| pgood_blk | the taps ramped and stepped through both trips | trips falling and rising, hysteresis, current, delays, pg with VIN absent or the bias dead |
 | ea_blk | ea, pass and divider with bench-side bias, loop broken at fb | pm_deg, gm_db, lg_dc_db, v1_vd_mv, currents |
 | cal_ctrl_blk | the logic through d_cosim with the real comparator and DAC; ok and pg pulses | code, ready's timing |
 
@@ -221,7 +280,7 @@ Block benches, run while designing and at the crossings (`make crossings`):
 ea is drawn by a short Magic script on the kit's device generators. Devices stand in rows inside
 their rings (hv n-well, n-well, substrate ties), gates up, drains and sources down; each pin drops
 on Metal2 to its net's Metal3 track in the channel above or below its row, and a net in several
-tracks joins them by a Metal4 spine near its pins. Cm2 and Cm1 sit below the rows, their top
+tracks joins them by a Metal4 spine near its pins. Cm2 and Cm1's two caps sit below the rows, Cm1's joined on Metal5, their top
 plates joined to vout on TopMetal1. No finger is wider than 10 um: the kit's models do not scale
 one finger past about that, so the schematic gives its wide devices the same fingers (ng). The
 pair is ABBAABBA with dummies, the mirror ABBA with dummies, the three copies of the stage-2
@@ -320,8 +379,9 @@ mirror) and 9.7 MHz (the divider), its zeros at 0.78 MHz and 26 MHz in the left 
 18 MHz in the right; at 10 mA the poles are at 14 Hz, 0.42, 5.4, 9.7 and 56 MHz, the zeros at
 0.95 and 71 MHz (left) and 64 MHz (right).
 
-Runs of `signoff sim signoff/ldo.toml model --corner C` (ea extracted, the other blocks
-schematic) beside the loop bench (`signoff sim signoff/ldo.toml loop --corner tt`, extracted-core
+The tables below are of the circuit before the light-load repair (Cm1 8.4 pF, the catch into g);
+the datasheet has the model bench's figures of the present circuit from CI's run. Runs of
+`signoff sim signoff/ldo.toml model --corner C` (ea extracted, the other blocks schematic) beside the loop bench (`signoff sim signoff/ldo.toml loop --corner tt`, extracted-core
 transistors) and the noise figures of the same model runs; the loop bench's slow and fast figures
 are those of the README's CI run:
 

@@ -533,8 +533,23 @@ stops (a copy of the bench saving g, v1, u at tt, schematic, outside the project
    on vout_peak_dip): 1.2615 V each at fast on the schematic (copies). The peak does not come from
    the catch.
 
+4. The catch's pair from 8u/2u to 16u/1u (two fingers), for more transconductance at its 4 uA:
+   1.2772 V at tt, no load, down step (1.2795 V before), up steps 1.2655 to 1.2678 V (a copy of
+   the merged project, `signoff sim signoff/ldo.toml linestep --corner tt --schematic`). Not kept.
+   A copy of that run saving the catch's nodes showed why the catch hardly acts on these peaks:
+   at fb 34 mV above ref the 8u/2u pair splits its tail only 38 / 62 % (1.64 and 2.73 uA), its
+   gm about half the weak-inversion figure, so the ref side's current barely passes 1.6 times the
+   fb side's and od2 creeps up over 300 ns on about 0.1 uA; the sink carried under 0.03 uA at the
+   up step's peak (tt, no load, schematic). On edges of 1 us the catch's threshold is nearer
+   35 mV at fb (70 mV at VOUT) than 16.
+5. The catch's output device XOS at 64 um (gain 64) with the pair as drawn: 1.2797 V, no change
+   (same copy and command). Not kept.
+
 The row stays open on signoff/pending with its best figure, 1.2615 V at fast on the schematic
-(attempts 2 and 3); every corner misses it drawn.
+(attempts 2 and 3); every corner misses it drawn. What is left for a next attempt: a catch that
+responds within 0.1 us at 20 mV at fb (a pair in weak inversion with a current gain of its own
+before the sink), and, for the down step, a boost that does not carry g past the level of the
+new VIN.
 
 ### shutdown at fast (shutdown.shutdown_ua <= 1 uA, project row)
 
@@ -559,4 +574,6 @@ bench voids its figure when VOUT is not within 12 mV of 1.2 V with ready high be
 the row reads 999 at fast; VOUT fell from there to 0.1 V in 0.28 us (tt 0.418 us, slow
 0.579 us) (`signoff sim signoff/ldo.toml discharge --corner tt|slow|fast`, ea extracted, other
 blocks schematic). No attempt in the discharge path: it is not the cause.
-
+Mended by ea's light-load repair (Loop, above), with nothing changed in the discharge path: on
+the merged circuit the row reads 0.30 to 0.59 us at tt, slow and fast (`signoff sim
+signoff/ldo.toml discharge --corner tt,slow,fast`, ea extracted, other blocks schematic).
