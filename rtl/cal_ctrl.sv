@@ -51,75 +51,39 @@ module cal_ctrl (
     end
   end
 
-  // sequencer
-  typedef enum logic [2:0] {
-    S_WAIT   = 3'd0,
-    S_SETTLE = 3'd1,
-    S_EQ     = 3'd2,
-    S_INT    = 3'd3,
-    S_CMP    = 3'd4,
-    S_DONE   = 3'd5
-  } state_t;
-
-  state_t     state;
-  logic [2:0] bit_n;
+  // sequencer: one-hot, the wait state all zeros, with eq, cmpclk and run as its own flops.
+  // The bit on trial is the lowest set bit of code (the bits below it are still zero), so the
+  // search keeps no bit counter: fewer flops, less leakage in power-down.
+  logic       settle, integ;
   logic [5:0] code;
+  wire        idle = !(settle || eq || integ || cmpclk || run);
+  wire        last = code[0];
+  wire  [5:0] below = {|code[4:0], |code[3:0], |code[2:0], |code[1:0], code[0], 1'b0};
+  wire  [5:0] trial = code & ~below;
 
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
-      state  <= S_WAIT;
-      bit_n  <= 3'd5;
-      code   <= 6'd0;
+      settle <= 1'b0;
       eq     <= 1'b0;
+      integ  <= 1'b0;
       cmpclk <= 1'b0;
       run    <= 1'b0;
+      code   <= 6'd0;
     end else if (!ok_q2) begin
-      state  <= S_WAIT;
-      bit_n  <= 3'd5;
-      code   <= 6'd0;
+      settle <= 1'b0;
       eq     <= 1'b0;
+      integ  <= 1'b0;
       cmpclk <= 1'b0;
       run    <= 1'b0;
+      code   <= 6'd0;
     end else begin
-      case (state)
-        S_WAIT: begin
-          state <= S_SETTLE;
-        end
-        S_SETTLE: begin
-          state <= S_EQ;
-          bit_n <= 3'd5;
-          code  <= 6'b100000;
-          eq    <= 1'b1;
-        end
-        S_EQ: begin
-          state <= S_INT;
-          eq    <= 1'b0;
-        end
-        S_INT: begin
-          state  <= S_CMP;
-          cmpclk <= 1'b1;
-        end
-        S_CMP: begin
-          cmpclk <= 1'b0;
-          if (bit_n == 3'd0) begin
-            code[0] <= cmp;
-            state   <= S_DONE;
-            run     <= 1'b1;
-          end else begin
-            code[bit_n]        <= cmp;
-            code[bit_n - 3'd1] <= 1'b1;
-            bit_n              <= bit_n - 3'd1;
-            state              <= S_EQ;
-            eq                 <= 1'b1;
-          end
-        end
-        S_DONE: begin
-          state <= S_DONE;
-        end
-        default: begin
-          state <= S_WAIT;
-        end
-      endcase
+      settle <= idle;
+      eq     <= settle || (cmpclk && !last);
+      integ  <= eq;
+      cmpclk <= integ;
+      run    <= run || (cmpclk && last);
+      if (settle) code <= 6'b100000;
+      else if (cmpclk) code <= (code & ~trial) | (trial & {6{cmp}}) | (trial >> 1);
     end
   end
 
@@ -129,7 +93,7 @@ module cal_ctrl (
     if (!rst_n) begin
       ready  <= 1'b0;
       pg_run <= 2'd0;
-    end else if (!ok_q2 || state != S_DONE) begin
+    end else if (!ok_q2 || !run) begin
       ready  <= 1'b0;
       pg_run <= 2'd0;
     end else if (pg_q2 == ready) begin
