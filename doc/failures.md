@@ -547,9 +547,44 @@ gated clock stays below 21 uV in all three. Where the current goes: an operating
 fast deck with the clock low and the logic on its own supply (a copy outside the project) puts
 1.058 uA in the logic's 137 cells, the leakage of its lv devices at ff and 85 C; the rest of
 the transient's VDDL current, about 0.09 uA, is the analog side's and the clock's. The clock gate removes the flops' clock
-power, so what is left is static: it needs the logic's supply switched off in power-down, with
-its outputs held (run, eq, cmpclk, t0 to t5 into the IP) and en kept alive, which is not done.
-No attempt yet.
+power, so what is left is static.
+
+Per cell type (a deck outside the project: the flow's netlist alone, each cell through its own
+ammeter, ff, 85 C, VDDL 1.26 V, clk, en, ok, pg and cmp low, operating point): 939 nA in all, of
+which the 26 flops (sg13g2_dfrbpq_1, held in reset) 489 nA, 18.8 nA each; 22 buf_1 123 nA (5.6
+each: 14 port buffers, 8 from placement's fanout and timing repair); 5 clock-tree buf_2 52 nA
+(10.4 each); 3 hold delay cells (dlygate4sd3_1) 40 nA (13.2 each); the clock gate 16 nA; the 76
+gates and inverters 1 to 9 nA each, 219 nA. With the clock high the flops leak 17.6 nA each.
+A flop costs about six small gates, a buffer about two, so the cheap levers come first.
+
+1. Fewer flops (rtl/cal_ctrl.sv): the sequencer one-hot with the wait state as all zeros and
+   eq, cmpclk and run as its own flops (Yosys had recoded it one-hot beside separate eq and run
+   flops), and no bit counter: the bit on trial is the lowest set bit of code. 20 flops instead
+   of 26, the same sequence edge by edge (`make logic`: failures = 0 over 835 calibrations,
+   reset_unknowns = 0; the ready_ok fault still gives failures = 4). `make flow`: 98 cells,
+   violations 0, setup 9.138 / 9.526 ns, hold 0.344 / 0.115 ns (slow / fast). Per cell type
+   deck: 738 nA. Kept; the bench was not run on this netlist alone.
+2. No port buffers (DONT_BUFFER_PORTS) and buf_1 in the clock tree (CTS_BUF_LIST), hold still
+   repaired to 0.1 ns: 86 cells, but the flops now drive the outputs directly and the repair put
+   three more delay cells on t0, t5 and eq, six in all: 670 nA in the deck; hold 0.097 ns at
+   fast. Kept but for the hold margin.
+3. The hold repair's margin from 0.1 to 0.05 ns (HOLD_SLACK_MARGIN; the SDC's 0.05 ns hold
+   uncertainty and the 5% derate stay): the routed design meets it with no delay cell at all,
+   worst hold 0.067 ns at fast, 0.221 ns at slow; setup 9.280 / 9.583 ns; violations 0; 80
+   cells (20 flops, 5 clock buf_1, 3 fanout buf_1 on the flops' reset, the clock gate, a tie
+   cell and 50 gates). Deck: 591 nA, 376 nA of it the flops. Shutdown bench: fast 0.844 uA
+   (23.5 nA from VIN, 820 nA from VDDL), met (`signoff sim signoff/ldo.toml shutdown --corner
+   fast`, ea extracted, other blocks schematic, 7.5 minutes). tt 0.047 uA (0.20 nA and 46.8 nA,
+   8.0 minutes), slow 0.013 uA (0.086 nA and 13.3 nA, 6.7 minutes) (`--corner tt|slow`). The
+   flow's rows with it (`signoff sim signoff/ldo.toml flow`): violations 0, setup 9.280 ns, hold
+   0.067 ns; the logic's rows 0 and 0; the regulator bench at tt, with the logic through d_cosim
+   from the new RTL (`signoff sim signoff/ldo.toml regulator --corner tt --samples 0`): VOUT
+   trimmed 0.554 mV, ready 29.0 us, lv_stress 1.253 V, node_low -0.183 V, every row as before
+   but vout_peak_dip (1.385 V, unchanged).
+
+Met at every corner with 16% to spare at fast, without the logic's supply switched off. What is
+left at fast is the flops' leakage in reset (376 nA in the deck), which only a switched supply
+would remove.
 
 ### discharge at fast (discharge.discharge_us <= 20 us, project row)
 
