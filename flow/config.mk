@@ -14,9 +14,9 @@ export CAL_CTRL_SDC       = $(SDC_FILE)
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# 2100 um2 of cells after synthesis, 60% of it flops: a core of 69 by 68 um holds them at
-# 45%, with room for the tree and hold buffers. The platform's power ring takes 17.5 um on
-# each side. The core on the site's grid and the rows', 18 rows.
+# 1470 um2 of cells after synthesis, two thirds of it flops: a core of 69 by 68 um holds them
+# at a third, with room for the tree. The platform's power ring takes 17.5 um on each side.
+# The core on the site's grid and the rows', 18 rows.
 export DIE_AREA      = 0 0 103.68 105.84
 export CORE_AREA     = 17.28 18.90 86.40 86.94
 export PLACE_DENSITY = 0.6

@@ -582,6 +582,11 @@ A flop costs about six small gates, a buffer about two, so the cheap levers come
    trimmed 0.554 mV, ready 29.0 us, lv_stress 1.253 V, node_low -0.183 V, every row as before
    but vout_peak_dip (1.385 V, unchanged).
 
+The bench's time: without `.option chgtol=1e-16` it ran in 3.8 minutes at tt (0.048 uA) and
+4.5 at fast (0.848 uA), but at slow it stopped at 3.9 us, as VDDL rises, on a too small step (a
+copy of the project; `signoff sim signoff/ldo.toml shutdown --corner tt|fast|slow`), so the
+option stays.
+
 Met at every corner with 16% to spare at fast, without the logic's supply switched off. What is
 left at fast is the flops' leakage in reset (376 nA in the deck), which only a switched supply
 would remove.
