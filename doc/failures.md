@@ -585,7 +585,8 @@ A flop costs about six small gates, a buffer about two, so the cheap levers come
 The bench's time: without `.option chgtol=1e-16` it ran in 3.8 minutes at tt (0.048 uA) and
 4.5 at fast (0.848 uA), but at slow it stopped at 3.9 us, as VDDL rises, on a too small step (a
 copy of the project; `signoff sim signoff/ldo.toml shutdown --corner tt|fast|slow`), so the
-option stays.
+option stays. Without the 20 ns maximum step, fast took 7.3 minutes for the same 0.844 uA: the
+step is not what costs.
 
 Met at every corner with 16% to spare at fast, without the logic's supply switched off. What is
 left at fast is the flops' leakage in reset (376 nA in the deck), which only a switched supply
