@@ -579,7 +579,7 @@ A flop costs about six small gates, a buffer about two, so the cheap levers come
    flow's rows with it (`signoff sim signoff/ldo.toml flow`): violations 0, setup 9.280 ns, hold
    0.067 ns; the logic's rows 0 and 0; the regulator bench at tt, with the logic through d_cosim
    from the new RTL (`signoff sim signoff/ldo.toml regulator --corner tt --samples 0`): VOUT
-   trimmed 0.554 mV, ready 29.0 us, lv_stress 1.253 V, node_low -0.183 V, every row as before
+   trimmed 0.554 mV, ready 29.0 us, lv_stress 1.253 V, node_low -0.183 V, every row met
    but vout_peak_dip (1.385 V, unchanged).
 
 The bench's time: without `.option chgtol=1e-16` it ran in 3.8 minutes at tt (0.048 uA) and
