@@ -94,17 +94,17 @@ divider's mismatch.
 The logic's self-checking bench (benches/logic_tb.sv) closes the SAR through a model of the offset,
 the trim DAC and a noisy comparator, over 835 calibrations with ok, en and pg toggled at every
 step, and its reset test checks every output bit of 32 copies with unknown inputs. The stock
-OpenROAD flow of cal_ctrl (flow/run.sh, `make flow`) routes 136 cells on a 104 by 106 um die and
+OpenROAD flow of cal_ctrl (flow/run.sh, `make flow`) routes 80 cells (20 flops, no port or hold buffers, which would leak in power-down) on a 104 by 106 um die and
 times it at slow and fast with a 5% derate. Its KLayout deck runs without the kit's global density
 rules (800 um windows over a chip with its fill): this block alone, with no Activ or GatPoly fill,
 meets none of the 15 and is counted without them; doc/design.md says so with the settings.
 
-Four planted faults, each caught: the start-up injector's gate on nb (row bias_startup), Cm1
-drawn and netlisted at 45 um a side (row phase_margin; the model's phase margin falls with it,
-55.1 to 27.8 deg at tt, 0.1 mA), ready not cleared as ok falls (row logic_bench), and the hv NMOS
-group drawn without its ring (LU.b, make core, in signoff/ea.toml).
+Five planted faults, each caught: the start-up injector's gate on nb (row bias_startup), Cm1's
+larger cap drawn and netlisted at 45 um a side (row phase_margin), ready not cleared as ok falls
+(row logic_bench), the hv NMOS group drawn without its ring (LU.b, make core, in
+signoff/ea.toml), and the discharge device's drain on vin instead of vout (row shutdown).
 
-The drawn core: `signoff run signoff/ea.toml` ends in SIGNOFF PASS: DRC clean, LVS match (44
+The drawn core: `signoff run signoff/ea.toml` ends in SIGNOFF PASS: DRC clean, LVS match (49
 devices), and ea's own row, the phase margin of ea with the pass device and divider at 0.1 mA,
 met at every corner. The project's own measurement of LU.b and the wide-metal spacing
 (layout/rules.py) finds no violation in it. The crossings of the corners are run outside CI

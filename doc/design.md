@@ -126,7 +126,13 @@ ff, 85 C the logic's own leakage is about 1.06 uA of the total (doc/failures.md,
 | t[5:0] | out | trim code, offset binary |
 | ready | out | calibrated and vout in band |
 
-Every output is a flop reset to 0. With en and ok high: 2 clocks to settle, then six bits from
+The sequencer is one-hot with the wait state as all zeros; eq, cmpclk and run are three of its
+five flops. The search keeps no bit counter: the bit on trial is the lowest set bit of t. 20
+flops in all: en, ok and pg two each, five for the sequence, six for the code, ready, and a
+two-bit run-length counter for pg; all of them run on the clock gated by sg13g2_lgcp_1 (GATE =
+en), so none toggles while en is low. Every output is a flop reset to 0.
+
+With en and ok high: 2 clocks to settle, then six bits from
 the MSB, 3 clocks a bit (eq high with the trial bit set; eq low while v1 integrates; cmpclk high,
 the comparator decides at its rising edge, and the bit is kept if cmp = 1 or cleared at the end of
 that clock). Then run goes high, eq and cmpclk stay low and the code is held. From en rising with
@@ -304,8 +310,10 @@ of its 15 density and coverage rules once. `make flow-plot` draws doc/cal_ctrl_l
 
 | setting (flow/config.mk) | value | why |
 |---|---|---|
-| CORNERS, HOLD_SLACK_MARGIN | slow fast, 0.1 ns | the flow repairs setup and hold at both corners, with a margin for extraction |
-| DIE_AREA, CORE_AREA | 103.68 x 105.84 um, core 69.12 x 68.04 um (18 rows) | 2100 um2 of cells after synthesis, 61% of it the 26 flops; 48% of the core after the tree and repair. The platform's TopMetal power ring takes 17.5 um on each side, more than half the die |
+| CORNERS, HOLD_SLACK_MARGIN | slow fast, 0.05 ns | the flow repairs setup and hold at both corners; a margin that the routed design meets with no delay cell, which would leak in power-down (the SDC's 0.05 ns hold uncertainty and the 5% derate stay) |
+| DONT_BUFFER_PORTS | 1 | the flops drive the ports' 8 fF; a port buffer leaks 5.6 nA at ff, 85 C in power-down |
+| CTS_BUF_LIST | sg13g2_buf_1 | half of buf_2's leakage |
+| DIE_AREA, CORE_AREA | 103.68 x 105.84 um, core 69.12 x 68.04 um (18 rows) | 1470 um2 of cells after synthesis, two thirds of it the 20 flops; a third of the core after the tree. The platform's TopMetal power ring takes 17.5 um on each side, more than half the die |
 | MAKE_TRACKS | Metal1 to Metal5 at 0.48 um in x, 0.42 um in y | the platform's tracks miss the cells' pins |
 | FASTROUTE_TCL | layer adjustment 0.3, Metal2 to Metal5 | |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the library's fanout limit of 8 binds the clock tree too |
@@ -320,22 +328,18 @@ of its 15 density and coverage rules once. `make flow-plot` draws doc/cal_ctrl_l
 | cmp | 0.5 to 100 ns after the mean clock arrival, from an inv_1 | the comparator's latch, set within 8 ns of cmpclk rising at 2 mV overdrive (doc/crossings.md) and held to the next rise |
 | run, eq, cmpclk, t, ready | valid 0 to 10 ns after the mean clock arrival, 8 fF | a kit buffer on vddl (2.4 fF buf_1, 2.8 fF buf_2 on cmpclk) and about 50 um of wire; the analog benches see the outputs 0.3 ns after the edge |
 
-`make flow-plot` and `signoff sim signoff/ldo.toml flow --corner tt` (1 min 46 s on 2 cores)
-gave the same figures. 136 cells: 26 flops, 68 gates, 10 inverters, 5 clock buffers
-and 2 dummy clock loads, 25 buffers from repair (14 at the ports, 8 in placement, and 3 delay
-cells for hold, one between the two flops of each synchroniser, where they take 0.6 ns at slow of
-the cycle that the first flop has to settle), 2914 um of route. violations 0 (router 0, antenna
-nets 0, KLayout 0).
+`signoff sim signoff/ldo.toml flow --corner tt` (before the datasheet's run): 80 cells, 20 flops,
+5 clock buf_1, 3 buf_1 splitting the flops' reset (fanout limit 8), the clock gate, a tie cell and
+50 gates, 1530 um2, a third of the core; violations 0 (router 0, antenna nets 0, KLayout 0).
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack, ns | 9.203 | 9.556 |
-| hold slack, ns | 0.307 | 0.099 |
+| setup slack, ns | 9.280 | 9.583 |
+| hold slack, ns | 0.221 | 0.067 |
 
-The worst setup path is ready's flop to its port, against the outputs' 10 ns; the worst hold
-path is state[0] to state[3], at fast. The flow's own final report, with both corners in one
-session, gave 9.203 and 0.097 ns. Yosys recodes the sequencer one-hot and finds no latch and no
-problem in its check.
+The worst setup path is the recovery of t[0]'s reset from en's second flop; the worst hold path
+is pg's first flop to its second, at fast. Yosys finds no latch and no problem in its check. The
+datasheet has the figures of CI's run.
 
 ## The model (model/)
 
