@@ -119,6 +119,14 @@ datasheet: cosim venv core
 flow:
 	bash flow/run.sh
 
+# the logic's transistor cells for the shutdown bench, as the flow writes them; signoff's rebuilt
+# check compares this copy with the committed sim/cal_ctrl_cells.spice before its own flow bench
+# runs the flow again
+.PHONY: cells
+cells: flow
+	mkdir -p build/cells
+	cp build/flow/cal_ctrl_cells.spice build/cells/cal_ctrl_cells.spice
+
 flow-plot: flow venv
 	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/cal_ctrl/base/6_final.gds doc/cal_ctrl_layout.png
 
@@ -132,7 +140,7 @@ model-mc: venv core
 	  cp $(MODELDIR)/$$c/model.json build/model-mc/$$c.json || exit 1; done
 	$(PYTHON) -m model.mc build/model-mc/tt.json build/model-mc/slow.json build/model-mc/fast.json
 
-test: cosim check-probes unit core
+test: cosim check-probes unit core cells
 	st=0; signoff run $(CFG) || st=1; signoff run signoff/ea.toml || st=1; exit $$st
 
 clean:

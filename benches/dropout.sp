@@ -22,6 +22,8 @@ Rload vld 0 118.8
 .nodeset v(xdut.en_h)={vdd} v(xdut.en_hb)=0 v(xdut.run_h)={vdd} v(xdut.run_hb)=0 v(xdut.ok_h)={vdd} v(ok)={vddl}
 .nodeset v(xdut.xlse.x)=0 v(xdut.xlse.xb)={vdd} v(xdut.xlse.okh)={vdd} v(xdut.xlse.nr)=0
 .nodeset v(xdut.xls.x)=0 v(xdut.xls.xb)={vdd} v(xdut.xls.okh)={vdd} v(xdut.xls.nr)=0
+* the bias running: its power-down switches off, its flag set
+.nodeset v(xdut.pb)={vdd-0.9} v(xdut.nb)=0.78 v(xdut.cb)=1.17 v(xdut.xbias.enb)=0 v(xdut.xbias.x)=0 v(xdut.xbias.a)={vdd} v(xdut.xbias.e)={vdd}
 .nodeset v(xdut.xcalsw.sel)={vdd} v(xdut.xcalsw.selb)=0 v(xdut.xds.n)=0 v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vddl}
 .nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.pgt)=0.619 v(xdut.pgh)=0.581
 * g 1.05 V under vin: at 1.1 V the operating point failed at slow

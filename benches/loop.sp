@@ -14,6 +14,8 @@ Xbias vin 0 vref en_h pb nb cb it ok_h bias
 Xea vin 0 vref fba vd v1 g vout pb nb cb run_h ea
 Xpass vin g vout pass
 Xdiv vout tap pgt pgh 0 divider
+Xdis vout en_hb 0 discharge
+
 Xcalsw vin 0 vref tap x g v1 vd run_h ok_h eq calsw
 Xls vin vddl 0 run run_h run_hb lshift
 Xds vddl 0 ok_h ok dshift
@@ -45,6 +47,8 @@ Rload vout 0 {1.2/iload}
 .nodeset v(en_h)={vdd} v(en_hb)=0 v(run_h)={vdd} v(run_hb)=0 v(ok_h)={vdd} v(ok)={vddl}
 .nodeset v(xlse.x)=0 v(xlse.xb)={vdd} v(xlse.okh)={vdd} v(xlse.nr)=0
 .nodeset v(xls.x)=0 v(xls.xb)={vdd} v(xls.okh)={vdd} v(xls.nr)=0
+* the bias running: its power-down switches off, its flag set
+.nodeset v(pb)={vdd-0.9} v(nb)=0.78 v(cb)=1.17 v(xbias.enb)=0 v(xbias.x)=0 v(xbias.a)={vdd} v(xbias.e)={vdd}
 .nodeset v(xcalsw.sel)={vdd} v(xcalsw.selb)=0 v(xds.n)=0 v(xcmp.q)=0 v(xcmp.qb)={vddl}
 .nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(pgt)=0.619 v(pgh)=0.581
 * v1 and vd at 0.42 V: at 0.4 V the operating point at slow with no load failed

@@ -78,7 +78,8 @@ def regulator(header, netlist, iload, title):
     lines += ldo_body()
     lines += ["XCL vout 0 cap_cmim w=258u l=258u",
               f"Rload vout 0 {1.2 / iload:.6g} noisy=0"]
-    # operating-point hints: the controls at their rails, the shifters' latches set, the loop
+    # operating-point hints: the controls at their rails, the shifters' latches set, the bias
+    # running, the loop
     # near regulation; the transient fallback is off (optran below), so an operating point that
     # does not converge is an error
     g0 = f"{{vdd-0.65-{45 * iload:.6g}}}"
@@ -89,10 +90,12 @@ def regulator(header, netlist, iload, title):
               "v(ok)={vddl}",
               ".nodeset v(xlse.x)=0 v(xlse.xb)={vdd} v(xlse.okh)={vdd} v(xlse.nr)=0",
               ".nodeset v(xls.x)=0 v(xls.xb)={vdd} v(xls.okh)={vdd} v(xls.nr)=0",
+              ".nodeset v(pb)={vdd-0.9} v(nb)=0.78 v(cb)=1.17 v(xbias.enb)=0 v(xbias.x)=0 "
+              "v(xbias.a)={vdd} v(xbias.e)={vdd}",
               ".nodeset v(xcalsw.sel)={vdd} v(xcalsw.selb)=0 v(xds.n)=0 v(xcmp.q)=0 "
               "v(xcmp.qb)={vddl}",
               ".nodeset v(vout)=1.2 v(tap)=0.6 v(fb)=0.6 v(pgt)=0.619 v(pgh)=0.581",
-              f".nodeset v(g)={g0} v(v1)=0.4 v(vd)=0.4",
+              f".nodeset v(g)={g0} v(v1)=0.42 v(vd)=0.42",
               ".nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1} v(xpg.o2)={vddl-0.1}"]
     # 1 TOhm from every node to ground: without it the operating point at 10 mA, slow, was
     # found only by the transient op, or not at all

@@ -121,8 +121,9 @@ steps, the loop gain, the noise density, the DC curves and the layouts.
 
     make datasheet  # doc/datasheet.md and its plots from the last signoff run (one is made
                     # first where there is none), with the DC curves at tt
-    make test       # the logic's d_cosim object, the project's own tests, the drawn core, then
-                    # signoff run on signoff/ldo.toml and signoff/ea.toml (what .ci/run runs)
+    make test       # the logic's d_cosim object, the project's own tests, the drawn core, the
+                    # logic's flow and its transistor cells, then signoff run on
+                    # signoff/ldo.toml and signoff/ea.toml (what .ci/run runs)
 
 Also: `make typ` (the regulator bench at tt and doc/typ.png; it exits non-zero while a row is
 missed at tt, today vout_peak_dip), `make corners` (the regulator bench at slow and fast, the line

@@ -362,6 +362,20 @@ Attempts on a row that is still missed are numbered under that row.
   signoff/ldo.toml enable --corner tt --at iload=1m`). Fix: the maximum step to 10 ns; where both
   ran (fast at 0, 0.1 and 1 mA, tt at 0 and 0.1 mA) the peaks agree to 0.1 mV.
 
+- **The small-signal benches' operating points failed once power-down joined the merged
+  circuit.** With the transient fallback off, loop at tt (0.1 mA and no load), noise and psrr at
+  tt, dropout at slow and the model bench's closed deck at tt, 10 mA stopped with "the operating
+  point could not be simulated"; curves (tt) failed in its transient op too. Cause: the bias's
+  power-down switches and their inverter are new nodes with no hint, and with the discharge
+  device on vout (missing from the loop bench's own list of blocks until then) the op no longer
+  found the running state. Fix: a nodeset of the bias running (pb at vdd - 0.9 V, nb 0.78 V, cb
+  1.17 V, its inverter's output and the start-up node x at vss, the flag's a and e at vin, from an
+  op of the converged tt, 10 mA loop deck) in every small-signal deck and the model's, the
+  discharge device in the loop bench, and curves given the other benches' nodesets: every corner
+  and load converges (`signoff sim signoff/ldo.toml loop|noise|psrr|dropout --corner
+  tt,slow,fast`, `model --corner tt|slow|fast`, `curves --corner tt`). Nodesets remain this
+  project's weak point: each new node with two states needs its hint.
+
 ## Model (model/)
 
 - **The bare three-node loop read 10 degrees too much phase margin.** The node equations at v1, g
