@@ -53,37 +53,41 @@ module cal_ctrl (
 
   // sequencer: one-hot, the wait state all zeros, with eq, cmpclk and run as its own flops.
   // The bit on trial is the lowest set bit of code (the bits below it are still zero), so the
-  // search keeps no bit counter: fewer flops, less leakage in power-down.
+  // search keeps no bit counter: fewer flops, less leakage in power-down. Any other pattern,
+  // unknown ones too, returns to wait: the flops clear by reset only on en's edge, and en may
+  // be low from power-up with the clock gated.
   logic       settle, integ;
   logic [5:0] code;
-  wire        idle = !(settle || eq || integ || cmpclk || run);
   wire        last = code[0];
   wire  [5:0] below = {|code[4:0], |code[3:0], |code[2:0], |code[1:0], code[0], 1'b0};
   wire  [5:0] trial = code & ~below;
 
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
-      settle <= 1'b0;
-      eq     <= 1'b0;
-      integ  <= 1'b0;
-      cmpclk <= 1'b0;
-      run    <= 1'b0;
-      code   <= 6'd0;
+      {settle, eq, integ, cmpclk, run} <= 5'b00000;
+      code <= 6'd0;
     end else if (!ok_q2) begin
-      settle <= 1'b0;
-      eq     <= 1'b0;
-      integ  <= 1'b0;
-      cmpclk <= 1'b0;
-      run    <= 1'b0;
-      code   <= 6'd0;
+      {settle, eq, integ, cmpclk, run} <= 5'b00000;
+      code <= 6'd0;
     end else begin
-      settle <= idle;
-      eq     <= settle || (cmpclk && !last);
-      integ  <= eq;
-      cmpclk <= integ;
-      run    <= run || (cmpclk && last);
-      if (settle) code <= 6'b100000;
-      else if (cmpclk) code <= (code & ~trial) | (trial & {6{cmp}}) | (trial >> 1);
+      case ({settle, eq, integ, cmpclk, run})
+        5'b00000: {settle, eq, integ, cmpclk, run} <= 5'b10000;
+        5'b10000: begin
+          {settle, eq, integ, cmpclk, run} <= 5'b01000;
+          code <= 6'b100000;
+        end
+        5'b01000: {settle, eq, integ, cmpclk, run} <= 5'b00100;
+        5'b00100: {settle, eq, integ, cmpclk, run} <= 5'b00010;
+        5'b00010: begin
+          {settle, eq, integ, cmpclk, run} <= last ? 5'b00001 : 5'b01000;
+          code <= (code & ~trial) | (trial & {6{cmp}}) | (trial >> 1);
+        end
+        5'b00001: ;
+        default: begin
+          {settle, eq, integ, cmpclk, run} <= 5'b00000;
+          code <= 6'd0;
+        end
+      endcase
     end
   end
 

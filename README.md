@@ -94,7 +94,7 @@ divider's mismatch.
 The logic's self-checking bench (benches/logic_tb.sv) closes the SAR through a model of the offset,
 the trim DAC and a noisy comparator, over 835 calibrations with ok, en and pg toggled at every
 step, and its reset test checks every output bit of 32 copies with unknown inputs. The stock
-OpenROAD flow of cal_ctrl (flow/run.sh, `make flow`) routes 80 cells (20 flops, no port or hold buffers, which would leak in power-down) on a 104 by 106 um die and
+OpenROAD flow of cal_ctrl (flow/run.sh, `make flow`) routes 95 cells (20 flops, no port or hold buffers, which would leak in power-down) on a 104 by 106 um die and
 times it at slow and fast with a 5% derate. Its KLayout deck runs without the kit's global density
 rules (800 um windows over a chip with its fill): this block alone, with no Activ or GatPoly fill,
 meets none of the 15 and is counted without them; doc/design.md says so with the settings.

@@ -127,7 +127,8 @@ ff, 85 C the logic's own leakage is about 1.06 uA of the total (doc/failures.md,
 | ready | out | calibrated and vout in band |
 
 The sequencer is one-hot with the wait state as all zeros; eq, cmpclk and run are three of its
-five flops. The search keeps no bit counter: the bit on trial is the lowest set bit of t. 20
+five flops, and any other pattern of them, unknown ones in simulation too, returns to wait. The
+search keeps no bit counter: the bit on trial is the lowest set bit of t. 20
 flops in all: en, ok and pg two each, five for the sequence, six for the code, ready, and a
 two-bit run-length counter for pg; all of them run on the clock gated by sg13g2_lgcp_1 (GATE =
 en), so none toggles while en is low. Every output is a flop reset to 0.
@@ -328,17 +329,15 @@ of its 15 density and coverage rules once. `make flow-plot` draws doc/cal_ctrl_l
 | cmp | 0.5 to 100 ns after the mean clock arrival, from an inv_1 | the comparator's latch, set within 8 ns of cmpclk rising at 2 mV overdrive (doc/crossings.md) and held to the next rise |
 | run, eq, cmpclk, t, ready | valid 0 to 10 ns after the mean clock arrival, 8 fF | a kit buffer on vddl (2.4 fF buf_1, 2.8 fF buf_2 on cmpclk) and about 50 um of wire; the analog benches see the outputs 0.3 ns after the edge |
 
-`signoff sim signoff/ldo.toml flow --corner tt` (before the datasheet's run): 80 cells, 20 flops,
-5 clock buf_1, 3 buf_1 splitting the flops' reset (fanout limit 8), the clock gate, a tie cell and
-50 gates, 1530 um2, a third of the core; violations 0 (router 0, antenna nets 0, KLayout 0).
+`make cells` (the flow, before the datasheet's run): 95 cells, 20 flops, the clock tree's buf_1,
+the clock gate, a tie cell and the gates; violations 0 (router 0, antenna nets 0, KLayout 0).
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack, ns | 9.280 | 9.583 |
-| hold slack, ns | 0.221 | 0.067 |
+| setup slack, ns | 9.291 | 9.588 |
+| hold slack, ns | 0.256 | 0.080 |
 
-The worst setup path is the recovery of t[0]'s reset from en's second flop; the worst hold path
-is pg's first flop to its second, at fast. Yosys finds no latch and no problem in its check. The
+Yosys finds no latch and no problem in its check. The
 datasheet has the figures of CI's run.
 
 ## The model (model/)

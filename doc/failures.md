@@ -278,6 +278,20 @@ Attempts on a row that is still missed are numbered under that row.
   35 to 180 ns at tt (pgood_blk). Fix: 14 fF on o2 alone, o1 bare, the switches back above the
   sinks (regulator, fast).
 
+- **The one-hot sequencer never left its unknown state under d_cosim.** After the sequencer
+  became one-hot (shutdown at fast, below), the regulator bench at tt calibrated nothing: run
+  never rose, the code stayed 0 (`.ci/run` on a clean clone, and `signoff sim signoff/ldo.toml
+  regulator --corner tt --samples 0`; the logic bench had passed). Cause: en is low from time
+  zero with the clock gated, so no edge of en or of the clock resets the flops in simulation; they
+  start unknown, ok rose before the second gated edge, so the !ok branch never cleared them, and
+  the one-hot next-state logic carried the unknown for ever (the enum sequencer before it fell
+  into its default branch). In silicon the reset is a level and this cannot happen. Attempt: the
+  en synchroniser on the free clock: it worked (regulator tt met), but the flow then built a
+  second clock tree with five delay buffers, all toggling in power-down (95 cells). Fix: the
+  sequencer as a case on its five flops whose default, unknown patterns included, returns to
+  wait: regulator tt met (ready 29.0 us), the logic bench 0 failures; 95 cells, no clock cell
+  added.
+
 ## Drawn core (ea, layout/ea.tcl)
 
 - **rppd read as no device.** LVS of the first drawing found no resistor in the layout: Magic
