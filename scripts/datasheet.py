@@ -130,10 +130,13 @@ def view(figure):
 
 
 def split_where(where):
-    """'tt iload=100u' -> ('tt', 'iload=100u'); 'tt sample 8' -> ('tt', 'sample')."""
+    """'tt iload=100u' -> ('tt', 'iload=100u'); 'tt sample 8' -> ('tt', 'sample');
+    'tt iload=0 sample 8' -> ('tt', 'iload=0 sample')."""
     corner, _, rest = where.partition(" ")
     if rest.startswith("sample"):
         return corner, "sample"
+    if " sample " in rest:
+        return corner, rest.split(" sample ")[0] + " sample"
     return corner, rest
 
 
@@ -150,13 +153,14 @@ def row_lines(spec, status, figs):
         groups.setdefault(cond, {}).setdefault(corner, []).append(v)
     out = []
     for cond in sorted(groups):
-        label = name + (f", {cond}" if cond and cond != "sample" else "")
+        at = cond[:-len("sample")].strip() if cond.endswith("sample") else cond
+        label = name + (f", {at}" if at else "")
         cells = []
         for c in CORNERS:
             vs = groups[cond].get(c)
             if not vs:
                 cells.append("–")
-            elif cond == "sample":
+            elif cond.endswith("sample"):
                 cells.append(f"{fmt(min(vs))} to {fmt(max(vs))} ({len(vs)} samples)")
             else:
                 cells.append(fmt(worst(spec, vs)))

@@ -35,6 +35,21 @@ class Worst(unittest.TestCase):
         self.assertIn("0.07 to 1.77 (2 samples)", datasheet.row_lines(spec, "met", figs)[0])
 
 
+class Samples(unittest.TestCase):
+    def test_samples_at_a_condition_give_one_range(self):
+        spec = {"name": "pk", "figure": "enable.vout_peak_enable_v", "max": 1.26}
+        figs = [("tt iload=0 sample 2", 1.215, "V"), ("tt iload=0 sample 1", 1.205, "V")]
+        lines = datasheet.row_lines(spec, "met", figs)
+        self.assertEqual(len(lines), 1)
+        self.assertIn("| pk, iload=0 |", lines[0])
+        self.assertIn("1.205 to 1.215 (2 samples)", lines[0])
+
+    def test_split_where(self):
+        self.assertEqual(datasheet.split_where("tt iload=0 sample 10"), ("tt", "iload=0 sample"))
+        self.assertEqual(datasheet.split_where("tt sample 3"), ("tt", "sample"))
+        self.assertEqual(datasheet.split_where("fast iload=10m"), ("fast", "iload=10m"))
+
+
 class Span(unittest.TestCase):
     def test_least_and_greatest_both_orders(self):
         for order in ([("tt", 0.054, "uA"), ("fast", 1.17, "uA")],
