@@ -109,7 +109,7 @@ loopfit: venv core
 	  $(PYTHON) scripts/loopfit.py $(LOOPDIR)/tt_iload_$$i/loop_gain.txt || exit 1; done
 
 # doc/datasheet.md from the last signoff run (made first where there is none) and the DC curves
-datasheet: cosim venv core
+datasheet: cosim venv core cells
 	test -f build/signoff/ldo/report.json || signoff run $(CFG)
 	signoff sim $(CFG) curves --corner tt
 	$(PYTHON) scripts/datasheet.py

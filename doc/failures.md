@@ -390,6 +390,13 @@ Attempts on a row that is still missed are numbered under that row.
   tt,slow,fast`, `model --corner tt|slow|fast`, `curves --corner tt`). Nodesets remain this
   project's weak point: each new node with two states needs its hint.
 
+- **linestep and release reach their first operating point by ngspice's transient fallback.**
+  signoff notes it in CI's run; their figures are read after 15 to 30 us of transient and voided
+  when VOUT is not within 12 mV of 1.2 V with the load in place. Attempt: the small-signal
+  benches' nodesets for each copy of the regulator in these decks: release still fell back at tt
+  and slow, and linestep at fast then failed in its transient op too (`signoff sim
+  signoff/ldo.toml linestep|release --corner tt,slow,fast`, a change not kept). Left open.
+
 ## Model (model/)
 
 - **The bare three-node loop read 10 degrees too much phase margin.** The node equations at v1, g
