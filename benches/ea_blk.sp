@@ -12,7 +12,7 @@ XNbd nb nb 0 0 sg13_hv_nmos w=1u l=2u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68
 Icb 0 cb 1u
 XCbd cb cb cbx 0 sg13_hv_nmos w=1u l=1u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XRcb cbx 0 0 rppd w=1u l=1346u
-Xea vin 0 vref fba vd v1 g vout pb nb cb vin ea
+Xea vin 0 vref fba vd v1 g vout pb nb cb vin vin 0 ea
 Xpass vin g vout pass
 Xdiv vout x pgt pgh 0 divider
 Vi x fba dc 0 ac 0

@@ -20,7 +20,7 @@ XNbd nb nb 0 0 sg13_hv_nmos w=1u l=2u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68
 Icb 0 cb 1u
 XCbd cb cb cbx 0 sg13_hv_nmos w=1u l=1u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XRcb cbx 0 0 rppd w=1u l=1346u
-Xea vin 0 vref fba vd v1 g vout pb nb cb vin ea
+Xea vin 0 vref fba vd v1 g vout pb nb cb vin vin 0 ea
 Xpass vin g vout pass
 Xdiv vout x pgt pgh 0 divider
 Vi x fba dc 0 ac 0
@@ -31,6 +31,11 @@ Rload vout 0 {1.2/iload}
 * operating-point hints: the loop near regulation; ngspice's transient fallback is off below,
 * so an operating point that does not converge is an error
 .nodeset v(vout)=1.2 v(x)=0.6 v(fba)=0.6 v(g)={vdd-0.7-45*iload} v(v1)=0.45 v(vd)=0.45
+* the error amplifier's feed and anti-windup idle: fb at ref, g far from vss
+.nodeset v(xea.t)={vdd} v(xea.xs)=1.0 v(xea.xd)=0.25 v(xea.ym)=0.24 v(xea.y)=0.35 v(xea.fa)=0.95 v(xea.fr)=0.33
+.nodeset v(xea.xa)={vdd-0.6} v(xea.xb)=0.21 v(xea.xn)=0.41 v(xea.ai)={vdd}
+.nodeset v(xea.awb)={vdd} v(xea.aw)=0 v(xea.fl)=0 v(xea.gl)=0 v(xea.gh)={vdd} v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6
+.nodeset v(xea.wc)=1.0 v(xea.w1)=0.21 v(xea.wo)=0.43
 * 1 TOhm from every node to ground: the operating point at slow converges directly with it
 .option rshunt=1e12
 

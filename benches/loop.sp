@@ -11,7 +11,7 @@ Rref vref_s vref 1k noisy=0
 * the blocks of ip/ldo.spice, with the loop broken at fb
 Xlse vin vddl 0 en en_h en_hb lshift
 Xbias vin 0 vref en_h pb nb cb it ok_h bias
-Xea vin 0 vref fba vd v1 g vout pb nb cb run_h ea
+Xea vin 0 vref fba vd v1 g vout pb nb cb run_h ok_h en_hb ea
 Xpass vin g vout pass
 Xdiv vout tap pgt pgh 0 divider
 Xdis vout en_hb 0 discharge
@@ -53,6 +53,11 @@ Rload vout 0 {1.2/iload}
 .nodeset v(vout)=1.2 v(tap)=0.6 v(x)=0.6 v(fba)=0.6 v(pgt)=0.619 v(pgh)=0.581
 * v1 and vd at 0.42 V: at 0.4 V the operating point at slow with no load failed
 .nodeset v(g)={vdd-0.65-45*iload} v(v1)=0.42 v(vd)=0.42
+* the error amplifier's feed and anti-windup idle: fb at ref, g far from vss
+.nodeset v(xea.t)={vdd} v(xea.xs)=1.0 v(xea.xd)=0.25 v(xea.ym)=0.24 v(xea.y)=0.35 v(xea.fa)=0.95 v(xea.fr)=0.33
+.nodeset v(xea.xa)={vdd-0.6} v(xea.xb)=0.21 v(xea.xn)=0.41 v(xea.ai)={vdd}
+.nodeset v(xea.awb)={vdd} v(xea.aw)=0 v(xea.fl)=0 v(xea.gl)=0 v(xea.gh)={vdd} v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6
+.nodeset v(xea.wc)=1.0 v(xea.w1)=0.21 v(xea.wo)=0.43
 * pgood in band: without it the op at 10 mA failed (tt)
 .nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1} v(xpg.o2)={vddl-0.1}
 

@@ -1,4 +1,4 @@
-.subckt ea vin vss ref fb vd v1 g vout pb nb cb run_h
+.subckt ea vin vss ref fb vd v1 g vout pb nb cb run_h ok_h en_hb
 
 * stage 1
 * tail: 10 pb units, 10 uA; wide for a V_DSsat of about 0.2 V under the pair's source at VIN 1.5 V
@@ -84,6 +84,94 @@ XOS nf od2 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=5.44e-12 as=5.44e-12 pd=32.
 * (VIN ramping before fb reaches vref, code 0 before calibration, disable); its leakage at
 * v1 = vd is the same in calibration and in regulation, so the trim takes it out
 XPH vss vd v1 v1 sg13_lv_pmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+
+* vin-slope feed
+* 1 pF from vin into the stacked diode xs, which stands at 2 uA, so that it follows a 1 us edge
+* within some 40 ns; its current less an equal reference is the feed's signal, Cs times dVIN/dt
+XFT t en_hb vin t sg13_hv_pmos w=2u l=0.45u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XCS t xs cap_cmim w=26u l=26u
+XFS xs pb vin vin sg13_hv_pmos w=8u l=4u ng=2 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+* the mirror's cascode takes its gate from the diode's own, so both lv devices stand at the same
+* drain voltage: a few percent between them would reach g times 7
+XFDC xs xs xd vss sg13_hv_nmos w=8u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XFD xd xd vss vss sg13_lv_nmos w=8u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XFM ym xd vss vss sg13_lv_nmos w=8u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XFMC y xs ym vss sg13_hv_nmos w=8u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XFR y pb vin vin sg13_hv_pmos w=7.8u l=4u ng=2 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+* class-AB split at y, a small node: a pair of followers standing at about 60 nA, a sixteenth
+* of their replica's 0.25 uA, takes the signal's two signs apart; the lv pmos keeps y and the
+* replica low enough for vin at 1.6 V
+XFI fa pb vin vin sg13_hv_pmos w=0.5u l=4u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XFAR fa fa fr vss sg13_hv_nmos w=8u l=0.5u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XFBR vss vss fr fr sg13_lv_pmos w=2u l=0.5u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XFA xa fa y vss sg13_hv_nmos w=2u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XFB xb vss y y sg13_lv_pmos w=0.5u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+* vin rising: the nmos follower's current, times 7, into g
+XFPA xa xa vin vin sg13_hv_pmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XFPS g xa vin vin sg13_hv_pmos w=7u l=0.5u ng=7 ad=2.38e-12 as=2.38e-12 pd=14.68e-6 ps=14.68e-6
+* vin falling: the pmos follower's current, times 7, out of g through a cascode; the lv diode
+* sits low enough to keep the follower saturated
+XFNB xb xb vss vss sg13_lv_nmos w=1u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XFNS xn xb vss vss sg13_lv_nmos w=7u l=0.5u ng=7 ad=4.76e-12 as=4.76e-12 pd=28.68e-6 ps=28.68e-6
+XFNC g cb xn vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+
+* dropout anti-windup
+* armed while run_h, ok_h, fb below ref and g near vss: v1 held at vd, and stage 2's mirror and
+* the pull-up cut at their gates, so g still reaches vss; it lets go as fb comes back, and reads
+* neither v1 nor vin - vout, so it cannot latch in dropout. The feed stays on: at rest it sources
+* a few tenths of a uA, which the sink outweighs, and as vin comes back it lifts g with vin
+* fb below ref: a pair on fb and ref against a 4:5 mirror, about 8 mV below ref
+XWT wc pb vin vin sg13_hv_pmos w=2u l=2u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XW1 w1 fb wc wc sg13_lv_pmos w=4u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XW2 wo ref wc wc sg13_lv_pmos w=4u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XWD w1 w1 vss vss sg13_lv_nmos w=5u l=1u ng=5 ad=1.7e-12 as=1.7e-12 pd=10.68e-6 ps=10.68e-6
+XWM wo w1 vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+* fl high while fb is low; an lv device reads wo, whose high level is only some 0.5 V, behind
+* an hv cascode. fl and gh are pulled up by 1 uA: at a few tenths of a uA the operating-point
+* solver's gmin stepping overwhelmed them and did not converge
+XWI wi wo vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XWK fl cb wi vss sg13_hv_nmos w=2u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XWP fl pb vin vin sg13_hv_pmos w=2u l=2u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+* g near vss, read at the sink's cascode node n4d, which follows g below some 0.3 V: n4d against
+* vss on a 16:1 pair, balanced near 100 mV with the 1:1 split at the 1:4 output; a gate on g
+* itself stopped the small-signal benches' operating points from converging
+XGT gc pb vin vin sg13_hv_pmos w=1u l=2u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XG1 gd n4d gc gc sg13_lv_pmos w=16u l=1u ng=8 ad=5.44e-12 as=5.44e-12 pd=32.68e-6 ps=32.68e-6
+XG2 vss vss gc gc sg13_lv_pmos w=1u l=1u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+* lv diode and mirror, low enough under the pair's 0.45 V source; the mirror's drain behind an
+* hv cascode
+XGD gd gd vss vss sg13_lv_nmos w=2u l=2u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XGM gm gd vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XGK gh cb gm vss sg13_hv_nmos w=2u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XGP gh pb vin vin sg13_hv_pmos w=2u l=2u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+* gl = not gh
+XGIP gl gh vin vin sg13_hv_pmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XGIN gl gh vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+* awb = not (run_h and ok_h and fl and gl)
+XAP1 awb run_h vin vin sg13_hv_pmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XAP2 awb ok_h vin vin sg13_hv_pmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XAP3 awb fl vin vin sg13_hv_pmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XAP4 awb gl vin vin sg13_hv_pmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XAN1 awb run_h a1 vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XAN2 a1 ok_h a2 vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XAN3 a2 fl a3 vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XAN4 a3 gl vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+* the stack's inner nodes held low by some 10 nA each: left floating between off devices, they
+* kept the small-signal benches' operating points from converging
+XAK1 a1 nb vss vss sg13_hv_nmos w=0.3u l=8u ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6
+XAK2 a2 nb vss vss sg13_hv_nmos w=0.3u l=8u ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6
+XAK3 a3 nb vss vss sg13_hv_nmos w=0.3u l=8u ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6
+* aw = not awb
+XAIP aw awb vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XAIN aw awb vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+* hold and cuts
+XAH v1 aw vd vss sg13_hv_nmos w=2u l=0.45u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+* 8 uA into v1 while held lifts it some 50 mV over vd, to the pull-up's trigger, so that the
+* pull-up lifts g as soon as the hold lets go
+XAI1 ai pb vin vin sg13_hv_pmos w=16u l=2u ng=2 ad=5.44e-12 as=5.44e-12 pd=32.68e-6 ps=32.68e-6
+XAI2 v1 awb ai vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XAC1 d2 awb vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XAC2 u awb vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 
 * compensation
 * Cm1, 12.2 pF: the kit's largest single cap_cmim and a second beside it, for the margins at no

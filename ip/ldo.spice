@@ -4,7 +4,7 @@ Xlse vin vddl vss en en_h en_hb lshift
 * bias and ok_h
 Xbias vin vss vref en_h pb nb cb it ok_h bias
 * error amplifier
-Xea vin vss vref fb vd v1 g vout pb nb cb run_h ea
+Xea vin vss vref fb vd v1 g vout pb nb cb run_h ok_h en_hb ea
 * pass device and divider
 Xpass vin g vout pass
 Xdiv vout tap pgt pgh vss divider

@@ -96,7 +96,14 @@ def regulator(header, netlist, iload, title):
               "v(xcmp.qb)={vddl}",
               ".nodeset v(vout)=1.2 v(tap)=0.6 v(fb)=0.6 v(pgt)=0.619 v(pgh)=0.581",
               f".nodeset v(g)={g0} v(v1)=0.42 v(vd)=0.42",
-              ".nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1} v(xpg.o2)={vddl-0.1}"]
+              ".nodeset v(pg)={vddl} v(xpg.yb)=0 v(xpg.o1)={vddl-0.1} v(xpg.o2)={vddl-0.1}",
+              # the error amplifier's feed and anti-windup idle: fb at ref, g far from vss
+              ".nodeset v(xea.t)={vdd} v(xea.xs)=1.0 v(xea.xd)=0.25 v(xea.ym)=0.24 v(xea.y)=0.35 "
+              "v(xea.fa)=0.95 v(xea.fr)=0.33",
+              ".nodeset v(xea.xa)={vdd-0.6} v(xea.xb)=0.21 v(xea.xn)=0.41 v(xea.ai)={vdd}",
+              ".nodeset v(xea.awb)={vdd} v(xea.aw)=0 v(xea.fl)=0 v(xea.gl)=0 v(xea.gh)={vdd} "
+              "v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6",
+              ".nodeset v(xea.wc)=1.0 v(xea.w1)=0.21 v(xea.wo)=0.43"]
     # 1 TOhm from every node to ground: without it the operating point at 10 mA, slow, was
     # found only by the transient op, or not at all
     lines += [".option rshunt=1e12"]
