@@ -45,7 +45,7 @@ XPo it pref vin vin sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 
 Xdac vd v1 0 it vddl t0 t1 t2 t3 t4 t5 trimdac
 Xcmp vddl 0 v1 vd cmpclk cmp comparator
-Xcal vddl 0 clk en cmp ok pg run eq cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
+Xcal vddl 0 clk en cmp ok pg vddl run eq cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
 * eq and run load: the equaliser's and the level shifter's input, a kit buffer each
 Xleq eqb eq vddl 0 sg13g2_buf_1
 Xlrun runb run vddl 0 sg13g2_buf_1

@@ -19,8 +19,8 @@ Ven en_s 0 PWL(0 0 6u 0 6.01u {vddl} 45u {vddl} 45.01u 0)
 Ren en_s en 1k
 
 * the regulator and its logic (the equaliser's net is eqc: 'eq' is an operator in ngspice)
-Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
-Xlogic vddl 0 clk en cmpout ok pg run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
+Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n ldo
+Xlogic vddl 0 clk en cmpout ok pg por_n run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
 Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 
 * 100 pF of cap_cmim, and the hv NMOS sink of the regulator bench with no reference: no load

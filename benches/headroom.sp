@@ -8,7 +8,7 @@ Vvddl vddl_s 0 PWL(0 0 10u {vddl})
 Rvddl vddl_s vddl 1
 Vref vref_s 0 0.6
 Rref vref_s vref 1k noisy=0
-Xdut vin 0 vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
+Xdut vin 0 vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n ldo
 XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 1.2k
 

@@ -9,21 +9,21 @@ Rref vref_s vref 1k noisy=0
 * 10 mA
 Vvina vina_s 0 PWL(0 1.6 30u 1.6 31u 2.2 60u 2.2 61u 1.6 90u 1.6)
 Rvina vina_s vina 0.5
-Xduta vina 0 vouta vref vddl en run eq cmpclk cmpouta oka pga t0 t1 t2 t3 t4 t5 ldo
+Xduta vina 0 vouta vref vddl en run eq cmpclk cmpouta oka pga t0 t1 t2 t3 t4 t5 por_na ldo
 XCLa vouta 0 cap_cmim w=258u l=258u
 Rloada vouta 0 120
 
 * 0.1 mA
 Vvinb vinb_s 0 PWL(0 1.6 30u 1.6 31u 2.2 60u 2.2 61u 1.6 90u 1.6)
 Rvinb vinb_s vinb 0.5
-Xdutb vinb 0 voutb vref vddl en run eq cmpclk cmpoutb okb pgb t0 t1 t2 t3 t4 t5 ldo
+Xdutb vinb 0 voutb vref vddl en run eq cmpclk cmpoutb okb pgb t0 t1 t2 t3 t4 t5 por_nb ldo
 XCLb voutb 0 cap_cmim w=258u l=258u
 Rloadb voutb 0 12k
 
 * no load: the IP's own currents alone
 Vvinc vinc_s 0 PWL(0 1.6 30u 1.6 31u 2.2 60u 2.2 61u 1.6 90u 1.6)
 Rvinc vinc_s vinc 0.5
-Xdutc vinc 0 voutc vref vddl en run eq cmpclk cmpoutc okc pgc t0 t1 t2 t3 t4 t5 ldo
+Xdutc vinc 0 voutc vref vddl en run eq cmpclk cmpoutc okc pgc t0 t1 t2 t3 t4 t5 por_nc ldo
 XCLc voutc 0 cap_cmim w=258u l=258u
 
 .nodeset v(voutc)=1.2 v(xdutc.g)=0.95 v(xdutc.ok_h)=1.6 v(xdutc.run_h)=1.6

@@ -3,11 +3,11 @@
 module logic_reset_tb;
 
   // one copy of the logic for each mix of unknown inputs: clk running, x, z or stopped; cmp,
-  // ok and pg each x or z. All start from x and share en.
-  localparam int NS = 32;
+  // ok, pg and por_n each x or z. All start from x and share en; por_n is shared once known.
+  localparam int NS = 64;
   localparam real TCK = 1000.0;
 
-  logic clk = 1'bx, en = 1'bx, known = 1'b0;
+  logic clk = 1'bx, en = 1'bx, known = 1'b0, por_n = 1'bx, por_known = 1'b0;
   logic [9:0] outs[NS];
   // gated clock edges while en is not high, where clk is running or stopped
   int gedges[NS];
@@ -19,10 +19,11 @@ module logic_reset_tb;
       wire cmp_g = known ? 1'b0 : g & 4 ? 1'bz : 1'bx;
       wire ok_g = known ? 1'b1 : g & 8 ? 1'bz : 1'bx;
       wire pg_g = known ? 1'b1 : g & 16 ? 1'bz : 1'bx;
+      wire por_g = por_known ? por_n : g & 32 ? 1'bz : 1'bx;
       wire run, eq, cmpclk, ready;
       wire [5:0] t;
-      cal_ctrl dut (.clk(clk_g), .en(en), .cmp(cmp_g), .ok(ok_g), .pg(pg_g), .run(run), .eq(eq),
-                    .cmpclk(cmpclk), .t(t), .ready(ready));
+      cal_ctrl dut (.clk(clk_g), .en(en), .cmp(cmp_g), .ok(ok_g), .pg(pg_g), .por_n(por_g), .run(run),
+                    .eq(eq), .cmpclk(cmpclk), .t(t), .ready(ready));
       assign outs[g] = {run, eq, cmpclk, t, ready};
       always @(posedge dut.gclk) if (en !== 1'b1 && (g % 4 == 0 || g % 4 == 3)) gedges[g]++;
     end
@@ -30,9 +31,10 @@ module logic_reset_tb;
 
   // each output bit of each copy counted once a stage
   int checks = 0, unknowns = 0;
-  logic seen[NS][4][10];
-  string stage_name[4] = '{"en low from power-up, inputs unknown", "en low, inputs known",
-                           "after en's release, inputs known", "en low again, inputs unknown"};
+  logic seen[NS][6][10];
+  string stage_name[6] = '{"en low from power-up, inputs unknown", "en low, inputs known",
+                           "after en's release, inputs known", "en low again, inputs unknown",
+                           "en high, por_n low, inputs unknown", "after por_n's release, inputs known"};
   string bit_name[10] = '{"ready", "t[0]", "t[1]", "t[2]", "t[3]", "t[4]", "t[5]", "cmpclk", "eq", "run"};
 
   function automatic string state(input int k, input int b);
@@ -41,12 +43,13 @@ module logic_reset_tb;
   endfunction
 
   function automatic string inputs(input int k);
-    string c, m, o, p;
+    string c, m, o, p, r;
     c = state(k, 0);
     m = state(k, 1);
     o = state(k, 2);
     p = state(k, 3);
-    return $sformatf("clk %s, cmp %s, ok %s, pg %s", c, m, o, p);
+    r = por_known ? $sformatf("%b", por_n) : state(k, 4);
+    return $sformatf("clk %s, cmp %s, ok %s, pg %s, por_n %s", c, m, o, p, r);
   endfunction
 
   task automatic check(input int stage);
@@ -74,6 +77,8 @@ module logic_reset_tb;
     #2000 check(0);
     #3000 check(0);
     known = 1'b1;
+    por_known = 1'b1;
+    por_n = 1'b1;
     #800 check(1);
     @(posedge clk);
     #300 en = 1'b1;
@@ -81,8 +86,22 @@ module logic_reset_tb;
       @(posedge clk);
       #1 check(2);
     end
+    // por_n alone resets, with en high and the other inputs unknown
+    #300 por_n = 1'b0;
+    known = 1'b0;
+    #1 check(4);
+    #2000 check(4);
+    #3000 check(4);
+    known = 1'b1;
+    @(posedge clk);
+    #300 por_n = 1'b1;
+    repeat (40) begin
+      @(posedge clk);
+      #1 check(5);
+    end
     #300 en = 1'b0;
     known = 1'b0;
+    por_known = 1'b0;
     #1 check(3);
     #2000 check(3);
     #3000 check(3);

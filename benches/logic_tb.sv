@@ -14,7 +14,7 @@ module logic_tb;
   localparam real TCK = 1000.0;
   localparam real TPD_CMP = 8.0;
 
-  logic clk = 1'b0, en = 1'bx, cmp = 1'b0, ok = 1'b0, pg = 1'b0;
+  logic clk = 1'b0, en = 1'bx, cmp = 1'b0, ok = 1'b0, pg = 1'b0, por_n = 1'bx;
   wire run, eq, cmpclk, ready;
   wire [5:0] t;
 
@@ -82,14 +82,14 @@ module logic_tb;
                               code, cs, lo, hi, noise_max));
   endtask
 
-  // reference: the documented sequence, edge by edge. en through two flops, then ok and pg
-  // through two more; n counts the edges at which the sequencer sees ok high: 1 settle,
+  // reference: the documented sequence, edge by edge. en and por_n through two flops, then ok
+  // and pg through two more; n counts the edges at which the sequencer sees ok high: 1 settle,
   // 2 + 3j eq with bit 5 - j on trial, 4 + 3j cmpclk, 5 + 3j the decision, 20 run.
   int en_age = 0, ok_age = 0, n = 0, rdy_len = 0, pgs_age = 0, done_age = 0;
   logic ok_1 = 0, ok_2 = 0, pg_1 = 0, pg_2 = 0, ok_seen = 0, pg_seen = 0;
   logic r_run = 0, r_eq = 0, r_ck = 0, r_rdy = 0;
   logic [5:0] r_t = '0;
-  realtime t_edge = -1.0, t_enfall = -1.0;
+  realtime t_edge = -1.0, t_rstfall = -1.0;
 
   function automatic string nth(input int k);
     return $sformatf("%0d%s", k, (k % 10 == 1 && k % 100 != 11) ? "st" :
@@ -98,7 +98,8 @@ module logic_tb;
 
   task automatic compare();
     string at;
-    at = $sformatf("at the %s edge after en rose (ok high for %0d edges), step %0d", nth(en_age), ok_age, n);
+    at = $sformatf("at the %s edge after en and por_n rose (ok high for %0d edges), step %0d", nth(en_age),
+                   ok_age, n);
     if (en_age < 3) begin
       if ({run, eq, cmpclk, t, ready} !== '0)
         fail(K_RESET, $sformatf("outputs %b %b %b %b %b in reset %s", run, eq, cmpclk, t, ready, at));
@@ -123,7 +124,7 @@ module logic_tb;
     logic pgs;
     int prev_n;
     t_edge = $realtime;
-    en_age = en ? en_age + 1 : 0;
+    en_age = en && por_n ? en_age + 1 : 0;
     ok_age = ok ? ok_age + 1 : 0;
     ok_seen = en_age >= 5 && ok_2;
     pgs = en_age >= 5 && pg_2;
@@ -165,9 +166,9 @@ module logic_tb;
     if (n == 20 && run === 1'b1) check_code(t);
   end
 
-  // en low resets at once
-  always @(negedge en) begin
-    t_enfall = $realtime;
+  // en low or por_n low resets at once
+  task automatic reset_fall(input string what);
+    t_rstfall = $realtime;
     en_age = 0;
     n = 0;
     r_run = 0;
@@ -177,12 +178,14 @@ module logic_tb;
     rdy_len = 0;
     #1;
     if ({run, eq, cmpclk, t, ready} !== '0)
-      fail(K_RESET, $sformatf("outputs %b %b %b %b %b 1 ns after en fell", run, eq, cmpclk, t, ready));
-  end
+      fail(K_RESET, $sformatf("outputs %b %b %b %b %b 1 ns after %s fell", run, eq, cmpclk, t, ready, what));
+  endtask
+  always @(negedge en) reset_fall("en");
+  always @(negedge por_n) reset_fall("por_n");
 
-  // outputs move only at clk's rise or en's fall
+  // outputs move only at clk's rise or a reset's fall
   always @(run or eq or cmpclk or t or ready)
-    if ($realtime != t_edge && $realtime != t_enfall && $realtime > 0)
+    if ($realtime != t_edge && $realtime != t_rstfall && $realtime > 0)
       fail(K_EDGE, $sformatf("an output moved at %0.1f ns, off clk's rising edge", $realtime));
 
   // the gated clock rises only at clk's rise with en high, and at every such rise once en has
@@ -229,8 +232,12 @@ module logic_tb;
   endfunction
 
   initial begin
-    // en from unknown to low at power-up, as the supply comes up under it
-    #10 en = 1'b0;
+    // vddl's reset, then en, from unknown to low at power-up, as the supply comes up under them;
+    // the reset releases two clocks later
+    #5 por_n = 1'b0;
+    #5 en = 1'b0;
+    upto(2, 0.5);
+    por_n = 1'b1;
     upto(2, 0.5);
 
     // codes at quarter steps, over and beyond the range: 0.25 LSB is 25 sigma of the noise,
@@ -292,6 +299,41 @@ module logic_tb;
         upto(30, 0.5);
         en = 1'b0;
       end
+    end
+
+    // por_n low with en high at every step of a calibration and of the done state (ready high
+    // from the 28th edge), between two edges, for one clock and for three: ready falls, and a
+    // fresh calibration follows with ready low until pg's count
+    begin_case("por_n low in every state");
+    seed = 9;
+    vos = (37.25 - MID) * LSB_MV;
+    for (int k = 0; k <= 36; k++) begin
+      for (int w = 0; w < 3; w++) begin
+        upto(2, 0.5);
+        en = 1'b1;
+        upto(k, k == 0 ? 0.6 : 0.3);
+        por_n = 1'b0;
+        if (w == 0) #(0.3 * TCK);
+        else upto(w == 1 ? 1 : 3, 0.1);
+        por_n = 1'b1;
+        upto(30, 0.5);
+        if (ready !== 1'b1) fail(K_RDY, $sformatf("ready not back 30 edges after por_n returned (%0d edges after en)", k));
+        en = 1'b0;
+      end
+    end
+    // por_n low while en is low, and falling with en
+    for (int k = 0; k < 3; k++) begin
+      upto(2, 0.5);
+      por_n = 1'b0;
+      upto(k, 0.7);
+      en = 1'b1;
+      upto(2, 0.2);
+      por_n = 1'b1;
+      upto(30, 0.5);
+      por_n = 1'b0;
+      en = 1'b0;
+      upto(2, 0.5);
+      por_n = 1'b1;
     end
 
     // pg low for under a clock at ten phases, then pulses of two samples and longer
@@ -379,7 +421,7 @@ module logic_tb;
     en = 1'b0;
 
     // en, ok and pg at random phases and lengths; new offsets only while en is low
-    begin_case("random en, ok and pg");
+    begin_case("random en, por_n, ok and pg");
     seed = 8;
     sigma = SIG_BUDGET_MV;
     for (int i = 0; i < 1500; i++) begin
@@ -391,6 +433,11 @@ module logic_tb;
         vos = (urand(-2.0, 65.0) - MID) * LSB_MV;
         upto($dist_uniform(seed, 0, 4), urand(0.55, 0.95));
         en = 1'b1;
+      end else if (a < 12) begin
+        upto($dist_uniform(seed, 1, 3), urand(0.05, 0.45));
+        por_n = 1'b0;
+        upto($dist_uniform(seed, 0, 4), urand(0.55, 0.95));
+        por_n = 1'b1;
       end else if (a < 20) begin
         upto($dist_uniform(seed, 1, 3), urand(0.05, 0.45));
         ok = 1'b0;

@@ -14,8 +14,8 @@ Rclk clk_s clk 100
 Ven en_s 0 PWL(0 0 1u 0 1.01u {vddl})
 Ren en_s en 1k
 
-Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
-Xlogic vddl 0 clk en cmpout ok pg run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
+Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n ldo
+Xlogic vddl 0 clk en cmpout ok pg por_n run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
 Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 XCL vout 0 cap_cmim w=258u l=258u
 Rload vout 0 1.2k

@@ -19,8 +19,8 @@ Ven en_s 0 PWL(0 0 30u 0 30.01u {vddl} 250u {vddl} 250.01u 0)
 Ren en_s en 1k
 
 * the regulator and its logic (the equaliser's net is eqc: 'eq' is an operator in ngspice)
-Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
-Xlogic vddl 0 clk en cmpout ok pg run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
+Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n ldo
+Xlogic vddl 0 clk en cmpout ok pg por_n run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl_sim
 * ready's user: a kit gate, as the supplied domain's logic loads it
 Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 

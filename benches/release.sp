@@ -10,14 +10,14 @@ Rref vref_s vref 1k noisy=0
 
 * loads: 1:100 hv NMOS mirrors driven by reference currents (trimmed at tt, as in the regulator
 * bench, for 10 and 0.1 mA); the reference's 1 us edge gives the load's
-Xduta vin 0 vouta vref vddl en run eq cmpclk cmpouta oka pga t0 t1 t2 t3 t4 t5 ldo
+Xduta vin 0 vouta vref vddl en run eq cmpclk cmpouta oka pga t0 t1 t2 t3 t4 t5 por_na ldo
 XCLa vouta 0 cap_cmim w=258u l=258u
 Irefa 0 nrefa PWL(0 96u 20u 96u 21u 0.77u 60u 0.77u)
 XMRa nrefa nrefa 0 0 sg13_hv_nmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
 Vlda vouta vlda 0
 XMLa vlda nrefa 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1.038e-3 ps=1.06e-3
 
-Xdutb vin 0 voutb vref vddl en run eq cmpclk cmpoutb okb pgb t0 t1 t2 t3 t4 t5 ldo
+Xdutb vin 0 voutb vref vddl en run eq cmpclk cmpoutb okb pgb t0 t1 t2 t3 t4 t5 por_nb ldo
 XCLb voutb 0 cap_cmim w=258u l=258u
 Irefb 0 nrefb PWL(0 96u 20u 96u 21u 0 60u 0)
 XMRb nrefb nrefb 0 0 sg13_hv_nmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6

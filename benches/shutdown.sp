@@ -4,10 +4,10 @@ shutdown: power-down from power-up, VIN and VDDL present and the clock running, 
 .include sim/cal_ctrl_cells.spice
 
 * supplies through source resistances, each through an ammeter into the IP and its logic
-Vvin vin_s 0 PWL(0 0 2u {vdd} 60u {vdd})
+Vvin vin_s 0 PWL(0 0 2u {vdd} 20u {vdd})
 Rvin vin_s vin_r 0.5
 Vivin vin_r vin 0
-Vvddl vddl_s 0 PWL(0 0 3u 0 5u {vddl} 60u {vddl})
+Vvddl vddl_s 0 PWL(0 0 3u 0 5u {vddl} 20u {vddl})
 Rvddl vddl_s vddl_r 1
 Vivddl vddl_r vddl 0
 * noiseless 0.6 V reference through 1 kOhm
@@ -21,8 +21,8 @@ Ven en_s 0 0
 Ren en_s en 1k
 
 * the regulator and its logic (the equaliser's net is eqc: 'eq' is an operator in ngspice)
-Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 ldo
-Xlogic vddl 0 clk en cmpout ok pg run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl
+Xdut vin 0 vout vref vddl en run eqc cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n ldo
+Xlogic vddl 0 clk en cmpout ok pg por_n run eqc cmpclk t0 t1 t2 t3 t4 t5 ready cal_ctrl
 Xl_rdy ready_l ready vddl 0 sg13g2_buf_1
 
 * 100 pF of cap_cmim, and the hv NMOS sink of the regulator bench with no reference: no load
@@ -32,19 +32,22 @@ XMR nref nref 0 0 sg13_hv_nmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps
 XML vout nref 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1.038e-3 ps=1.06e-3
 
 .csparam vddl_c = {vddl}
+.csparam vdd_c = {vdd}
 * the kit's flops stopped on a too small step with the project's options alone; a tighter
 * charge tolerance carries them
 .option chgtol=1e-16
 
 .control
-save vin vout ready run ok eqc cmpclk xdut.g xdut.ok_h xdut.en_h i(vivin) i(vivddl) xlogic.n_gclk
-tran 20n 60u 0 20n
+save vout ready run ok eqc cmpclk xdut.g xdut.ok_h i(vivin) i(vivddl) xlogic.n_gclk
+* the gated state holds from about 8 us, once por has released: vddl's current is within 0.1% of
+* its value at 60 us from 10 us on, vin's within 3%, 0.1% of the sum
+tran 20n 20u 0 20n
 let vddl_v = vddl_c
 * the state: the run reached its end; outputs, ok_h and VOUT low, g at VIN, the gated clock
 * low through the clock's run
 let seq_ok = 1
 let t_end = time[length(time)-1]
-if t_end < 59.9u
+if t_end < 19.9u
   let seq_ok = 0
 end
 let out_max = 99
@@ -52,11 +55,11 @@ let okh_max = 99
 let vout_max = 99
 let gclk_max = 99
 let g_min = -1
-meas tran o1 max v(run) from=10u to=60u
-meas tran o2 max v(ready) from=10u to=60u
-meas tran o3 max v(ok) from=10u to=60u
-meas tran o4 max v(eqc) from=10u to=60u
-meas tran o5 max v(cmpclk) from=10u to=60u
+meas tran o1 max v(run) from=10u to=20u
+meas tran o2 max v(ready) from=10u to=20u
+meas tran o3 max v(ok) from=10u to=20u
+meas tran o4 max v(eqc) from=10u to=20u
+meas tran o5 max v(cmpclk) from=10u to=20u
 let out_max = o1
 if o2 > out_max
   let out_max = o2
@@ -70,11 +73,10 @@ end
 if o5 > out_max
   let out_max = o5
 end
-meas tran okh_max max v(xdut.ok_h) from=10u to=60u
-meas tran vout_max max v(vout) from=10u to=60u
-meas tran gclk_max max v(xlogic.n_gclk) from=5u to=60u
-meas tran g_min min v(xdut.g) from=55u to=60u
-meas tran vin_end find v(vin) at=59.9u
+meas tran okh_max max v(xdut.ok_h) from=10u to=20u
+meas tran vout_max max v(vout) from=10u to=20u
+meas tran gclk_max max v(xlogic.n_gclk) from=5u to=20u
+meas tran g_min min v(xdut.g) from=15u to=20u
 if out_max > 0.1*vddl_v
   let seq_ok = 0
 end
@@ -87,14 +89,14 @@ end
 if vout_max > 0.1
   let seq_ok = 0
 end
-if g_min < vin_end - 0.05
+if g_min < vdd_c - 0.05
   let seq_ok = 0
 end
-* supply currents 50 us after VDDL and the clock came up, over five clock periods
+* supply currents 10 us after VDDL and the clock came up, over five clock periods
 let iv = 1
 let il = 1
-meas tran iv avg i(vivin) from=55u to=60u
-meas tran il avg i(vivddl) from=55u to=60u
+meas tran iv avg i(vivin) from=15u to=20u
+meas tran il avg i(vivddl) from=15u to=20u
 let i_vin_na = iv*1e9
 let i_vddl_na = il*1e9
 let shutdown_ua = (iv + il)*1e6

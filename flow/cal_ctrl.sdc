@@ -11,10 +11,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# drivers: a kit buffer outside for clk and en; pgood's kit inverter, dshift's and the
-# comparator's output inverters, each about an inv_1
+# drivers: a kit buffer outside for clk and en; pgood's kit inverter, dshift's, the
+# comparator's and por's output inverters, each about an inv_1 (por's is weaker, timed like en)
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk en}]
-set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {cmp ok pg}]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {cmp ok pg por_n}]
 
 # loads: a kit buffer on vddl (2.4 fF buf_1, 2.8 fF buf_2 on cmpclk) and some 50 um of wire
 set_load 0.008 [all_outputs]
@@ -22,10 +22,10 @@ set_load 0.008 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# en, ok, pg change at any time and enter two flops each; en clears the first two
-# asynchronously. A whole cycle to their first flop, and no hold or removal check.
-set_input_delay 0 -clock clk [get_ports {en ok pg}]
-set_false_path -hold -from [get_ports {en ok pg}]
+# en, ok, pg and por_n change at any time and enter two flops each; en and por_n clear the
+# first two asynchronously. A whole cycle to their first flop, and no hold or removal check.
+set_input_delay 0 -clock clk [get_ports {en ok pg por_n}]
+set_false_path -hold -from [get_ports {en ok pg por_n}]
 
 # cmp: the comparator's latch, set within 8 ns of cmpclk rising at 2 mV overdrive and held to
 # its next rise; cmpclk is this block's own flop, through a kit buf_2

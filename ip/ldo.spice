@@ -1,4 +1,4 @@
-.subckt ldo vin vss vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5
+.subckt ldo vin vss vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n
 * enable to vin
 Xlse vin vddl vss en en_h en_hb lshift
 * bias and ok_h
@@ -21,9 +21,11 @@ Xdac vd v1 vss it vddl t0 t1 t2 t3 t4 t5 trimdac
 Xcmp vddl vss v1 vd cmpclk cmpout comparator
 * power good
 Xpg vin vddl vss pb vref pgt pgh pg pgood
+* power-on reset of the logic
+Xpor vddl vss por_n por
 * wire loads, estimates: v1, vd about 100 um of Metal2 to the comparator and the dac; vout about
-* 200 um of wide metal; pg about 100 um to the logic; en_h and en_hb to the bias and the
-* discharge
+* 200 um of wide metal; pg and por_n about 100 um to the logic; en_h and en_hb to the bias and
+* the discharge
 Cw_v1 v1 vss 15f
 Cw_vd vd vss 15f
 Cw_fb fb vss 10f
@@ -31,6 +33,7 @@ Cw_vout vout vss 60f
 Cw_pgt pgt vss 5f
 Cw_pgh pgh vss 5f
 Cw_pg pg vss 10f
+Cw_porn por_n vss 10f
 Cw_enh en_h vss 20f
 Cw_enhb en_hb vss 20f
 .ends ldo

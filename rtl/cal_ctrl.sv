@@ -6,6 +6,7 @@ module cal_ctrl (
     input  logic       cmp,
     input  logic       ok,
     input  logic       pg,
+    input  logic       por_n,
     output logic       run,
     output logic       eq,
     output logic       cmpclk,
@@ -22,10 +23,12 @@ module cal_ctrl (
       .GATE(en)
   );
 
-  // reset: asynchronous assert, synchronous release
+  // reset: asserted at once while en is low or vddl's power-on reset is, released through two
+  // flops; the flops come back from a loss of vddl in any state, so each return starts from wait
+  wire arst_n = en & por_n;
   logic en_q1, en_q2;
-  always_ff @(posedge gclk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge gclk or negedge arst_n) begin
+    if (!arst_n) begin
       en_q1 <= 1'b0;
       en_q2 <= 1'b0;
     end else begin

@@ -8,7 +8,7 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELLS = os.path.join(PDK, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 # the subcircuit's ports, in the order of sim/cal_ctrl.spice's d_cosim wrapper
-PORTS = ["vddl", "vss", "clk", "en", "cmp", "ok", "pg", "run", "eq", "cmpclk",
+PORTS = ["vddl", "vss", "clk", "en", "cmp", "ok", "pg", "por_n", "run", "eq", "cmpclk",
          "t0", "t1", "t2", "t3", "t4", "t5", "ready"]
 SUPPLY = {"VDD": "vddl", "VSS": "vss"}
 # the kit cells' outputs; any other pin left out of the netlist is an error

@@ -1,11 +1,11 @@
-.subckt cal_ctrl_sim vddl vss clk en cmp ok pg run eq cmpclk t0 t1 t2 t3 t4 t5 ready
+.subckt cal_ctrl_sim vddl vss clk en cmp ok pg por_n run eq cmpclk t0 t1 t2 t3 t4 t5 ready
 
 * inputs at vddl/2, one threshold so that no input is ever unknown
-Ain [clk en cmp ok pg] [d_clk d_en d_cmp d_ok d_pg] cal_in
+Ain [clk en cmp ok pg por_n] [d_clk d_en d_cmp d_ok d_pg d_por_n] cal_in
 .model cal_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 
 * one input vector and one output vector, in the module's port order, t[5:0] msb first
-Acal [d_clk d_en d_cmp d_ok d_pg] [d_run d_eq d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ready] cal_vlog
+Acal [d_clk d_en d_cmp d_ok d_pg d_por_n] [d_run d_eq d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ready] cal_vlog
 .model cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"] delay=0.3n
 
 * 200 ps edges, a kit flop's own: a 50 ps edge kicked an unloaded buffer 0.13 V past its rails

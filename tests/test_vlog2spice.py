@@ -24,7 +24,7 @@ XN0 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u
 """
 
 PORTS = """\
-module cal_ctrl (clk, cmp, cmpclk, en, eq, ok, pg, ready, run, t);
+module cal_ctrl (clk, cmp, cmpclk, en, eq, ok, pg, por_n, ready, run, t);
  input clk;
  input cmp;
  output cmpclk;
@@ -32,6 +32,7 @@ module cal_ctrl (clk, cmp, cmpclk, en, eq, ok, pg, ready, run, t);
  output eq;
  input ok;
  input pg;
+ input por_n;
  output ready;
  output run;
  output [5:0] t;

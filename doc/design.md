@@ -41,7 +41,8 @@ devices only.
 | calsw | vin vss vref tap fb g v1 vd run_h ok_h eq | sel = run_h AND ok_h (VIN domain); fb = tap when sel, else vref; g held at vin by an hv PMOS unless sel (on by default with no vddl and no bias); lv NMOS equaliser v1 to vd while eq (vddl level) is high |
 | pgood | vin vddl vss pb vref pgt pgh pg | power-good window on vddl: two lv NMOS pairs, pgt against vref (under-trip) and pgh against vref with its inputs crossed (over-trip), vref through 100 kOhm and 0.2 pF, one tail mirror from half a pb unit on vin; either side out of band pulls pg low; hysteresis by a sink switched onto each pair's output while out of band; a current-limited second stage with a weak pull-up and a kit inverter (sg13g2_inv_1) to pg. pg = 1 needs the bias: pg is 0 with vin absent, the bias dead or starting, or pgt at 0 V |
 | discharge | vout en_hb vss | an hv NMOS of 2.5u/0.45u, about 2 kOhm, from vout to vss while en_hb is high (power-down, also with vddl absent) |
-| ldo | vin vss vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 | the analog top (ip/ldo.spice), a parent, never a listed cell; en (vddl level) reaches the bias and the discharge through a second lshift, en_h and en_hb |
+| por | vddl vss por_n | power-on reset of the logic on vddl: a level (an lv PMOS near its zero temperature coefficient against rppd) that lets a delay capacitor charge above about 0.88 V, a Schmitt trigger on it to por_n; por_n low below the level and for 1.5 to 2.4 us after vddl returns from any loss of 0.1 us or more; the level's resistor is cut once por_n is high, so it draws leakage alone (5.6 nA at ff, 85 C) |
+| ldo | vin vss vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n | the analog top (ip/ldo.spice), a parent, never a listed cell; en (vddl level) reaches the bias and the discharge through a second lshift, en_h and en_hb; por_n goes to the logic |
 
 The divider's tap is the net tap in ldo; calsw passes it to fb. Its second tap, pgt, feeds pgood: pgood
 compares the divider itself, not fb, which calsw holds at vref while calibrating. The comparator is wired inp = v1,
@@ -111,6 +112,43 @@ as the kit's transistor cells: sim/cal_ctrl_cells.spice, written by scripts/vlog
 flow's final netlist and rebuilt by flow/run.sh, signoff's rebuilt check comparing the two. At
 ff, 85 C the logic's own leakage is about 1.06 uA of the total (doc/failures.md, shutdown at fast).
 
+## Power-on reset (ip/por.spice)
+
+Flops come back from a loss of vddl in any state, the run state among them, and ok may stay high
+through a short loss, so the logic has a reset of its own on vddl (por_n, ANDed with en). A
+level, an lv PMOS of 0.3u/3u with its gate at vss against 300 kOhm of rppd (det), is read by an
+inverter (detb); above it a stack of four 0.15u/10u lv PMOS charges d, about 0.3 pF of
+cap_cmim, with some 0.1 uA, and below it an NMOS holds d at vss. A Schmitt trigger on d gives s, and an
+inverter por_n. The PMOS runs at about 14 uA a square, near its zero temperature coefficient, and
+rppd moves 9% over the corners, so the level stays within 0.875 to 0.901 V. Once por_n is high s
+opens the level's resistor: nothing is left but leakage, and vddl is not watched any more. A loss
+is seen on d instead: an NMOS diode empties d into vddl as vddl falls, and as vddl returns det
+starts low, so detb pulls d to vss before the level rises; d charges again from there. por_n stays
+low for 1.5 to 2.4 us after vddl is back at 90%: the logic leaves reset with vddl at its level
+after a 5 us ramp (the level trips 1.5 us before its end) and takes two clocks more itself. From
+0 V, leakage ratios below the devices' thresholds put the latch in its reset state (the level's
+inverter NMOS at 0.13 um, which leaks a tenth of a longer one at ff, 85 C). s follows a fast vddl
+edge through 24 fF, so por_n has no pulse as vddl returns; what is left on por_n from before the
+loss (at most 0.36 of vddl, slow) is gone within about a nanosecond.
+
+Figures of `signoff sim signoff/ldo.toml por_blk --corner C` (por alone, schematic):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| 1 ms ramp: vddl as por_n passes half of it, V | 0.885 | 0.901 | 0.875 |
+| 1 ms ramp: por_n's highest while vddl is under 0.8 V, mV | 0.06 | 5.9 | 0.24 |
+| first power-up in 5 us: release after vddl at 90%, us | 1.45 | 2.19 | 1.01 |
+| loss of 0.1 / 1 / 30 us, 1 ns edges: release after vddl at 90%, us | 1.75 / 1.83 / 1.84 | 2.18 / 2.34 / 2.30 | 1.51 / 1.48 / 1.54 |
+| the same, 100 ns edges, us | 1.81 / 1.82 / 1.83 | 1.13 / 2.36 / 2.28 | 1.51 / 1.48 / 1.49 |
+| por_n's lowest in 0.5 us from vddl at 90% after each loss | 0.000 vddl | 0.000 vddl | 0.000 vddl |
+| left on por_n as vddl returns, 1 ns edges, 0.1 / 1 / 30 us, of vddl | 0.22 / 0.16 / 0.09 | 0.36 / 0.30 / 0.22 | 0.09 / 0.05 / 0.06 |
+| rising edges of por_n, each case | 1 | 1 | 1 |
+| static current from vddl, nA (budget 50) | 0.54 | 0.12 | 5.6 |
+
+The 0.1 us loss with 100 ns edges at slow holds for 1.13 us only: vddl falls slowly enough that d
+is still at about 0.5 V when it returns, and det is above the level before detb can empty it. While
+por_n is low the level draws vddl / 300 kOhm, up to 4.5 uA at fast, for the 2 us of the delay.
+
 ## The logic (rtl/cal_ctrl.sv, on vddl)
 
 | port | dir | what |
@@ -120,6 +158,7 @@ ff, 85 C the logic's own leakage is about 1.06 uA of the total (doc/failures.md,
 | cmp | in | the StrongARM's decision, read at the end of its compare clock |
 | ok | in | bias up and vin sufficient (ok_h shifted to vddl), through two flops |
 | pg | in | vout in band (pgood), through two flops |
+| por_n | in | vddl's power-on reset (por); low resets everything as en low does, released through the same two flops; it does not gate the clock |
 | run | out | loop closed: fb to the divider, g released, Cm1 reconnected |
 | eq | out | v1-vd equaliser |
 | cmpclk | out | the comparator's clock |
@@ -154,7 +193,7 @@ pulse drops ready 3.2 us after it starts and ready is back 5.2 us after it ends;
 low through a restart run rises again (same code) and ready stays at 0 V; pg back, ready
 follows in 5.5 us with the code unchanged.
 
-sim/cal_ctrl.spice (cal_ctrl_sim: vddl vss clk en cmp ok pg run eq cmpclk t0..t5 ready) runs the
+sim/cal_ctrl.spice (cal_ctrl_sim: vddl vss clk en cmp ok pg por_n run eq cmpclk t0..t5 ready) runs the
 module in ngspice through d_cosim with Icarus (build/cal_ctrl.vvp, `make cosim`), one input and
 one output vector in the module's port order. Inputs pass adc_bridges at vddl/2 (10 ps; the cells'
 input inverters are not modelled); d_cosim's delay is 0.3 ns, about a kit flop's clock to output;
@@ -176,7 +215,7 @@ ns later and held to its next rise. The noise is 0.074 mV (comparator_blk's wors
 0.74 mV (the budget, half an LSB at 5 sigma). The SAR's one-sided end rounds down: it ends on the
 largest code below the balance, floor(c*), v1 left above vd by less than one LSB. With noise draws
 up to N LSB in a calibration it ends in [ceil(c* - N) - 1, ceil(c* + N) - 1]. A reference of the
-sequence as documented above (en through two flops, then ok and pg through two more; 2 clocks to
+sequence as documented above (en and por_n through two flops, then ok and pg through two more; 2 clocks to
 settle, 3 a bit; ready after 4 high or 2 low samples of pg's second flop in the done state) steps
 at each rising edge, and every output is compared with it 1 ns later (t in the search, after run
 and in reset). Each check that fails counts once a case, with one line saying what.
@@ -187,10 +226,11 @@ and in reset). Each check that fails counts once a case, with one line saying wh
 | random offsets | 200 seeded c* from -2 to 65; noise 0.74 mV |
 | ok | ok falling after each of the edges 0 to 34 after en (en's and ok's flops, settle, each bit's three clocks, run, ready's count, ready), low for no sample, 1, 2 and 5 samples; ok rising after each of the edges 0 to 8 after en |
 | en | en falling after each of the edges 0 to 36 after en, low for under a clock and for 3 clocks |
+| por_n | por_n falling with en high after each of the edges 0 to 36 after en (every step of the search, run, ready's count and ready high), low for 0.3 of a clock between two edges, for 1 and for 3 clocks; ready must be back 30 edges later after a fresh calibration; por_n low before en rises and falling with en |
 | pg pulses | pg low for 0.9 us and for 1.1 us at 10 phases each, and for 2, 4 ... 12 samples; pg high for 3 to 5 samples while ready is low |
 | pg during a calibration | pg pulses of 2 samples during the search, pg rising at 31 points from the search into the done state |
 | pg held low through a restart | a restart by ok, then by en, with pg low; pg back 40 clocks later |
-| random | 1500 seeded actions: en, ok or pg low at random phases and lengths, a new offset while en is low; noise 0.74 mV |
+| random | 1500 seeded actions: en, por_n, ok or pg low at random phases and lengths, a new offset while en is low; noise 0.74 mV |
 
 | check | fails when |
 |---|---|
@@ -202,17 +242,19 @@ and in reset). Each check that fails counts once a case, with one line saying wh
 | rounding | code lies outside [ceil(c* - N) - 1, ceil(c* + N) - 1], clamped to 0..63 |
 | order | eq and cmpclk high together, either high with run, ready high with run low |
 | ready | ready differs from the reference: up 4 edges after pg's second flop in the done state, down after 2 low samples |
-| reset | an output is not 0 while en is low, or 1 ns after en falls |
-| edges | an output moves other than at clk's rise or en's fall |
+| reset | an output is not 0 while en or por_n is low, or 1 ns after either falls |
+| edges | an output moves other than at clk's rise or a fall of en or por_n |
 
-The reset test runs 32 copies of the logic, one for each mix of unknown inputs: clk running, x, z
-or stopped; cmp, ok and pg each x or z. All start from x, and en falls to 0 at 0.1 us. Every
+The reset test runs 64 copies of the logic, one for each mix of unknown inputs: clk running, x, z
+or stopped; cmp, ok, pg and por_n each x or z. All start from x, and en falls to 0 at 0.1 us. Every
 output bit of every copy is checked while en is low with those inputs (0.15, 2.15 and 5.15 us),
-with the inputs known and en still low, 1 ns after each of the 40 edges after en's release, and
-after en falls again as the inputs return to x or z. An unknown bit counts once a copy and stage.
+with the inputs known and en still low, 1 ns after each of the 40 edges after en's release, while
+por_n alone is low with en high and the other inputs x or z again, 1 ns after each of the 40 edges
+after por_n's release, and after en falls again as the inputs return to x or z. An unknown bit
+counts once a copy and stage.
 
-`signoff sim signoff/ldo.toml logic --corner tt` (RTL): failures = 0 over 835 calibrations,
-reset_unknowns = 0 over 15,040 bit checks. The planted fault tests/faults/ready_ok.patch (ready
+`signoff sim signoff/ldo.toml logic --corner tt` (RTL): failures = 0 over 982 calibrations,
+reset_unknowns = 0 over 57,600 bit checks. The planted fault tests/faults/ready_ok.patch (ready
 cleared outside the done state only, not as ok falls) gives failures = 4 on a patched copy run by
 hand: ready stays high for a clock after run falls, in the ok case and the random case.
 
@@ -220,15 +262,17 @@ hand: ready stays high for a clock after run falls, in the ok case and the rando
 
 1. VIN alone, or en low: power-down; g held at vin, fb at vref, the bias at zero current, VOUT
    discharged.
-2. vddl, then en: the bias starts from zero and raises ok_h; cal_ctrl leaves reset; en and ok
-   through two flops.
+2. vddl, then en: por holds the logic in reset until 1.5 to 2.4 us after vddl is above about
+   0.88 V; the bias starts from zero and raises ok_h; cal_ctrl leaves reset; en and ok through two
+   flops.
 3. Calibration: 2 + 18 clocks of 1 MHz (20 us), pass device held off.
 4. run: fb to the divider, g released, Cm1 reconnected, code held; vout rises, pg rises at its
    rising trip and ready follows 4 clocks after pg's second flop.
 5. vout out of the window either way for 2 us or more (a brown-out, or held or ringing high)
    drops ready; ready rises again once vout is back in band, with no new calibration.
 6. en low, loss of vddl or of ok_h: g to vin at once; en low returns to power-down; ok falling with
-   en high restarts calibration.
+   en high restarts calibration. A loss of vddl of 0.1 us or more resets the logic through por, so
+   its return starts from wait, with ready low until a new calibration and pg.
 
 ## Benches
 
@@ -281,6 +325,7 @@ Block benches, run while designing and at the crossings (`make crossings`):
 | pgood_blk | the taps ramped and stepped through both trips | trips falling and rising, hysteresis, current, delays, pg with VIN absent or the bias dead |
 | ea_blk | ea, pass and divider with bench-side bias, loop broken at fb | pm_deg, gm_db, lg_dc_db, v1_vd_mv, currents |
 | cal_ctrl_blk | the logic through d_cosim with the real comparator and DAC; ok and pg pulses | code, ready's timing |
+| por_blk | por alone, a copy a case, each from its own vddl source through 1 Ohm: a first power-up in 5 us, losses of 0.1, 1 and 30 us at 0 V with 1 ns and with 100 ns edges, a 1 ms ramp; por_n into a kit inverter and 10 fF | up_hold_us, i_static_na; for each loss its lowest level after the return, what is left on por_n as vddl returns, hold_us and rising edges; ramp_vddl_v, ramp_low_max_v, ramp_edges |
 
 ## The drawn core (layout/ea.tcl, make core)
 
@@ -325,17 +370,18 @@ of its 15 density and coverage rules once. `make flow-plot` draws doc/cal_ctrl_l
 | port (flow/cal_ctrl.sdc) | constraint | what the port sees |
 |---|---|---|
 | clk | 1000 ns, uncertainty 0.2 ns setup and 0.05 ns hold | a kit buffer (sg13g2_buf_1) |
-| en, ok, pg | input delay 0, no hold or removal check | asynchronous, into two flops each (en clears the first two): a whole cycle to the first flop |
+| en, ok, pg, por_n | input delay 0, no hold or removal check | asynchronous, into two flops each (en and por_n clear the first two): a whole cycle to the first flop; por_n from por's output inverter, timed as from an inv_1 |
 | cmp | 0.5 to 100 ns after the mean clock arrival, from an inv_1 | the comparator's latch, set within 8 ns of cmpclk rising at 2 mV overdrive (doc/crossings.md) and held to the next rise |
 | run, eq, cmpclk, t, ready | valid 0 to 10 ns after the mean clock arrival, 8 fF | a kit buffer on vddl (2.4 fF buf_1, 2.8 fF buf_2 on cmpclk) and about 50 um of wire; the analog benches see the outputs 0.3 ns after the edge |
 
-`make cells` (the flow, before the datasheet's run): 95 cells, 20 flops, the clock tree's buf_1,
-the clock gate, a tie cell and the gates; violations 0 (router 0, antenna nets 0, KLayout 0).
+`make cells` (the flow, before the datasheet's run): 96 cells, 20 flops, the clock tree's buf_1,
+the clock gate, a tie cell and the gates (an and2_1 joins en and por_n); violations 0 (router 0,
+antenna nets 0, KLayout 0).
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack, ns | 9.291 | 9.588 |
-| hold slack, ns | 0.256 | 0.080 |
+| setup slack, ns | 9.276 | 9.581 |
+| hold slack, ns | 0.258 | 0.081 |
 
 Yosys finds no latch and no problem in its check. The
 datasheet has the figures of CI's run.

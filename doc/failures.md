@@ -215,6 +215,45 @@ Attempts on a row that is still missed are numbered under that row.
   buffers' outputs above vddl, and ready, with no load, overshot. Fix: 200 ps bridge edges and a
   load on ready (regulator, tt).
 
+- **por_n held low from time zero left the flops unknown in the logic bench.** With por_n at 0
+  from the bench's first instant, Icarus saw no falling edge of the reset (en & por_n) and the
+  flops stayed x through power-up: 7 failures, all from the first calibration (`make logic`). In
+  silicon the reset is a level; the bench now drives por_n from x to 0 at 5 ns, as vddl's reset
+  asserts while the supply comes up, and en from x to 0 at 10 ns: failures = 0.
+
+## Power-on reset (por)
+
+- **Level too soft and too wide on rhigh.** The first level, an lv PMOS of 0.3u/9u with its gate
+  at vss against 1 MOhm of rhigh, read by an inverter, released on a 1 ms ramp at 0.77 V at tt,
+  lower than the 0.8 V wanted; resized for 0.9 V at tt it released at 0.87 V at slow and 1.06 V
+  at fast (`signoff sim signoff/ldo.toml por_blk --corner tt|slow|fast`). Cause: rhigh moves by
+  -35% to +39% over the corners (0.64 / 0.97 / 1.35 MOhm for 0.5u x 300u at fast / tt / slow,
+  an operating point of each), and the PMOS's current into a resistor rises slowly with vddl, so
+  the inverter's trip reads the resistor's spread. Fix: rppd (139 / 152 / 167 kOhm for the same
+  size) and the PMOS at about 14 uA a square, near its zero temperature coefficient (a single
+  0.15u/10u device at 200 nA gave 0.839 / 0.878 / 0.787 V of V_SG at tt / slow / fast): 0.885 /
+  0.901 / 0.875 V.
+- **18 nA at ff, 85 C.** The first cut drew 18.1 nA from vddl at fast (an operating point of por
+  alone, device by device). Cause: lv NMOS of 0.5 and 1 um length leak ten times what 0.13 um
+  does at ff, 85 C (5.5 against 0.5 nA at 0.15 um of width, V_GS 0, V_DS 1.26 V: the kit's
+  halo implant raises the threshold of short channels), and the rd switch and d's pull-down were
+  at 1 um; d sat 29 mV under vddl, leaving the trigger's 0.13 um PMOS partly on (2.3 nA); the
+  long PMOS gates at vss tunnel about 0.27 nA a square micron. Fix: every NMOS that is off once
+  released at 0.13 um, the charging stack from six to four 0.15u/10u devices, the trigger's PMOS
+  at 0.5 um: 5.6 nA at fast, 0.54 nA at tt, 0.12 nA at slow (por_blk, static current).
+- **Released at 0.05 V on a 1 ms ramp at fast.** por_n followed vddl from 0 V at ff, 85 C: below
+  the devices' thresholds the leakage of the level's inverter NMOS (0.15u/0.5u) held detb at vss,
+  so the charging stack stayed on, and the 2 um discharge diode's leakage lifted d, so the loop
+  came up released. Cause: the latch's state below Vt is set by leakage ratios, and those of the
+  first cut favoured the released state. Fix: the inverter's NMOS at 0.13 um (a tenth of the
+  leakage) against a 0.3 um PMOS, the discharge diode at 0.5 um: the reset state wins from 0 V at
+  every corner; por_n at most 0.24 mV while vddl is under 0.8 V at fast (por_blk).
+- **A diode to empty por_n stopped the fast run.** An lv NMOS diode from por_n into vddl, to
+  empty the charge left on por_n during a loss, stopped the fast run on a too small step as por_n
+  released on the first power-up, and at slow left 0.359 of vddl on por_n as vddl returned against
+  0.355 without it. Removed: por_n keeps up to 0.36 of vddl (slow, 0.1 us loss, 1 ns edges) for
+  the nanosecond before s, which follows vddl through 24 fF, turns the output's NMOS on.
+
 ## Power good (pgood, divider, cal_ctrl)
 
 - **ready said "calibration done", not "VOUT in band".** ready rose at 54.05 us with VOUT at
