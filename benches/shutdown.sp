@@ -39,8 +39,9 @@ XML vout nref 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1
 
 .control
 save vout ready run ok eqc cmpclk xdut.g xdut.ok_h i(vivin) i(vivddl) xlogic.n_gclk
-* the gated state holds from about 8 us, once por has released: vddl's current is within 0.1% of
-* its value at 60 us from 10 us on, vin's within 3%, 0.1% of the sum
+* the gated state holds from about 8 us, once por has released: over 15 to 20 us the sum reads
+* 0.1% above its value over 55 to 60 us at fast and 0.9% above at tt, where vin's 0.2 to 0.5 nA
+* is still settling
 tran 20n 20u 0 20n
 let vddl_v = vddl_c
 * the state: the run reached its end; outputs, ok_h and VOUT low, g at VIN, the gated clock

@@ -39,4 +39,8 @@ xcs s vddl cap_cmim w=4u l=4u
 xmop por_n s vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmon por_n s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* the released state as the operating point's start: gmin stepping of the whole regulator at
+* 10 mA did not find it (model bench), and the decks without the transient fallback need it
+.nodeset v(d)={vddl} v(s)=0 v(det)={vddl} v(detb)=0 v(por_n)={vddl}
+
 .ends por

@@ -107,8 +107,9 @@ trim DAC stops with pb, nb and cb; ok_h is held low, so calsw holds g at vin. Th
 from zero in about 1 us (startup.bias_us_en) and ready follows as before, so the row ready now
 counts the bias's start. cal_ctrl gates its clock with sg13g2_lgcp_1 (GATE = en), so no flop
 toggles in power-down. The shutdown bench (benches/shutdown.sp) holds en low from power-up with
-VIN, VDDL and the 1 MHz clock present and reads both supplies' current after 50 us, with the logic
-as the kit's transistor cells: sim/cal_ctrl_cells.spice, written by scripts/vlog2spice.py from the
+VIN, VDDL and the 1 MHz clock present and reads both supplies' current over 15 to 20 us, 10 us
+after VDDL and the clock came up and 8 us after por released, with the logic as the kit's
+transistor cells: sim/cal_ctrl_cells.spice, written by scripts/vlog2spice.py from the
 flow's final netlist and rebuilt by flow/run.sh, signoff's rebuilt check comparing the two. At
 ff, 85 C the logic's own leakage is about 1.06 uA of the total (doc/failures.md, shutdown at fast).
 
@@ -309,7 +310,7 @@ least 0.95 of vin; VOUT is checked again on the analysis's own operating point.
 | enable | vout_peak_enable_v (VOUT's peak after run rises), vout_ring_mv (peak-to-peak over 60-70 us, 26 us after run): VIN, then VDDL, then en through 1 kOhm, the logic through d_cosim, into no load, 0.1 or 1 mA (a resistor; iload = 0 is none); void if run never rises or VOUT ends more than 12 mV off |
 | release | vout_peak_release_v, the worst peak as hv NMOS mirror sinks fall in 1 us from 10 mA to 0.1 mA and to none (static controls); printed: vout_low_release_v, the undershoot that follows |
 | ready_over | ready_over_us: ready's fall after VOUT is forced to 1.26 V (Power good, above) |
-| shutdown | shutdown_ua, and the VIN and VDDL currents apart: en low from power-up, VIN, VDDL and the 1 MHz clock present, the logic as the kit's transistor cells, after 50 us |
+| shutdown | shutdown_ua, and the VIN and VDDL currents apart: en low from power-up, VIN, VDDL and the 1 MHz clock present, the logic as the kit's transistor cells, over 15 to 20 us |
 | discharge | discharge_us: en falling at no load to VOUT at 0.1 V, the logic through d_cosim; void unless VOUT is within 12 mV of 1.2 V with ready high before en falls |
 | model (command: model/bench.py, its own decks of the whole regulator, ea extracted) | noise_err_pct, noise_model_uvrms, noise_transistors_uvrms (10 mA); the model's pm_100u_deg, gm_100u_db, fc_100u_mhz and the same at 10m |
 
