@@ -77,7 +77,7 @@ if t_end < 1.0999m
   let ran = 0
 end
 
-* first power-up: release, vddl at release, one rising edge only
+* first power-up: release, vddl at release, one rising edge only, por_n's rise from 10 to 90%
 let t_up = -1
 let t_rel0 = -1
 let t_rel0b = -1
@@ -96,6 +96,17 @@ if t_rel0b > 0
   let up_edges = 2
 end
 * static current, 30 us after the ramp
+let up_rise_ns = 999
+let t_r10 = -1
+let t_r90 = -1
+let v10 = vdl*0.1
+meas tran t_r10 when v(p0)=$&v10 rise=1
+meas tran t_r90 when v(p0)=$&v90 rise=1
+if t_r10 > 0
+  if t_r90 > t_r10
+    let up_rise_ns = (t_r90 - t_r10)*1e9
+  end
+end
 let i0 = 1
 meas tran i0 avg i(vi0) from=35u to=50u
 let i_static_na = i0*1e9
@@ -272,7 +283,7 @@ if ran = 0
   let ramp_vddl_v = 999
 end
 
-print up_hold_us up_edges i_static_na
+print up_hold_us up_edges up_rise_ns i_static_na
 print loss_f0u1_low loss_f0u1_peak loss_f0u1_hold_us loss_f0u1_edges
 print loss_f1u_low loss_f1u_peak loss_f1u_hold_us loss_f1u_edges
 print loss_f30u_low loss_f30u_peak loss_f30u_hold_us loss_f30u_edges

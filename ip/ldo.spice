@@ -23,6 +23,9 @@ Xcmp vddl vss v1 vd cmpclk cmpout comparator
 Xpg vin vddl vss pb vref pgt pgh pg pgood
 * power-on reset of the logic
 Xpor vddl vss por_n por
+* por released as the operating point's start: the decks without the transient fallback do not
+* find it by gmin stepping, its trigger's hysteresis being a fold (doc/failures.md)
+.nodeset v(xpor.d)={vddl} v(xpor.s)=0 v(xpor.det)={vddl} v(xpor.detb)=0
 * wire loads, estimates: v1, vd about 100 um of Metal2 to the comparator and the dac; vout about
 * 200 um of wide metal; pg and por_n about 100 um to the logic; en_h and en_hb to the bias and
 * the discharge

@@ -12,9 +12,10 @@ xms r s vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u p
 xmip detb det vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmin detb det vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* delay: d charged by mc, some 0.1 uA, held at vss below the level. 1.5 to 2.4 us from vddl's
-* return: the logic leaves reset with vddl at its level after a 5 us ramp (the level trips 1.5
-* us before its end), and then needs two more clocks of its own
+* delay: d charged by mc, some 0.1 uA, held at vss below the level. About 2 us (1.1 to 2.4) from
+* vddl's return, so that after a 5 us ramp the logic leaves reset with vddl at its level (the
+* level trips 1.5 us before the ramp's end); longer buys nothing, as the release then passes two
+* of the logic's own flops
 xmc1 d detb c1 vddl sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmc2 c1 detb c2 vddl sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmc3 c2 detb c3 vddl sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -38,9 +39,5 @@ xcs s vddl cap_cmim w=4u l=4u
 * output to the logic's reset gate
 xmop por_n s vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmon por_n s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* the released state as the operating point's start: gmin stepping of the whole regulator at
-* 10 mA did not find it (model bench), and the decks without the transient fallback need it
-.nodeset v(d)={vddl} v(s)=0 v(det)={vddl} v(detb)=0 v(por_n)={vddl}
 
 .ends por

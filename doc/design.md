@@ -41,7 +41,7 @@ devices only.
 | calsw | vin vss vref tap fb g v1 vd run_h ok_h eq | sel = run_h AND ok_h (VIN domain); fb = tap when sel, else vref; g held at vin by an hv PMOS unless sel (on by default with no vddl and no bias); lv NMOS equaliser v1 to vd while eq (vddl level) is high |
 | pgood | vin vddl vss pb vref pgt pgh pg | power-good window on vddl: two lv NMOS pairs, pgt against vref (under-trip) and pgh against vref with its inputs crossed (over-trip), vref through 100 kOhm and 0.2 pF, one tail mirror from half a pb unit on vin; either side out of band pulls pg low; hysteresis by a sink switched onto each pair's output while out of band; a current-limited second stage with a weak pull-up and a kit inverter (sg13g2_inv_1) to pg. pg = 1 needs the bias: pg is 0 with vin absent, the bias dead or starting, or pgt at 0 V |
 | discharge | vout en_hb vss | an hv NMOS of 2.5u/0.45u, about 2 kOhm, from vout to vss while en_hb is high (power-down, also with vddl absent) |
-| por | vddl vss por_n | power-on reset of the logic on vddl: a level (an lv PMOS near its zero temperature coefficient against rppd) that lets a delay capacitor charge above about 0.88 V, a Schmitt trigger on it to por_n; por_n low below the level and for 1.5 to 2.4 us after vddl returns from any loss of 0.1 us or more; the level's resistor is cut once por_n is high, so it draws leakage alone (5.6 nA at ff, 85 C) |
+| por | vddl vss por_n | power-on reset of the logic on vddl: a level (an lv PMOS near its zero temperature coefficient against rppd) that lets a delay capacitor charge above about 0.88 V, a Schmitt trigger on it to por_n; por_n low below the level and for 1.1 to 2.4 us after vddl returns from any loss of 0.1 us or more; the level's resistor is cut once por_n is high, so it draws leakage alone (5.6 nA at ff, 85 C) |
 | ldo | vin vss vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n | the analog top (ip/ldo.spice), a parent, never a listed cell; en (vddl level) reaches the bias and the discharge through a second lshift, en_h and en_hb; por_n goes to the logic |
 
 The divider's tap is the net tap in ldo; calsw passes it to fb. Its second tap, pgt, feeds pgood: pgood
@@ -125,12 +125,15 @@ rppd moves 9% over the corners, so the level stays within 0.875 to 0.901 V. Once
 opens the level's resistor: nothing is left but leakage, and vddl is not watched any more. A loss
 is seen on d instead: an NMOS diode empties d into vddl as vddl falls, and as vddl returns det
 starts low, so detb pulls d to vss before the level rises; d charges again from there. por_n stays
-low for 1.5 to 2.4 us after vddl is back at 90%: the logic leaves reset with vddl at its level
+low for 1.1 to 2.4 us after vddl is back at 90%: the logic leaves reset with vddl at its level
 after a 5 us ramp (the level trips 1.5 us before its end) and takes two clocks more itself. From
 0 V, leakage ratios below the devices' thresholds put the latch in its reset state (the level's
 inverter NMOS at 0.13 um, which leaks a tenth of a longer one at ff, 85 C). s follows a fast vddl
 edge through 24 fF, so por_n has no pulse as vddl returns; what is left on por_n from before the
-loss (at most 0.36 of vddl, slow) is gone within about a nanosecond.
+loss (at most 0.36 of vddl, slow) is gone within about a nanosecond. The trigger's hysteresis
+keeps what a loss leaves on d (0.4 to 0.5 V after 100 ns edges) from reading as released while
+vddl rises; it is also a fold that gmin stepping does not cross, so ldo's body carries a .nodeset
+of por's released state for the decks without the transient fallback and the model's.
 
 Figures of `signoff sim signoff/ldo.toml por_blk --corner C` (por alone, schematic):
 
@@ -144,6 +147,7 @@ Figures of `signoff sim signoff/ldo.toml por_blk --corner C` (por alone, schemat
 | por_n's lowest in 0.5 us from vddl at 90% after each loss | 0.000 vddl | 0.000 vddl | 0.000 vddl |
 | left on por_n as vddl returns, 1 ns edges, 0.1 / 1 / 30 us, of vddl | 0.22 / 0.16 / 0.09 | 0.36 / 0.30 / 0.22 | 0.09 / 0.05 / 0.06 |
 | rising edges of por_n, each case | 1 | 1 | 1 |
+| por_n's rise, 10 to 90%, first power-up, ns | 0.91 | 1.39 | 0.64 |
 | static current from vddl, nA (budget 50) | 0.54 | 0.12 | 5.6 |
 
 The 0.1 us loss with 100 ns edges at slow holds for 1.13 us only: vddl falls slowly enough that d
@@ -263,8 +267,8 @@ hand: ready stays high for a clock after run falls, in the ok case and the rando
 
 1. VIN alone, or en low: power-down; g held at vin, fb at vref, the bias at zero current, VOUT
    discharged.
-2. vddl, then en: por holds the logic in reset until 1.5 to 2.4 us after vddl is above about
-   0.88 V; the bias starts from zero and raises ok_h; cal_ctrl leaves reset; en and ok through two
+2. vddl, then en: por holds the logic in reset until 1 to 2.2 us after vddl is at 90% (a 5 us
+   ramp; it trips at about 0.88 V); the bias starts from zero and raises ok_h; cal_ctrl leaves reset; en and ok through two
    flops.
 3. Calibration: 2 + 18 clocks of 1 MHz (20 us), pass device held off.
 4. run: fb to the divider, g released, Cm1 reconnected, code held; vout rises, pg rises at its

@@ -248,6 +248,23 @@ Attempts on a row that is still missed are numbered under that row.
   first cut favoured the released state. Fix: the inverter's NMOS at 0.13 um (a tenth of the
   leakage) against a 0.3 um PMOS, the discharge diode at 0.5 um: the reset state wins from 0 V at
   every corner; por_n at most 0.24 mV while vddl is under 0.8 V at fast (por_blk).
+- **The model's operating point at 10 mA not found with por.** With por in ldo, the model
+  bench's closed deck at 10 mA failed its operating point (dynamic and true gmin stepping and
+  source stepping; the transient fallback is off there), while 0.1 mA converged (`signoff sim
+  signoff/ldo.toml model --corner tt`). The same deck without por converged by true gmin
+  stepping. Cause: the Schmitt trigger's hysteresis is a fold that the steppings do not cross;
+  with its feedback devices weakened to 1 um, or the PMOS one removed, it still failed (the
+  deck run by hand). Attempt 1: a .nodeset of the released state inside por's subcircuit: the
+  model converged, but the iq bench then stopped at 7 us on a too small step as vddl rose
+  through the level (`signoff sim signoff/ldo.toml iq --corner tt`). Attempt 2: no hysteresis,
+  a plain inverter on d: gmin stepping converged, but a return of vddl with 100 ns edges after
+  0.1 us left d at 0.40 V (tt) to 0.50 V (slow), which the inverter read as released while vddl
+  rose: por_n followed vddl to 0.7 to 1.0 of it for some 20 ns before falling, with two rising
+  edges at slow and tt (por_blk); neither a reader of d against Vtn plus a diode's drop nor a
+  pulse from a 100 ns lagged copy of vddl emptying d cured it at slow, the first also dragging
+  its own node 0.6 V below vss at vddl's fall. Fix: the Schmitt trigger kept, and the nodeset of
+  por's released state in ldo's body (ip/ldo.spice), which the model's decks take with it: model
+  converged (model_noise 0.590% at tt, as before), iq 94.63 uA at tt.
 - **A diode to empty por_n stopped the fast run.** An lv NMOS diode from por_n into vddl, to
   empty the charge left on por_n during a loss, stopped the fast run on a too small step as por_n
   released on the first power-up, and at slow left 0.359 of vddl on por_n as vddl returned against
