@@ -120,7 +120,13 @@ if t_vx > 0
     end
   end
 end
-meas tran vout_dip_min_v min v(vout) from=221u to=225u
+* VOUT's lowest while VIN sits at 1.3 V: from VIN's fall through 1.3 V to its rise through it
+* (through 0.5 Ohm VIN sits 5 mV under 1.3 V at 10 mA)
+meas tran t_dip_in when v(vin)=1.3 fall=1 from=219u
+meas tran t_dip_out when v(vin)=1.3 rise=1 from=$&t_dip_in
+meas tran vout_dip_low_v min v(vout) from=$&t_dip_in to=$&t_dip_out
+let dip_from_us = t_dip_in * 1e6
+let dip_to_us = t_dip_out * 1e6
 meas tran ok_dip_min_v min v(ok) from=219u to=249u
 * scored edges A (130 us) and B (160 us)
 meas tran va0 find v(vout) at=129.9u
@@ -207,7 +213,9 @@ echo "vout_at_ready_mv = $&vout_at_ready_mv"
 echo "ready_steps_min = $&ready_steps_min"
 echo "ready_dip_fall_us = $&ready_dip_fall_us"
 echo "ready_back_us = $&ready_back_us"
-echo "vout_dip_min_v = $&vout_dip_min_v"
+echo "vout_dip_low_v = $&vout_dip_low_v"
+echo "dip_from_us = $&dip_from_us"
+echo "dip_to_us = $&dip_to_us"
 echo "ok_dip_min_v = $&ok_dip_min_v"
 echo "code_before_dip = $&code_before_dip"
 echo "code_after_dip = $&code_after_dip"

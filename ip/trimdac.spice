@@ -17,19 +17,36 @@ XMu5 x5 it vss vss sg13_lv_nmos w=16u l=40u ng=32 as=3.19p ad=3.04p ps=29.76u pd
 
 * steering switches
 * 0.5u/0.5u for every bit: at most 1 uA, a few mV of drop; l = 0.5u keeps the off switch's
-* leakage at 85 C far below an LSB
+* leakage at 85 C far below an LSB. Each side is a transmission gate: an nmos alone is off once
+* v1 or vd comes within a threshold of vddl (vd rises so as the bias restarts), and both nmos
+* are off with vddl absent; the pmos, gate on the other polarity and well on its side's node,
+* conducts there, its gate then at vss. With vddl absent and v1 and vd low the units carry
+* nothing: the bias is held off (en_h low). The pmos is of minimum size: at 0.5u/0.5u its gate's
+* leakage at 85 C turned the off side's 1.0 pA into v1 to -5.1 pA; at this size -0.5 pA
 XSa0 v1 t0 x0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb0 vd t0b x0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPa0 v1 t0b x0 v1 sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPb0 vd t0 x0 vd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSa1 v1 t1 x1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb1 vd t1b x1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPa1 v1 t1b x1 v1 sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPb1 vd t1 x1 vd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSa2 v1 t2 x2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb2 vd t2b x2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPa2 v1 t2b x2 v1 sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPb2 vd t2 x2 vd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSa3 v1 t3 x3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb3 vd t3b x3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPa3 v1 t3b x3 v1 sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPb3 vd t3 x3 vd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSa4 v1 t4 x4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb4 vd t4b x4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPa4 v1 t4b x4 v1 sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPb4 vd t4 x4 vd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSa5 v1 t5 x5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSb5 vd t5b x5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPa5 v1 t5b x5 v1 sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPb5 vd t5 x5 vd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * complements
 * minimum inverters, each on 24 fF: bare, a bit's fast edge kicked its complement about 0.12 V
