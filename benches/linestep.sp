@@ -9,21 +9,21 @@ Rref vref_s vref 1k noisy=0
 * 10 mA
 Vvina vina_s 0 PWL(0 {vl} 30u {vl} 31u {vh} 60u {vh} 61u {vl} 90u {vl})
 Rvina vina_s vina 0.5
-Xduta vina 0 vouta vref vddl en run eq cmpclk cmpouta oka pga t0 t1 t2 t3 t4 t5 ldo
+Xduta vina 0 vouta vref vddl en run eq cmpclk cmpouta oka pga t0 t1 t2 t3 t4 t5 por_na ldo
 XCLa vouta 0 cap_cmim w=258u l=258u
 Rloada vouta 0 120
 
 * 0.1 mA
 Vvinb vinb_s 0 PWL(0 {vl} 30u {vl} 31u {vh} 60u {vh} 61u {vl} 90u {vl})
 Rvinb vinb_s vinb 0.5
-Xdutb vinb 0 voutb vref vddl en run eq cmpclk cmpoutb okb pgb t0 t1 t2 t3 t4 t5 ldo
+Xdutb vinb 0 voutb vref vddl en run eq cmpclk cmpoutb okb pgb t0 t1 t2 t3 t4 t5 por_nb ldo
 XCLb voutb 0 cap_cmim w=258u l=258u
 Rloadb voutb 0 12k
 
 * no load: the IP's own currents alone
 Vvinc vinc_s 0 PWL(0 {vl} 30u {vl} 31u {vh} 60u {vh} 61u {vl} 90u {vl})
 Rvinc vinc_s vinc 0.5
-Xdutc vinc 0 voutc vref vddl en run eq cmpclk cmpoutc okc pgc t0 t1 t2 t3 t4 t5 ldo
+Xdutc vinc 0 voutc vref vddl en run eq cmpclk cmpoutc okc pgc t0 t1 t2 t3 t4 t5 por_nc ldo
 XCLc voutc 0 cap_cmim w=258u l=258u
 
 * the statics' kit loads on cmpout, ok and pg hang on the first copy, and each other copy's outputs
