@@ -38,16 +38,20 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 logic:
 	bash benches/logic.sh
 
-# lv-stress and lowest-node probes of the regulator bench, generated and committed
+# lv-stress and lowest-node probes of the whole-run benches, generated and committed
+PROBED := regulator supplies
 probes: venv
-	$(PYTHON) scripts/lvprobe.py benches/regulator.sp benches/regulator_lvsave.inc benches/regulator_lvpeak.inc benches/regulator_nodelow.inc
+	for b in $(PROBED); do $(PYTHON) scripts/lvprobe.py benches/$$b.sp benches/$${b}_lvsave.inc \
+	  benches/$${b}_lvpeak.inc benches/$${b}_nodelow.inc || exit 1; done
 
 check-probes: venv
 	mkdir -p build/probes
-	$(PYTHON) scripts/lvprobe.py benches/regulator.sp build/probes/save.inc build/probes/peak.inc build/probes/low.inc
-	diff -q build/probes/save.inc benches/regulator_lvsave.inc
-	diff -q build/probes/peak.inc benches/regulator_lvpeak.inc
-	diff -q build/probes/low.inc benches/regulator_nodelow.inc
+	for b in $(PROBED); do \
+	  $(PYTHON) scripts/lvprobe.py benches/$$b.sp build/probes/$$b.save.inc build/probes/$$b.peak.inc \
+	    build/probes/$$b.low.inc || exit 1; \
+	  diff -q build/probes/$$b.save.inc benches/$${b}_lvsave.inc || exit 1; \
+	  diff -q build/probes/$$b.peak.inc benches/$${b}_lvpeak.inc || exit 1; \
+	  diff -q build/probes/$$b.low.inc benches/$${b}_nodelow.inc || exit 1; done
 
 unit: venv
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -63,7 +63,8 @@ Xl_pgc pg_lc pgc vddl 0 sg13g2_buf_1
 .nodeset v(xduta.xls.nr)=0 v(xdutb.xls.nr)=0 v(xdutc.xls.nr)=0
 .nodeset v(xduta.xds.n)=0 v(xdutb.xds.n)=0 v(xdutc.xds.n)=0
 * leakage-held nodes of the shifters' vddl detectors and of the bias's start-up, at their settled
-* values: the transient fallback's, 0.1 to 0.25 V off, took the point at slow to 215 iterations
+* values: with the transient fallback's, 0.1 to 0.25 V off, the release bench's point failed at
+* tt and fast
 .nodeset v(xduta.xlse.ns)={vl-0.17} v(xdutb.xlse.ns)={vl-0.17} v(xdutc.xlse.ns)={vl-0.17}
 .nodeset v(xduta.xls.ns)={vl-0.17} v(xdutb.xls.ns)={vl-0.17} v(xdutc.xls.ns)={vl-0.17}
 .nodeset v(xduta.xbias.xu)={vl-0.09} v(xdutb.xbias.xu)={vl-0.09} v(xdutc.xbias.xu)={vl-0.09}
@@ -98,7 +99,7 @@ Xl_pgc pg_lc pgc vddl 0 sg13g2_buf_1
 .nodeset v(xduta.vd)=0.4 v(xdutb.vd)=0.4 v(xdutc.vd)=0.4
 * ea's internals: a line a node
 .nodeset v(xduta.xea.e)=0 v(xdutb.xea.e)=0 v(xdutc.xea.e)=0
-* ngspice stops an operating point at 100 iterations: from these hints it took 43 (fast) to 94
+* ngspice stops an operating point at 100 iterations: from these hints it took 43 (fast) to 252
 * (slow), and 69 at slow even with every node set to its converged value
 .option itl1=1000
 

@@ -92,7 +92,7 @@ Xl_pgb pg_lb pgb vddl 0 sg13g2_buf_1
 .nodeset v(xduta.vd)=0.4 v(xdutb.vd)=0.4
 * ea's internals: a line a node
 .nodeset v(xduta.xea.e)=0 v(xdutb.xea.e)=0
-* ngspice stops an operating point at 100 iterations: from these hints it took 49 (fast) to 92
+* ngspice stops an operating point at 100 iterations: from these hints it took 49 (fast) to 91
 * (slow)
 .option itl1=1000
 

@@ -209,6 +209,29 @@ Attempts on a row that is still missed are numbered under that row.
   at fast. Fix: 24 fF of cap_cmim on each t_kb; the worst DAC pair is now a bit input from the
   logic's buffers, 1.244 V at tt and 1.287 V at fast (regulator).
 
+- **Trim DAC unit drain with no path (design review, L7).** Each unit was steered by two lv
+  NMOS, to v1 on its bit and to vd on the bit's complement: with the bit low the vd switch (gate
+  at vddl) turns off once vd comes within a threshold of vddl, as vd rises while the bias
+  restarts, and with vddl absent both switches are off. Fix: each side a transmission gate, an lv
+  PMOS beside each NMOS with its gate on the other polarity and its well on its side's node; with
+  vddl absent its gate is at vss, so it conducts wherever v1 or vd can carry a unit's current (and
+  with vddl absent the bias, and with it every unit, is held off). At 0.5u/0.5u the PMOS's gate
+  leakage at 85 C turned the off side's current into v1 at code 0 from +1.04 pA into -5.1 pA;
+  at 0.15u/0.13u it is -0.51 pA; with its well on vddl, -18.7 pA (trimdac_blk, fast). trimdac_blk
+  before / after (`signoff sim signoff/ldo.toml trimdac_blk --corner tt,slow,fast`):
+
+  | figure | tt | slow | fast |
+  |---|---|---|---|
+  | dac_lsb_na | 31.155 / 31.156 | 30.855 / 30.855 | 31.453 / 31.456 |
+  | dac_dnl_lsb | 0.0202 / 0.0195 | 0.0312 / 0.0312 | 0.0065 / 0.0057 |
+  | dac_inl_lsb | 0.0144 / 0.0141 | 0.0203 / 0.0202 | 0.0105 / 0.0096 |
+  | dac_iv1_c0_na, off side into v1 | 1.2e-4 / -1.2e-4 | 1.7e-5 / -2.2e-5 | 1.04e-3 / -5.1e-4 |
+  | dac_iq_ua | 3.969 / 3.969 | 3.947 / 3.947 | 4.014 / 4.014 |
+  | dac_noise_vout_uvrms | 6.867 / 6.867 | 6.794 / 6.794 | 6.881 / 6.882 |
+
+  In the supplies bench (tt) the units' drains stay between -0.40 and 0.79 V through the three
+  losses of vddl; the -0.40 V is v1's own low, below (the brown-out).
+
 ## Logic (cal_ctrl, sim/cal_ctrl.spice)
 
 - **Unloaded buffer kick.** The d_cosim bridge's 1 ps edges into the kit's buffers rang the
@@ -435,6 +458,31 @@ Attempts on a row that is still missed are numbered under that row.
   benches' nodesets for each copy of the regulator in these decks: release still fell back at tt
   and slow, and linestep at fast then failed in its transient op too (`signoff sim
   signoff/ldo.toml linestep|release --corner tt,slow,fast`, a change not kept). Left open.
+
+- **linestep and release from a converged operating point (design review, L5).** The fallback
+  above had three causes, each found on copies of the two decks that run the operating point
+  alone with the fallback off (`optran 1 1 1 0 10u 0`). (1) benches/statics.inc hangs kit gates on
+  cmpout, ok and pg, which no copy drives in these decks (each copy's outputs are named apart):
+  nets of gates alone, with no DC path. With every other hint right, release failed at slow; they
+  now hang on the first copy's outputs, and each other copy gets the same gates. (2) g's hint: the
+  pass device's V_SG at the load is 1.26 / 0.73 / 0.68 V at slow (10 mA, 0.1 mA, none; VIN 1.6
+  V), 1.17 / 0.62 / 0.57 V at tt and 1.08 / 0.49 / 0.44 V at fast. A hint that leaves the pass
+  device short of its load fails: tt's values failed at slow with every other hint right. Hints
+  at the slow corner's V_SG, which overdrive it by up to 0.25 V elsewhere, converged at every
+  corner. (3) The leakage-held nodes (the shifters' vddl detector ns, the bias start-up's xu and
+  xu2) taken from the transient fallback's state were 0.1 to 0.25 V off their settled values
+  (they settle at fA): release then failed at tt and fast; at their settled values (vin - 0.17,
+  vin - 0.09, 0.9 V) it converged everywhere. Even from good hints the direct solution takes 43
+  to 252 iterations (linestep; release 49 to 91), past ngspice's 100, and the gmin and source
+  stepping that follow fail; with every node set to its converged value it still took 69 at
+  slow, the devices' own step limits from their initial state. Both decks set itl1 = 1000. The
+  count moves by hundreds with a hint a few tens of mV apart (linestep at slow, before the
+  power-on reset: 94 with the settled leakage hints, 215 with the fallback's, 447 without), so
+  a new node with two states needs its hint. Each bench voids its figures (peaks 99, lows -99)
+  unless every copy starts within 12 mV of 1.2 V with en_h, run_h, ok_h and calsw's sel within
+  5% of vin and the logic's static inputs within 5% of their rails. `signoff sim
+  signoff/ldo.toml linestep|release --corner tt,slow,fast`: no gmin stepping, source stepping or
+  transient operating point in any log; the start within 0.39 to 0.74 mV of 1.2 V.
 
 ## Model (model/)
 
