@@ -11,9 +11,11 @@ set rows {
     {hvnw vin {
       {XP4   hv_pmos 4  1    g      d2    vin}
       {XP3   hv_pmos 4  1    d2     d2    vin}
+      {XAC1  hv_pmos 1  0.45 d2     awb   vin}
       {XPG.1 hv_pmos 8  0.5  g      u     vin}
       {XPG.2 hv_pmos 8  0.5  g      u     vin}
       {XPD   hv_pmos 2  0.5  u      u     vin}
+      {XAC2  hv_pmos 1  0.45 u      awb   vin}
       {XPU.1 hv_pmos 7  2    u      pb    vin}
       {XPU.2 hv_pmos 7  2    u      pb    vin}
       {XT.1  hv_pmos 10 2    cs     pb    vin}
@@ -24,6 +26,35 @@ set rows {
       {XPSD  hv_pmos 4  0.5  fd     fd    vin}
       {XPSM  hv_pmos 4  0.5  e      fd    vin}
       {XIP   hv_pmos 1  0.45 run_hb run_h vin}
+      {XAI2  hv_pmos 1  0.45 v1     awb   ai}
+      {XAI1.1 hv_pmos 8 2    ai     pb    vin}
+      {XAI1.2 hv_pmos 8 2    ai     pb    vin}
+      {XWT   hv_pmos 2  2    wc     pb    vin}
+      {XWP   hv_pmos 2  2    fl     pb    vin}
+      {XGT   hv_pmos 1  2    gc     pb    vin}
+      {XGP   hv_pmos 2  2    gh     pb    vin}
+      {XGIP  hv_pmos 0.5 0.45 gl    gh    vin}
+      {XAP1  hv_pmos 0.5 0.45 awb   run_h vin}
+      {XAP2  hv_pmos 0.5 0.45 awb   ok_h  vin}
+      {XAP3  hv_pmos 0.5 0.45 awb   fl    vin}
+      {XAP4  hv_pmos 0.5 0.45 awb   gl    vin}
+      {XAIP  hv_pmos 1  0.45 aw     awb   vin}
+      {XFPS.1 hv_pmos 1 0.5  g      xa    vin}
+      {XFPS.2 hv_pmos 1 0.5  g      xa    vin}
+      {XFPS.3 hv_pmos 1 0.5  g      xa    vin}
+      {XFPA  hv_pmos 1  0.5  xa     xa    vin}
+      {XFPS.4 hv_pmos 1 0.5  g      xa    vin}
+      {XFPS.5 hv_pmos 1 0.5  g      xa    vin}
+      {XFPS.6 hv_pmos 1 0.5  g      xa    vin}
+      {XFPS.7 hv_pmos 1 0.5  g      xa    vin}
+      {XFI   hv_pmos 0.5 4   fa     pb    vin}
+      {XFS.1 hv_pmos 4  4    xs     pb    vin}
+      {XFR.1 hv_pmos 3.9 4   y      pb    vin}
+      {XFR.2 hv_pmos 3.9 4   y      pb    vin}
+      {XFS.2 hv_pmos 4  4    xs     pb    vin}
+    }}
+    {hvnw t {
+      {XFT   hv_pmos 2  0.45 t      en_hb vin}
     }}
   }
   {
@@ -42,6 +73,31 @@ set rows {
     {nw oc {
       {XO1 lv_pmos 8 2 od1 fb  oc}
       {XO2 lv_pmos 8 2 od2 ref oc}
+    }}
+    {nw wc {
+      {XD.7  lv_pmos 2 2 wc wc  wc}
+      {XW1.1 lv_pmos 2 2 w1 fb  wc}
+      {XW2.1 lv_pmos 2 2 wo ref wc}
+      {XW2.2 lv_pmos 2 2 wo ref wc}
+      {XW1.2 lv_pmos 2 2 w1 fb  wc}
+      {XD.8  lv_pmos 2 2 wc wc  wc}
+    }}
+    {nw gc {
+      {XG1.1 lv_pmos 2 1 gd  n4d gc}
+      {XG1.2 lv_pmos 2 1 gd  n4d gc}
+      {XG1.3 lv_pmos 2 1 gd  n4d gc}
+      {XG1.4 lv_pmos 2 1 gd  n4d gc}
+      {XG2   lv_pmos 1 1 vss vss gc}
+      {XG1.5 lv_pmos 2 1 gd  n4d gc}
+      {XG1.6 lv_pmos 2 1 gd  n4d gc}
+      {XG1.7 lv_pmos 2 1 gd  n4d gc}
+      {XG1.8 lv_pmos 2 1 gd  n4d gc}
+    }}
+    {nw fr {
+      {XFBR lv_pmos 2 0.5 vss vss fr}
+    }}
+    {nw y {
+      {XFB  lv_pmos 0.5 0.5 xb vss y}
     }}
   }
   {
@@ -65,6 +121,35 @@ set rows {
       {XN3.2 lv_nmos 3 6 n3d v1  n3s}
       {XN6.2 lv_nmos 3 6 n6d v1  n6s}
       {XD.6  lv_nmos 3 6 vss vss vss}
+      {XD.9  lv_nmos 4 2 vss vss vss}
+      {XFD.1 lv_nmos 4 2 xd  xd  vss}
+      {XFM.1 lv_nmos 4 2 ym  xd  vss}
+      {XFM.2 lv_nmos 4 2 ym  xd  vss}
+      {XFD.2 lv_nmos 4 2 xd  xd  vss}
+      {XD.10 lv_nmos 4 2 vss vss vss}
+      {XFNS.1 lv_nmos 1 0.5 xn xb vss}
+      {XFNS.2 lv_nmos 1 0.5 xn xb vss}
+      {XFNS.3 lv_nmos 1 0.5 xn xb vss}
+      {XFNB  lv_nmos 1 0.5 xb  xb  vss}
+      {XFNS.4 lv_nmos 1 0.5 xn xb vss}
+      {XFNS.5 lv_nmos 1 0.5 xn xb vss}
+      {XFNS.6 lv_nmos 1 0.5 xn xb vss}
+      {XFNS.7 lv_nmos 1 0.5 xn xb vss}
+      {XWD.1 lv_nmos 1 1 w1  w1  vss}
+      {XWM.1 lv_nmos 1 1 wo  w1  vss}
+      {XWD.2 lv_nmos 1 1 w1  w1  vss}
+      {XWM.2 lv_nmos 1 1 wo  w1  vss}
+      {XWD.3 lv_nmos 1 1 w1  w1  vss}
+      {XWM.3 lv_nmos 1 1 wo  w1  vss}
+      {XWD.4 lv_nmos 1 1 w1  w1  vss}
+      {XWM.4 lv_nmos 1 1 wo  w1  vss}
+      {XWD.5 lv_nmos 1 1 w1  w1  vss}
+      {XWI   lv_nmos 4 0.5 wi wo  vss}
+      {XGM.1 lv_nmos 2 2 gm  gd  vss}
+      {XGM.2 lv_nmos 2 2 gm  gd  vss}
+      {XGD   lv_nmos 2 2 gd  gd  vss}
+      {XGM.3 lv_nmos 2 2 gm  gd  vss}
+      {XGM.4 lv_nmos 2 2 gm  gd  vss}
     }}
   }
   {
@@ -94,6 +179,7 @@ set rows {
       {XCF.5 hv_nmos 10  1    vout   cb     nf}
       {XS2   hv_nmos 10  0.45 cm1b   run_hb vss}
       {XS1   hv_nmos 4   0.45 cm1b   run_h  v1}
+      {XAH   hv_nmos 2   0.45 v1     aw     vd}
     }}
     {p vss {
       {XRD.1 rppd 1 30.8 vss vss}
@@ -110,23 +196,47 @@ set rows {
       {XNF.3 lv_nmos 10 6 nf  v1  vss}
       {XNF.4 lv_nmos 10 6 nf  v1  vss}
     }}
+    {hvp vss {
+      {XFDC  hv_nmos 8   1    xs     xs     xd}
+      {XFMC  hv_nmos 8   1    y      xs     ym}
+      {XFAR  hv_nmos 8   0.5  fa     fa     fr}
+      {XFA   hv_nmos 2   0.5  xa     fa     y}
+      {XFNC  hv_nmos 4   1    g      cb     xn}
+      {XWK   hv_nmos 2   0.5  fl     cb     wi}
+      {XGK   hv_nmos 2   0.5  gh     cb     gm}
+      {XGIN  hv_nmos 0.5 0.45 gl     gh     vss}
+      {XAN1  hv_nmos 1   0.45 awb    run_h  a1}
+      {XAN2  hv_nmos 1   0.45 a1     ok_h   a2}
+      {XAN3  hv_nmos 1   0.45 a2     fl     a3}
+      {XAN4  hv_nmos 1   0.45 a3     gl     vss}
+      {XAK1  hv_nmos 0.3 8    a1     nb     vss}
+      {XAK2  hv_nmos 0.3 8    a2     nb     vss}
+      {XAK3  hv_nmos 0.3 8    a3     nb     vss}
+      {XAIN  hv_nmos 0.5 0.45 aw     awb    vss}
+    }}
   }
 }
 
 # tracks of each channel, top down: channel k lies above row k, the last one below the rows; a
 # net named twice has a track for the row above and one for the row below
 set channels {
-  {pb u d2 fd run_h}
-  {vin g u d2 s vcl oc fd e run_hb cs ref fb}
-  {oc od1 od2 cs vd v1 vss vd v1}
-  {vd n6d n3d n4d vss v1 s n5s n4s n3s n6s vss v1 s ncr cb vcl e nb od1 od2 run_h run_hb}
-  {g u d2 n4d n3d n6d vout nf cm1b vss ncr vcl fd v1 s e od1 od2 run_hb}
+  {pb u d2 fd run_h awb gh ok_h fl gl xa en_hb}
+  {vin g u d2 s vcl oc fd e run_hb v1 ai fl gc gh gl awb aw xa fa y xs t cs wc ref fb n4d vss}
+  {oc od1 od2 cs vd v1 wc gc fr y w1 wo gd xb vss vd v1 xd}
+  {vd n6d n3d n4d vss v1 s xd ym xb xn w1 wo wi gd gm n5s n4s n3s n6s vss v1 s ncr cb vcl e nb
+   od1 od2 run_h run_hb xs fa gh ok_h fl gl awb aw}
+  {g u d2 n4d n3d n6d vout nf cm1b vss vd ncr vcl fd v1 s e od1 od2 run_hb xd y ym fa fr xa xn fl
+   wi gh gm gl awb a1 a2 a3 aw xs}
 }
 
-# caps below the rows, left to right: {name side bottom-plate}
-set caps {{XCM2 65 g} {XCM1 75 cm1b} {XCM1B 50 cm1b}}
+# caps below the rows, left to right: {name side bottom-plate top-plate}
+set caps {{XCM2 65 g vout} {XCM1 75 cm1b vout} {XCM1B 50 cm1b vout} {XCS 26 xs t}}
 
-set ports {vin vss ref fb vd v1 g vout pb nb cb run_h}
+# spines placed by hand, else near their pins' mean x: g's stays at the left of its cap, where
+# the feed's pins at the right would have set it beside v1's
+set spinex {g 11.5}
+
+set ports {vin vss ref fb vd v1 g vout pb nb cb run_h ok_h en_hb}
 
 set pitch 0.7
 set chmargin 1.2
@@ -232,6 +342,13 @@ for {set k 0} {$k <= [llength $rows]} {incr k} {
             foreach pin [dict keys $pins] net $nets {
                 lassign [dict get $pins $pin] px py
                 set up [expr {$pin eq "G" || $pin eq "R1"}]
+                # a contact on a finger under 0.43 um leaves too little Metal1 (M1.d): widened
+                # away from the gate
+                if {$type ne "rppd" && $w < 0.43 && !$up} {
+                    set o [expr {$px < ([lindex $bb 0] + [lindex $bb 2]) / 2.0 ? -0.2 : 0.2}]
+                    rect metal1 [expr {$ox + $px - 0.15 + min($o, 0)}] [expr {$yc + $py - 0.105}] \
+                        [expr {$ox + $px + 0.15 + max($o, 0)}] [expr {$yc + $py + 0.105}]
+                }
                 lappend drops [list [expr {$k + 1 - $up}] $net [q [expr {$ox + $px}]] \
                     [q [expr {$yc + $py}]] $up]
             }
@@ -308,8 +425,8 @@ foreach key [dict keys $span] {
     dict lappend sy $net $ty
 }
 
-# caps under the rows, top plates joined by TopMetal1 over the gap; the bottom plates' spines
-# stand over their caps, vout's in the gap
+# caps under the rows, vout's top plates joined by TopMetal1 over the gap; the bottom plates'
+# spines stand over their caps, vout's in the gap
 set capgap 6.0
 set ctop [expr {$ybottom - 4.0}]
 set x 0.0
@@ -318,14 +435,18 @@ set sext {}
 set tabs {}
 set plates {}
 foreach c $caps {
-    lassign $c name w net
+    lassign $c name w net top
     lassign [gen cap_cmim w $w l $w wmax 75 lmax 75] cell bb
     set cx [expr {$x - [lindex $bb 0]}]
     set cy [expr {$ctop - [lindex $bb 3]}]
     getcell $cell child 0 0 parent [q $cx] [q $cy]
     identify $name
-    set xs [dict get $xsum $net]
-    set mean [expr {[tcl::mathfunc::double [expr [join $xs +]]] / [llength $xs]}]
+    if {[dict exists $spinex $net]} {
+        set mean [dict get $spinex $net]
+    } else {
+        set xs [dict get $xsum $net]
+        set mean [expr {[tcl::mathfunc::double [expr [join $xs +]]] / [llength $xs]}]
+    }
     set lo [expr {$x + 3.0}]
     set hi [expr {$x + [lindex $bb 2] - [lindex $bb 0] - 3.0}]
     dict set sx $net [q [expr {min(max($mean, $lo), $hi)}]]
@@ -334,9 +455,22 @@ foreach c $caps {
     rect metal5 [expr {$tx - 0.5}] [expr {$ctop - 1.0}] [expr {$tx + 0.5}] [expr {$tab + 0.5}]
     dict lappend sext $net $tab
     dict lappend tabs $net $tx
-    lappend plates $cx
+    if {$top eq "vout"} {
+        lappend plates $cx
+    } else {
+        # another top plate: TopMetal1 out over the cap's upper edge to a via stack and its spine,
+        # clear of the bottom plate's tab
+        set tt [q [expr {$tx < ($lo + $hi) / 2.0 ? $hi : $lo}]]
+        set ty [expr {$ctop + 3.5}]
+        rect metal6 [expr {$tt - 1.0}] [expr {$ctop - 3.0}] [expr {$tt + 1.0}] [expr {$ty + 1.0}]
+        via via5 $tt $ty 0.62
+        rect metal5 [expr {$tt - 0.5}] [expr {$ty - 0.5}] [expr {$tt + 0.5}] [expr {$ty + 0.5}]
+        via via4 $tt $ty
+        dict set sx $top $tt
+        dict lappend sext $top $ty
+    }
     set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $capgap}]
-    if {[llength $plates] == 1} {set vx [q [expr {$x - $capgap / 2.0}]]}
+    if {[llength $plates] == 1 && ![info exists vx]} {set vx [q [expr {$x - $capgap / 2.0}]]}
 }
 # the tabs of a net with more than one cap joined on Metal5, and one via to the spine's Metal4,
 # which stands over the last of them
@@ -367,6 +501,8 @@ foreach net [concat [dict keys $sx] [dict keys $sy]] {
     set y2 [tcl::mathfunc::max {*}$ys]
     if {[dict exists $sx $net]} {
         set x0 [dict get $sx $net]
+    } elseif {[dict exists $spinex $net]} {
+        set x0 [dict get $spinex $net]
     } else {
         set xs [dict get $xsum $net]
         set x0 [q [expr {[tcl::mathfunc::double [expr [join $xs +]]] / [llength $xs]}]]
@@ -405,8 +541,11 @@ foreach key [dict keys $span] {
     rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.15}] [expr {$x2 + 0.15}] [expr {$ty + 0.15}]
 }
 
-# port labels on the spines, or on a track where a net has none
-foreach net $ports {
+# labels on the spines, or on a track where a net has none: the ports, and every inner net, which
+# a bench's nodeset names and a drawn fault's extraction knows only by its label
+foreach net [concat $ports [lsort [dict keys $xsum]]] {
+    if {[info exists labelled($net)]} continue
+    set labelled($net) 1
     if {[dict exists $placed $net]} {
         lassign [dict get $placed $net] x y1 y
         set layer metal4
@@ -419,7 +558,7 @@ foreach net $ports {
     }
     box values [q $x] [q $y] [q $x] [q $y]
     label $net c $layer
-    port make
+    if {$net in $ports} {port make}
 }
 
 select top cell

@@ -287,14 +287,29 @@ Block benches, run while designing and at the crossings (`make crossings`):
 ea is drawn by a short Magic script on the kit's device generators. Devices stand in rows inside
 their rings (hv n-well, n-well, substrate ties), gates up, drains and sources down; each pin drops
 on Metal2 to its net's Metal3 track in the channel above or below its row, and a net in several
-tracks joins them by a Metal4 spine near its pins. Cm2 and Cm1's two caps sit below the rows, Cm1's joined on Metal5, their top
-plates joined to vout on TopMetal1. No finger is wider than 10 um: the kit's models do not scale
-one finger past about that, so the schematic gives its wide devices the same fingers (ng). The
-pair is ABBAABBA with dummies, the mirror ABBA with dummies, the three copies of the stage-2
-transconductor ABCCBA with dummies, and their degeneration resistors sit between dummies.
-`make core` draws it into build/core/, adds the EXTBlock layer that Magic leaves off rppd
-(layout/extblock.py), and runs the project's own measurement of LU.b and wide-metal spacing
-(layout/rules.py), failing on any violation. `make core-plot` renders doc/ea_layout.png.
+tracks joins them by a Metal4 spine near its pins (g's by hand, over Cm2). Cm2, Cm1's two caps and
+the feed's Cs sit below the rows, Cm1's joined on Metal5, their top plates joined to vout on
+TopMetal1; Cs's top plate t goes out on TopMetal1 to its own spine. No finger is wider than 10 um:
+the kit's models do not scale one finger past about that, so the schematic gives its wide devices
+the same fingers (ng). The pair is ABBAABBA with dummies, the mirror ABBA with dummies, the four
+copies of the stage-2 transconductor ABCDDCBA with dummies, and their degeneration resistors sit
+between dummies. The VIN-slope feed's mirror XFD/XFM is ABBA between dummies, its pmos XFS/XFR
+ABBA, and its sink XFNB stands in one row amid XFNS's seven fingers; the anti-windup's pair
+XW1/XW2 is ABBA between dummies, its 5:4 mirror interleaved, and the g-low detector's XG2 stands
+amid XG1's eight fingers. The anti-windup's logic and cascodes share a second hv substrate ring
+with the feed's cascodes. A source or drain contact on a finger under 0.43 um (the keepers XAK1-3,
+0.3 um) gets a wider Metal1 pad. `make core` draws it into build/core/, adds the EXTBlock layer
+that Magic leaves off rppd (layout/extblock.py), and runs the project's own measurement of LU.b
+and wide-metal spacing (layout/rules.py), failing on any violation. `make core-plot` renders
+doc/ea_layout.png.
+
+| figure (`signoff run signoff/ea.toml` unless said) | value |
+|---|---|
+| area | 239.8 x 252.0 um, 60,430 um2 (206.6 x 204.4 um, 42,230 um2, before the feed and the anti-windup) |
+| LVS | 102 devices and 14 ports match ip/ea.spice |
+| wiring, extracted | 1602 fF in all; v1 141 fF, vd 84 fF, g 125 fF, fb 25 fF, ref 27 fF |
+| ea_loop phase margin, extracted, tt / slow / fast | 69.6 / 69.1 / 70.2 deg |
+| loop bench phase margin, extracted ea, fast, 0 / 0.1 / 10 mA (`signoff sim signoff/ldo.toml loop --corner fast`) | 49.8 / 60.2 / 64.2 deg |
 
 ## The logic's flow (flow/, make flow)
 

@@ -305,6 +305,10 @@ Attempts on a row that is still missed are numbered under that row.
   signoff/ea.toml --only drc`). Fix: one MASKHINTS_THKOX rectangle over each hv group.
 - **Metal3 under its least area.** A track with one drop and its spine at the same x is a
   0.3 um square (M3.d, 3 places, same run). Fix: tracks at least 0.6 um long.
+- **Metal1 under its least area on the keepers.** The kit's generator gives a 0.3 um finger a
+  0.3 x 0.21 um Metal1 pad on each contact, 0.063 um2 (M1.d, 6 places on XAK1-3; `signoff run
+  signoff/ea.toml`). Fix: a 0.5 x 0.21 um pad, widened away from the gate, on each source and
+  drain contact of a finger under 0.43 um.
 - **Wiring of the first floorplan.** With every spine in one bus right of the rows, the tracks ran
   up to 100 um: 165 fF on v1, 99 fF on vd, 122 fF on g, and ea_loop's phase margin fell from
   57.5 deg (extracted, wiring removed) to 55.7 deg at tt. Removing one net's wiring at a time
