@@ -43,10 +43,12 @@ Rload vout 0 {rl}
 * failed)
 .nodeset v(xdut.g)={vl - (rl < 1k ? 1.3 : (rl < 1e6 ? 0.75 : 0.7))}
 .nodeset v(xdut.v1)=0.4 v(xdut.vd)=0.4
-* ea's internals: the anti-windup disarmed; hints on the feed's analog nodes as well made the
-* point fail at tt and slow
+* ea's internals: the anti-windup disarmed and its g detector at rest; hints on the feed's analog
+* nodes and the fb comparator's as well made the point fail at tt and slow, and without the
+* detector's it failed at fast with no load
 .nodeset v(xdut.xea.e)=0
 .nodeset v(xdut.xea.awb)={vl} v(xdut.xea.aw)=0 v(xdut.xea.fl)=0 v(xdut.xea.gl)=0 v(xdut.xea.gh)={vl}
+.nodeset v(xdut.xea.gc)=0.44 v(xdut.xea.gd)=0.05 v(xdut.xea.gm)=0.58
 * ngspice stops an operating point at 100 iterations; the three-copy deck took up to 252
 .option itl1=1000
 

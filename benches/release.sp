@@ -42,10 +42,12 @@ XML vld nref 0 0 sg13_hv_nmos w=1000u l=0.5u ng=100 ad=1.9e-10 as=1.93e-10 pd=1.
 * the loop in regulation at 10 mA; g from the pass device's V_SG there at the slow corner
 .nodeset v(vout)=1.2 v(xdut.tap)=0.6 v(xdut.fb)=0.6 v(xdut.pgt)=0.619 v(xdut.pgh)=0.581
 .nodeset v(xdut.g)={vdd-1.3} v(xdut.v1)=0.4 v(xdut.vd)=0.4
-* ea's internals: the anti-windup disarmed; hints on the feed's analog nodes as well made the
-* point fail at tt and slow
+* ea's internals: the anti-windup disarmed and its g detector at rest; hints on the feed's analog
+* nodes and the fb comparator's as well made the point fail at tt and slow, and without the
+* detector's it failed at fast with no load
 .nodeset v(xdut.xea.e)=0
 .nodeset v(xdut.xea.awb)={vdd} v(xdut.xea.aw)=0 v(xdut.xea.fl)=0 v(xdut.xea.gl)=0 v(xdut.xea.gh)={vdd}
+.nodeset v(xdut.xea.gc)=0.44 v(xdut.xea.gd)=0.05 v(xdut.xea.gm)=0.58
 * ngspice stops an operating point at 100 iterations; the two-copy deck took up to 91
 .option itl1=1000
 

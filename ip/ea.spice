@@ -35,14 +35,14 @@ XMB g s vss vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6e-12 as=13.6e-12 pd=80.68e
 
 * pull-up boost
 * a fourth copy of the transconductor against 7 uA from pb: above about 7 uA (v1 some 50 mV over
-* its operating point) the excess, times 8, lifts g; off at the operating point at every corner.
+* its operating point) the excess, times 16, lifts g; off at the operating point at every corner.
 * a release to light load needs g to rise faster than the degenerated stage 2 lifts it
 XN6 n6d v1 n6s vss sg13_lv_nmos w=6u l=6u ad=2.04e-12 as=2.04e-12 pd=12.68e-6 ps=12.68e-6
 XR6 n6s vss vss rppd w=1u l=30.8u
 XC6 u cb n6d vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XPU u pb vin vin sg13_hv_pmos w=14u l=2u ng=2 ad=4.76e-12 as=4.76e-12 pd=28.68e-6 ps=28.68e-6
 XPD u u vin vin sg13_hv_pmos w=2u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XPG g u vin vin sg13_hv_pmos w=16u l=0.5u ng=2 ad=5.44e-12 as=5.44e-12 pd=32.68e-6 ps=32.68e-6
+XPG g u vin vin sg13_hv_pmos w=32u l=0.5u ng=4 ad=10.88e-12 as=10.88e-12 pd=64.68e-6 ps=64.68e-6
 
 * feedforward, v1 to vout
 * 10 times the mirror's width at its length: about 57 uA and gmf about 0.5 mS, for the
@@ -67,15 +67,16 @@ XNSE e nb vss vss sg13_hv_nmos w=1u l=8u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2
 XKB s e vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 
 * overshoot catch
-* a second pair on fb and ref; the ref side's current above 1.6 times the fb side's (fb about
-* 16 mV above ref) sinks from vout through the feedforward's cascode, times 16: a path from vout
-* to vout of about 0.5 mS on 100 pF, which crosses near 1 MHz, far below the catch's own poles,
-* and never reaches g, where it closed a relay loop with the boost at light load
+* a second pair on fb and ref; the ref side's current above 1.3 times the fb side's (fb about
+* 9 mV above ref at tt, more on 1 us edges) sinks from vout through the feedforward's cascode,
+* times 16: a path from vout to vout of about 0.5 mS on 100 pF, which crosses near 1 MHz, far
+* below the catch's own poles, and never reaches g, where it closed a relay loop with the boost
+* at light load
 XOT oc pb vin vin sg13_hv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XO1 od1 fb oc oc sg13_lv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XO2 od2 ref oc oc sg13_lv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XON1 od1 od1 vss vss sg13_hv_nmos w=2u l=4u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XOM od2 od1 vss vss sg13_hv_nmos w=3.2u l=4u ad=1.09e-12 as=1.09e-12 pd=7.08e-6 ps=7.08e-6
+XOM od2 od1 vss vss sg13_hv_nmos w=2.6u l=4u ad=0.88e-12 as=0.88e-12 pd=5.88e-6 ps=5.88e-6
 XON3 od2 od2 vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XOS nf od2 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=5.44e-12 as=5.44e-12 pd=32.68e-6 ps=32.68e-6
 
@@ -86,10 +87,10 @@ XOS nf od2 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=5.44e-12 as=5.44e-12 pd=32.
 XPH vss vd v1 v1 sg13_lv_pmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 
 * vin-slope feed
-* 1 pF from vin into the stacked diode xs, which stands at 2 uA, so that it follows a 1 us edge
+* 0.73 pF from vin into the stacked diode xs, which stands at 2 uA, so that it follows a 1 us edge
 * within some 40 ns; its current less an equal reference is the feed's signal, Cs times dVIN/dt
 XFT t en_hb vin t sg13_hv_pmos w=2u l=0.45u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XCS t xs cap_cmim w=26u l=26u
+XCS t xs cap_cmim w=22u l=22u
 XFS xs pb vin vin sg13_hv_pmos w=8u l=4u ng=2 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 * the mirror's cascode takes its gate from the diode's own, so both lv devices stand at the same
 * drain voltage: a few percent between them would reach g times 7
@@ -121,7 +122,8 @@ XFNC g cb xn vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.
 * neither v1 nor vin - vout, so it cannot latch in dropout. The feed stays on: at rest it sources
 * a few tenths of a uA, which the sink outweighs, and as vin comes back it lifts g with vin
 * fb below ref: a pair on fb and ref against a 4:5 mirror, about 8 mV below ref
-XWT wc pb vin vin sg13_hv_pmos w=2u l=2u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+* a 4 uA tail: at 1 uA the drawn pair's nodes, some 45 fF each, let go about 40 ns late
+XWT wc pb vin vin sg13_hv_pmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XW1 w1 fb wc wc sg13_lv_pmos w=4u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XW2 wo ref wc wc sg13_lv_pmos w=4u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 XWD w1 w1 vss vss sg13_lv_nmos w=5u l=1u ng=5 ad=1.7e-12 as=1.7e-12 pd=10.68e-6 ps=10.68e-6

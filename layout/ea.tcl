@@ -14,6 +14,8 @@ set rows {
       {XAC1  hv_pmos 1  0.45 d2     awb   vin}
       {XPG.1 hv_pmos 8  0.5  g      u     vin}
       {XPG.2 hv_pmos 8  0.5  g      u     vin}
+      {XPG.3 hv_pmos 8  0.5  g      u     vin}
+      {XPG.4 hv_pmos 8  0.5  g      u     vin}
       {XPD   hv_pmos 2  0.5  u      u     vin}
       {XAC2  hv_pmos 1  0.45 u      awb   vin}
       {XPU.1 hv_pmos 7  2    u      pb    vin}
@@ -29,7 +31,7 @@ set rows {
       {XAI2  hv_pmos 1  0.45 v1     awb   ai}
       {XAI1.1 hv_pmos 8 2    ai     pb    vin}
       {XAI1.2 hv_pmos 8 2    ai     pb    vin}
-      {XWT   hv_pmos 2  2    wc     pb    vin}
+      {XWT   hv_pmos 8  2    wc     pb    vin}
       {XWP   hv_pmos 2  2    fl     pb    vin}
       {XGT   hv_pmos 1  2    gc     pb    vin}
       {XGP   hv_pmos 2  2    gh     pb    vin}
@@ -162,7 +164,7 @@ set rows {
       {XKB   hv_nmos 1   0.45 s      e      vss}
       {XNSE  hv_nmos 1   8    e      nb     vss}
       {XON1  hv_nmos 2   4    od1    od1    vss}
-      {XOM   hv_nmos 3.2 4    od2    od1    vss}
+      {XOM   hv_nmos 2.6 4    od2    od1    vss}
       {XON3  hv_nmos 1   0.5  od2    od2    vss}
       {XOS.1 hv_nmos 8   0.5  nf     od2    vss}
       {XOS.2 hv_nmos 8   0.5  nf     od2    vss}
@@ -230,7 +232,7 @@ set channels {
 }
 
 # caps below the rows, left to right: {name side bottom-plate top-plate}
-set caps {{XCM2 65 g vout} {XCM1 75 cm1b vout} {XCM1B 50 cm1b vout} {XCS 26 xs t}}
+set caps {{XCM2 65 g vout} {XCM1 75 cm1b vout} {XCM1B 50 cm1b vout} {XCS 22 xs t}}
 
 # spines placed by hand, else near their pins' mean x: g's stays at the left of its cap, where
 # the feed's pins at the right would have set it beside v1's

@@ -505,6 +505,19 @@ Attempts on a row that is still missed are numbered under that row.
   signoff/ldo.toml linestep|release --corner tt,slow,fast`: no gmin stepping, source stepping or
   transient operating point in any log; the start within 0.39 to 0.74 mV of 1.2 V.
 
+- **linestep and release with the VIN feed and the anti-windup: one copy a run.** With ea's new
+  nodes the three-copy linestep deck failed its operating point at tt (hints on every new node),
+  and with hints on none at fast; release failed at slow (`signoff sim signoff/ldo.toml
+  linestep|release --corner tt,slow,fast`, ea extracted). Each deck now holds one regulator, its
+  load a parameter that the rows sweep (at = rl or iref_after), so each run solves one copy: it is
+  also quicker, about 3 minutes a run. Which of ea's nodes get a hint decides convergence: copies
+  of the failing runs' operating point alone at tt, slow (10 mA, 0.1 mA) and fast (no load), each
+  with the anti-windup's logic hinted and one group of the rest added, found the feed's analog
+  nodes and the fb comparator's breaking tt and slow, and the g detector's (gc, gd, gm) needed at
+  fast with no load; rshunt = 1e12, itl1 = 100, 300 or 3000, noopiter, gminsteps = 50 and
+  reltol = 1e-3 each failed there. The decks hint the anti-windup's logic and the g detector
+  only: 9 of 9 linestep and 6 of 6 release runs converge on the extracted ea.
+
 ## Model (model/)
 
 - **The bare three-node loop read 10 degrees too much phase margin.** The node equations at v1, g
@@ -626,6 +639,24 @@ compensation change).
   ring. Not kept: it brings back a path from fb into g, the relay's half, and does not reach the
   limit.
 
+- The repair of this row is the VIN-slope feed and the dropout anti-windup (doc/design.md, Line
+  steps and dropout), each tried first on a development dip bench (the regulator's dip alone: VIN
+  from vdd to 1.3 V and back with 1 us edges at 10 mA, static controls, schematic, not kept):
+  - Attempt 7, the anti-windup holding v1 at vd alone: fast 1.29 V; VOUT in the dip fell further,
+    since the hold by itself left stage 2's mirror driving g.
+  - Attempt 8, the hold plus a lift of vd: 1.261 V at fast.
+  - Attempt 9, a lift of v1 by 16 uA to the pull-up's trigger while armed: 1.221 V at fast, but
+    with the feed still a capacitor into the class-AB node it lagged VIN by about 170 ns.
+  - Attempt 10, a kick capacitor from aw to u as the anti-windup lets go: 1.286 V; removed.
+  - A PMOS gate on g for the g-near-vss detector stopped every small-signal bench's operating point
+    from converging; an hv load diode in the detector never armed it (dip 1.42 V); a 4 uA sense
+    current made the op fail at slow. The detector reads n4d, stage 2's sink cascode node, with an
+    lv pair and 1 uA pull-ups.
+  - Kept: the feed as a current (a capacitor into a stacked diode, mirrored class-AB into g) with
+    the anti-windup holding v1, lifting it by 8 uA and cutting stage 2's mirror and the pull-up:
+    dip bench 1.208 V tt, 1.208 V slow, 1.229 V fast, VOUT at VIN 1.3 V 1.11 / 1.08 / 1.11 V
+    (schematic). The regulator's figures, ea extracted, are in the README from CI's run.
+
 ### phase_margin at fast, 0.1 mA, on the extracted core (loop.pm_deg >= 45 deg)
 
 The loop bench with ea extracted (`signoff sim signoff/ldo.toml loop --corner C`, view: extracted
@@ -688,11 +719,59 @@ stops (a copy of the bench saving g, v1, u at tt, schematic, outside the project
 5. The catch's output device XOS at 64 um (gain 64) with the pair as drawn: 1.2797 V, no change
    (same copy and command). Not kept.
 
-The row stays open on signoff/pending with its best figure, 1.2615 V at fast on the schematic
-(attempts 2 and 3); every corner misses it drawn. What is left for a next attempt: a catch that
-responds within 0.1 us at 20 mV at fb (a pair in weak inversion with a current gain of its own
-before the sink), and, for the down step, a boost that does not carry g past the level of the
-new VIN.
+After attempt 5 the row stood open with its best figure, 1.2615 V at fast on the schematic
+(attempts 2 and 3), every corner missing it drawn; the feed (attempts 6 to 8) answers it.
+
+6. A capacitor straight from VIN into the feed's class-AB node instead of a stacked diode: 1.26 to
+   1.29 V (development line bench, a copy of linestep with rshunt, schematic); the node's own
+   slew lagged the edge by about 170 ns. Not kept.
+7. The feed as kept (1 pF into the stacked diode xs at 2 uA, times 7 into g) with the anti-windup:
+   1.237 V tt, 1.254 V slow, 1.229 V fast, lows 1.165 to 1.176 V (the development line bench,
+   three copies, schematic). With ea extracted and one copy a run (Benches, above), slow at 0.1
+   mA read 1.2616 V: the down step's peak after VIN stops, the feed having pulled g down with it.
+8. Cs against that peak, ea extracted (`signoff sim signoff/ldo.toml linestep --corner
+   slow,tt,fast --at rl=12000,1e15`): 27.5 um a side 1.2652 V, 26 um 1.2616 V, 24 um 1.2582 V, 22
+   um (0.73 pF, about 5 pF at g) 1.2573 V at slow with no load, every corner and load met, lows
+   1.151 V and up; kept. The catch's mirror at 1.3:1 and the pull-up at 16 times (vout_low_release,
+   below) are in these figures.
+
+### vout_low_release (release.vout_low_release_v >= 1.14 V, project row)
+
+The load released in 1 us from 10 mA to 0.1 mA or none: after its peak VOUT falls to 1.122 V at
+fast in CI's run before the feed. Cause (a copy of the release run at fast saving g, v1, u and the
+catch's nodes, outside the project): through the 1 us ramp the pass device needs g to climb about
+0.5 V, most of it in the last 0.1 us where the pass device is in weak inversion; stage 1
+integrates the 15 to 20 mV at fb meanwhile, so v1 winds up to 137 mV over its operating point
+before the pull-up lifts g. Cm1 then holds v1 - VOUT, and the stored difference can only go as
+VOUT falls: the feedforward XNF, in strong inversion at fast (64 uA, 0.44 mS), sinks some 80 uA
+more at that v1, and VOUT falls about as far as v1 had wound up. At tt and slow the pull-up's
+trigger, 7 uA from pb, sits nearer the transconductor's own current and the wind-up is smaller.
+Runs: `signoff sim signoff/ldo.toml release --corner tt,slow,fast --at iref_after=0.77u
+--schematic` on copies of the project, the lowest at tt / slow / fast:
+
+1. The catch's mirror from 1.6:1 to 1.3:1 (XOM 3.2u to 2.6u): 1.1437 / 1.1483 / 1.126 V. Kept.
+2. The pull-up's output from 16u to 32u (times 16): 1.1496 / 1.1528 / 1.1336 V. Kept.
+3. Its diode from 2u to 1u (times 32): 1.1454 / 1.1232 / 1.1345 V; g is carried past its level at
+   slow. Not kept.
+4. The output at 64u: 1.1298 / 1.0401 / 1.1403 V, and with the catch at 1.15:1 1.1272 / 1.042 /
+   1.1408 V. Not kept: at slow the pull-up overdrives g and VOUT falls 160 mV.
+5. A copy of the pull-up's diode current (2u/0.5u into a 2u/1u lv mirror) sinking from v1, so that
+   v1 stops winding up once g is lifted: 1.1534 / 1.1587 / 1.1364 V. Not kept: 3 mV at fast for a
+   node that needs its own operating-point hint in every deck.
+6. The pull-up's threshold from a copy of the transconductor with its gate on vd, times 1.4
+   (about 30 mV of v1 at every corner): 1.1812 / 1.1405 / 1.1721 V, peaks up to 1.2565 V, the line
+   steps met; but the copy's gate on vd took the loop's gain margin at fast with no load from 11.24
+   to 10.61 dB, and at half size (3u/6u over twice the resistor; 10.83 dB) release read 1.1085 V
+   at tt and the no-load line step 1.2755 V at slow: a threshold a few mV lower already turns the
+   pull-up into the light-load relay, which mismatch alone would reach. At a quarter size the
+   loop bench's operating point at slow failed for every hint tried. Not kept.
+
+Kept: 1 and 2, with the feed's Cs at 22 um (vout_peak_line, above): 1.1453 / 1.1514 / 1.1309 V
+with ea extracted (`signoff sim signoff/ldo.toml release --corner tt,slow,fast --at
+iref_after=0.77u,0`). The row stays open on signoff/pending, best figure at fast 1.1336 V on the
+schematic (attempt 2) and 1.1309 V extracted. What a next attempt needs: a pull-up whose trigger
+tracks the transconductor without loading vd, or a feedforward whose excess current is limited
+above its operating point, with the light-load ring rows rerun over mismatch.
 
 ### shutdown at fast (shutdown.shutdown_ua <= 1 uA, project row)
 
