@@ -232,3 +232,93 @@ of `signoff run signoff/ldo.toml` that the README's table reports.
        flow's final netlist as the kit's transistor cells (scripts/vlog2spice.py, compared by
        signoff's rebuilt check). The logic's own leakage at ff, 85 C is about 1.06 uA
      - row shutdown (every corner); the logic bench and reset test count gated clock edges
+
+Review of the light-load repair and of mode changes, and of the repair's plan
+-----------------------------------------------------------------------------
+
+Two later reviews number their findings afresh: L1 to L8 (a reading of the light-load repair, the
+mode changes and CI's run) and P1 to P5 (a reading of the plan for the large-signal repair, with
+hand calculation). The ids below are theirs; the L and P of the table above are other findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - L1
+     - VOUT follows VIN back out of dropout: 1.473 V at fast after the dip (10 mA, 1 us edges)
+     - high
+     - a dropout anti-windup in ea (its own fb comparator, a g-near-vss detector on stage 2's sink
+       cascode, armed only with run_h and ok_h), holding v1 at vd, lifting it to the pull-up's
+       trigger and cutting stage 2's mirror and the pull-up; with the VIN-slope feed
+     - rows vout_peak_dip and vout_dip_low (regulator bench, every corner); the development dip
+       bench's runs in doc/failures.md
+   * - L2
+     - a line step moves V_SG with VIN: 1.277 to 1.288 V, the down step dipping 64 to 102 mV
+     - high
+     - the VIN-slope feed: 0.73 pF from VIN into a stacked diode, class-AB, times 7 into g both
+       ways; no capacitor on g, no path from VOUT, off in power-down
+     - rows vout_peak_line and vout_low_line (every corner, no load, 0.1 and 10 mA); fault
+       feed_cut caught by vout_peak_line
+   * - L3
+     - the ring rows had never failed
+     - medium
+     - fault catch_into_g: the catch's output into g as before the light-load repair. It is not
+       caught: the enable runs ring by 0 mV with it, and with the catch's old direct path
+     - a listed miss on signoff/pending (doc/failures.md, Benches)
+   * - L4
+     - CI past its 30-minute aim
+     - low
+     - the shutdown bench at 20 us; linestep and release one copy a run, the load swept by the
+       rows; the new faults aimed at the linestep and supplies benches and vout_ring
+     - CI's own time line (README)
+   * - L5
+     - linestep and release started from the transient fallback
+     - medium
+     - a converged operating point with hints, the fallback off; each run voids its figures
+       unless VOUT is within 12 mV of 1.2 V and the controls are at their rails
+     - those benches' start checks, every corner and load
+   * - L6
+     - after VDDL is lost and restored with en high, ready and the pass device come back before
+       any calibration
+     - high
+     - the power-on reset por on vddl into cal_ctrl's reset beside en; ok stays synchronous
+     - rows ready_after_vddl, ready_after_brownout, lv_stress_supplies and node_low_supplies
+       (supplies bench, every corner); fault por_cut caught by ready_after_vddl
+   * - L7
+     - a trim DAC unit's drain read 3.5 V in the lv probe as VDDL returned
+     - medium
+     - each unit steered by transmission gates, so no unit source floats in any state
+     - row lv_stress_supplies; trimdac_blk before and after (doc/failures.md)
+   * - L8
+     - VOUT's fall below 1.2 V after a line step or a load release was bound by no row
+     - medium
+     - the repairs of L1 and L2; the catch's mirror at 1.3:1 and the pull-up at 16 times for the
+       release
+     - rows vout_low_line (met) and vout_low_release (1.131 V at fast, on signoff/pending with six
+       attempts)
+   * - P1
+     - a dropout detector on VIN - VOUT, or on a pass replica, never lets go
+     - high
+     - the anti-windup reads fb against VREF and g near vss, never v1 or VIN - VOUT
+     - rows vout_trimmed_slow_ramp and ready_after_vin (1 ms ramp), vout_peak_dip, tail_saturated
+   * - P2
+     - a class-A feed sources its standing current into g at VSS and holds g off VSS in dropout
+     - high
+     - the feed class-AB, its followers at some 60 nA standing
+     - rows dropout and vout_dip_low
+   * - P3, P4
+     - a reset on ok instead of on VDDL; a runt of ok must keep the code
+     - medium
+     - por on vddl resets the logic; ok stays synchronous
+     - rows ready_after_vddl and ready_back (ready falls in the brown-out and returns without a
+       new calibration while ok stays high)
+   * - P5
+     - the feed's low-impedance node pulled below vss as VIN falls with the bias off
+     - medium
+     - the feed's capacitor switched from VIN by XFT, its plate floating in power-down
+     - row node_low_supplies (VIN removed with en low, the brown-out with en high)

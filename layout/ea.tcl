@@ -215,6 +215,9 @@ set rows {
       {XAK2  hv_nmos 0.3 8    a2     nb     vss}
       {XAK3  hv_nmos 0.3 8    a3     nb     vss}
       {XAIN  hv_nmos 0.5 0.45 aw     awb    vss}
+      {XHX   hv_nmos 0.5 0.45 xs     en_hb  vss}
+      {XHE   hv_nmos 0.5 0.45 e      en_hb  vss}
+      {XHF   hv_nmos 0.5 0.45 fl     en_hb  vss}
     }}
   }
 }
@@ -226,7 +229,7 @@ set channels {
   {vin g u d2 s vcl oc fd e run_hb v1 ai fl gc gh gl awb aw xa fa y xs t cs wc ref fb n4d vss}
   {oc od1 od2 cs vd v1 wc gc fr y w1 wo gd xb vss vd v1 xd}
   {vd n6d n3d n4d vss v1 s xd ym xb xn w1 wo wi gd gm n5s n4s n3s n6s vss v1 s ncr cb vcl e nb
-   od1 od2 run_h run_hb xs fa gh ok_h fl gl awb aw}
+   od1 od2 run_h run_hb xs fa gh ok_h fl gl awb aw en_hb}
   {g u d2 n4d n3d n6d vout nf cm1b vss vd ncr vcl fd v1 s e od1 od2 run_hb xd y ym fa fr xa xn fl
    wi gh gm gl awb a1 a2 a3 aw xs}
 }
