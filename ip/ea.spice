@@ -116,11 +116,12 @@ XFNB xb xb vss vss sg13_lv_nmos w=1u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 p
 XFNS xn xb vss vss sg13_lv_nmos w=7u l=0.5u ng=7 ad=4.76e-12 as=4.76e-12 pd=28.68e-6 ps=28.68e-6
 XFNC g cb xn vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 
-* power-down holds: xs, e and fl have no path while pb and nb are off, and vin's fall pulled
-* them to -0.6 V; their switches open with en_hb as vin falls below a threshold
+* power-down holds: xs, e, fl and gh have no path while pb and nb are off; vin's fall pulled the
+* first three to -0.6 V, and gh floated to where its inverter drew about 1 uA at fast
 XHX xs en_hb vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
 XHE e en_hb vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
 XHF fl en_hb vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XHG gh en_hb vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
 
 * dropout anti-windup
 * armed while run_h, ok_h, fb below ref and g near vss: v1 held at vd, and stage 2's mirror and

@@ -218,6 +218,7 @@ set rows {
       {XHX   hv_nmos 0.5 0.45 xs     en_hb  vss}
       {XHE   hv_nmos 0.5 0.45 e      en_hb  vss}
       {XHF   hv_nmos 0.5 0.45 fl     en_hb  vss}
+      {XHG   hv_nmos 0.5 0.45 gh     en_hb  vss}
     }}
   }
 }

@@ -102,8 +102,7 @@ def regulator(header, netlist, iload, title):
               "v(xea.fa)=0.95 v(xea.fr)=0.33",
               ".nodeset v(xea.xa)={vdd-0.6} v(xea.xb)=0.21 v(xea.xn)=0.41 v(xea.ai)={vdd}",
               ".nodeset v(xea.awb)={vdd} v(xea.aw)=0 v(xea.fl)=0 v(xea.gl)=0 v(xea.gh)={vdd} "
-              "v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6",
-              ".nodeset v(xea.wc)=1.0 v(xea.w1)=0.21 v(xea.wo)=0.43"]
+              "v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6"]
     # 1 TOhm from every node to ground: without it the operating point at 10 mA, slow, was
     # found only by the transient op, or not at all
     lines += [".option rshunt=1e12"]
