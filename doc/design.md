@@ -41,7 +41,7 @@ devices only.
 | calsw | vin vss vref tap fb g v1 vd run_h ok_h eq | sel = run_h AND ok_h (VIN domain); fb = tap when sel, else vref; g held at vin by an hv PMOS unless sel (on by default with no vddl and no bias); lv NMOS equaliser v1 to vd while eq (vddl level) is high |
 | pgood | vin vddl vss pb vref pgt pgh pg | power-good window on vddl: two lv NMOS pairs, pgt against vref (under-trip) and pgh against vref with its inputs crossed (over-trip), vref through 100 kOhm and 0.2 pF, one tail mirror from half a pb unit on vin; either side out of band pulls pg low; hysteresis by a sink switched onto each pair's output while out of band; a current-limited second stage with a weak pull-up and a kit inverter (sg13g2_inv_1) to pg. pg = 1 needs the bias: pg is 0 with vin absent, the bias dead or starting, or pgt at 0 V |
 | discharge | vout en_hb vss | an hv NMOS of 2.5u/0.45u, about 2 kOhm, from vout to vss while en_hb is high (power-down, also with vddl absent) |
-| por | vddl vss por_n | power-on reset of the logic on vddl: a level (an lv PMOS near its zero temperature coefficient against rppd) that lets a delay capacitor charge above about 0.88 V, a Schmitt trigger on it to por_n; por_n low below the level and for 1.1 to 2.4 us after vddl returns from any loss of 0.1 us or more; the level's resistor is cut once por_n is high, so it draws leakage alone (5.6 nA at ff, 85 C) |
+| por | vddl vss por_n | power-on reset of the logic on vddl: a level (an lv PMOS near its zero temperature coefficient against rppd) that lets a delay capacitor charge above about 0.88 V, a Schmitt trigger on it to por_n; por_n low below the level and for 0.9 to 2.3 us after vddl returns from any loss of 0.1 us or more; the level's resistor is cut once por_n is high, so it draws leakage alone (5.6 nA at ff, 85 C) |
 | ldo | vin vss vout vref vddl en run eq cmpclk cmpout ok pg t0 t1 t2 t3 t4 t5 por_n | the analog top (ip/ldo.spice), a parent, never a listed cell; en (vddl level) reaches the bias and the discharge through a second lshift, en_h and en_hb; por_n goes to the logic |
 
 The divider's tap is the net tap in ldo; calsw passes it to fb. Its second tap, pgt, feeds pgood: pgood
@@ -118,14 +118,18 @@ ff, 85 C the logic's own leakage is about 1.06 uA of the total (doc/failures.md,
 Flops come back from a loss of vddl in any state, the run state among them, and ok may stay high
 through a short loss, so the logic has a reset of its own on vddl (por_n, ANDed with en). A
 level, an lv PMOS of 0.3u/3u with its gate at vss against 300 kOhm of rppd (det), is read by an
-inverter (detb); above it a stack of four 0.15u/10u lv PMOS charges d, about 0.3 pF of
-cap_cmim, with some 0.1 uA, and below it an NMOS holds d at vss. A Schmitt trigger on d gives s, and an
-inverter por_n. The PMOS runs at about 14 uA a square, near its zero temperature coefficient, and
-rppd moves 9% over the corners, so the level stays within 0.875 to 0.901 V. Once por_n is high s
+inverter (detb); above it one 0.15u/40u lv PMOS, its gate at vss, charges d, about 0.3 pF of
+cap_cmim, with some 0.1 uA, and below it an NMOS on detb holds d at vss against it while the
+level is low. A Schmitt trigger on d gives s, and an inverter por_n. The charging PMOS is one
+device, never a stack, and always on: the inner p+ nodes of a stack have no diode to vss and
+almost no capacitance, and a charging gate switched as the level trips puts its channel's charge
+on d once the NMOS is off (doc/failures.md). The trigger's own inner p+ node, sp, carries 24 fF
+to vss for the same reason. The PMOS runs at about 14 uA a square, near its zero temperature coefficient, and
+rppd moves 9% over the corners, so the level stays within 0.876 to 0.895 V. Once por_n is high s
 opens the level's resistor: nothing is left but leakage, and vddl is not watched any more. A loss
 is seen on d instead: an NMOS diode empties d into vddl as vddl falls, and as vddl returns det
 starts low, so detb pulls d to vss before the level rises; d charges again from there. por_n stays
-low for 1.1 to 2.4 us after vddl is back at 90%: the logic leaves reset with vddl at its level
+low for 0.9 to 2.3 us after vddl is back at 90%: the logic leaves reset with vddl at its level
 after a 5 us ramp (the level trips 1.5 us before its end) and takes two clocks more itself. From
 0 V, leakage ratios below the devices' thresholds put the latch in its reset state (the level's
 inverter NMOS at 0.13 um, which leaks a tenth of a longer one at ff, 85 C). s follows a fast vddl
@@ -139,20 +143,19 @@ Figures of `signoff sim signoff/ldo.toml por_blk --corner C` (por alone, schemat
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| 1 ms ramp: vddl as por_n passes half of it, V | 0.885 | 0.901 | 0.875 |
-| 1 ms ramp: por_n's highest while vddl is under 0.8 V, mV | 0.06 | 5.9 | 0.24 |
-| first power-up in 5 us: release after vddl at 90%, us | 1.45 | 2.19 | 1.01 |
-| loss of 0.1 / 1 / 30 us, 1 ns edges: release after vddl at 90%, us | 1.75 / 1.83 / 1.84 | 2.18 / 2.34 / 2.30 | 1.51 / 1.48 / 1.54 |
-| the same, 100 ns edges, us | 1.81 / 1.82 / 1.83 | 1.13 / 2.36 / 2.28 | 1.51 / 1.48 / 1.49 |
+| 1 ms ramp: vddl as por_n passes half of it, V | 0.882 | 0.895 | 0.876 |
+| 1 ms ramp: por_n's highest while vddl is under 0.8 V, mV | 0.06 | 20 | 0.24 |
+| first power-up in 5 us: release after vddl at 90%, us | 1.37 | 2.07 | 0.89 |
+| loss of 0.1 / 1 / 30 us, 1 ns edges: release after vddl at 90%, us | 1.67 / 1.75 / 1.68 | 2.02 / 2.19 / 2.22 | 1.42 / 1.42 / 1.43 |
+| the same, 100 ns edges, us | 1.72 / 1.70 / 1.77 | 2.24 / 2.30 / 2.24 | 1.44 / 1.40 / 1.38 |
 | por_n's lowest in 0.5 us from vddl at 90% after each loss | 0.000 vddl | 0.000 vddl | 0.000 vddl |
-| left on por_n as vddl returns, 1 ns edges, 0.1 / 1 / 30 us, of vddl | 0.22 / 0.16 / 0.09 | 0.36 / 0.30 / 0.22 | 0.09 / 0.05 / 0.06 |
+| left on por_n as vddl returns, 1 ns edges, 0.1 / 1 / 30 us, of vddl | 0.23 / 0.16 / 0.09 | 0.36 / 0.30 / 0.22 | 0.10 / 0.05 / 0.05 |
 | rising edges of por_n, each case | 1 | 1 | 1 |
-| por_n's rise, 10 to 90%, first power-up, ns | 0.91 | 1.39 | 0.64 |
-| static current from vddl, nA (budget 50) | 0.54 | 0.12 | 5.6 |
+| por_n's rise, 10 to 90%, first power-up, ns | 0.91 | 1.39 | 0.65 |
+| static current from vddl, nA (budget 50) | 0.55 | 0.12 | 5.6 |
 
-The 0.1 us loss with 100 ns edges at slow holds for 1.13 us only: vddl falls slowly enough that d
-is still at about 0.5 V when it returns, and det is above the level before detb can empty it. While
-por_n is low the level draws vddl / 300 kOhm, up to 4.5 uA at fast, for the 2 us of the delay.
+While por_n is low the level draws vddl / 300 kOhm, up to 4.5 uA at fast, and the charging PMOS
+some 0.1 uA into the NMOS below it, for the 2 us of the delay.
 
 ## The logic (rtl/cal_ctrl.sv, on vddl)
 
@@ -267,7 +270,7 @@ hand: ready stays high for a clock after run falls, in the ok case and the rando
 
 1. VIN alone, or en low: power-down; g held at vin, fb at vref, the bias at zero current, VOUT
    discharged.
-2. vddl, then en: por holds the logic in reset until 1 to 2.2 us after vddl is at 90% (a 5 us
+2. vddl, then en: por holds the logic in reset until 0.9 to 2.1 us after vddl is at 90% (a 5 us
    ramp; it trips at about 0.88 V); the bias starts from zero and raises ok_h; cal_ctrl leaves reset; en and ok through two
    flops.
 3. Calibration: 2 + 18 clocks of 1 MHz (20 us), pass device held off.

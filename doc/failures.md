@@ -293,6 +293,33 @@ Attempts on a row that is still missed are numbered under that row.
   released on the first power-up, and at slow left 0.359 of vddl on por_n as vddl returned against
   0.355 without it. Removed: por_n keeps up to 0.36 of vddl (slow, 0.1 us loss, 1 ns edges) for
   the nanosecond before s, which follows vddl through 24 fF, turns the output's NMOS on.
+- **The charging stack's inner nodes volts below vss (supplies).** With vddl lost for 0.1, 1 and
+  30 us with 10 ns edges, xmc3 saw 8.94 V (vddl to c3) and c3 fell to -7.74 V at tt (`signoff sim
+  signoff/ldo.toml supplies --corner tt`, lv_peak_v and node_low_v). Cause: c1 to c3, between
+  four 0.15u/10u lv PMOS, are p+ in the n-well with no diode to vss and a few hundredths of a fF,
+  so the gates' channel charge set them; a model artefact in part, but nothing held them.
+  Attempt 1: one 0.15u/40u device, gate on detb as before (por_blk unchanged within 0.01 V and
+  0.1 us; 0.875 / 0.885 / 0.901 V level at fast / tt / slow): the stack's nodes were gone, and
+  the supplies run (tt / slow / fast) showed two more of por's own: the trigger's sp, p+ between
+  xsp1, xsp2 and xsp3, followed the n-well down as vddl fell, to -0.72 V at tt and fast (d to sp
+  1.43 V at fast); and d fell 47 mV under vss at fast as the level tripped just after vddl's
+  return, vddl to d 1.307 V: detb turns mc on as it turns mdd off, and the long gate's channel
+  charge, some 40% of 36 fC, lands on d with mdd already off. Fix: mc always on (gate at vss),
+  mdd holding d against its 0.1 uA while the level is low, so no gate of it moves as the level
+  trips; 24 fF of cap_cmim from sp to vss. The release then no longer waits for mc's slow turn-on
+  on a 1 ms ramp, which had added 6 to 11 mV to the level: rd from 600 to 592 um. por_blk
+  (by hand, the same deck and models; signoff sim refuses por_blk at any corner because its deck
+  never uses {vdd}), tt / slow / fast: level 0.882 / 0.895 / 0.876 V, first power-up 1.37 / 2.07 /
+  0.89 us, losses 1.67 to 1.77 / 2.02 to 2.30 / 1.38 to 1.44 us, one edge each, static current
+  0.55 / 0.12 / 5.62 nA. Supplies (`signoff sim signoff/ldo.toml supplies --corner
+  tt,slow,fast`): por's highest pair 1.222 / 1.164 / 1.280 V (xsp2, d to s) and lowest net
+  -0.035 / -0.037 / -0.035 V (s), read from a copy of the run that lists every pair and net.
+  The bench's figures are now set outside por and still over their limits: lv_peak_v 1.706 /
+  1.722 / 1.680 V on dshift's xmpu (vddl to n, also xmpy ok to n), node_low_v -0.776 V (bias np,
+  tt), -0.596 V (dshift n, slow), -1.049 V (bias np, fast): n as vddl returns after the 30 us
+  loss, np as VIN is removed; also under -0.3 V in that copy: bias csr and rd, ea's a1, a2, e, fl
+  and xs. ready_after_vddl_mv 0.629 / 6.081 / 0.614,
+  ready_after_brownout_mv 0.679 / 0.605 / 0.697.
 
 ## Power good (pgood, divider, cal_ctrl)
 
