@@ -56,6 +56,9 @@ xrx  rx  vss vss rppd w=0.5u l=280u
 * ok_h (b): replica of the first-stage tail saturated
 * tail copy at a tenth, 1 uA
 xprt csr pb vin vin sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* csr at vref in power-down, where no device of the replica conducts: left floating, pb's fall
+* as vin is removed, through xmc's gate over its well, took it under vss
+xdcs csr enb vref vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * pair device at the pair's density, well on source, gate on vref
 xprp rd vref csr csr sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xnrd rd rd vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -74,8 +77,9 @@ xl1p n1 a  vin vin sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xl2p n1 e  vin vin sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl1n n1 a  nn  vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl2n nn e  vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl3p np  n1 vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl4p ok_h x  np  vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* x's device at the top: on in power-down, so np stays at vin as vin is removed
+xl4p np  x  vin vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl3p ok_h n1 np  vin sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * long: a faster fall of ok_h at power-down kicked dshift's lv node below vss
 xl3n ok_h n1 vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl4n ok_h x  vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

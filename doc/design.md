@@ -37,7 +37,7 @@ devices only.
 | trimdac | vd v1 vss it vddl t0 t1 t2 t3 t4 t5 | 6-bit binary current steering; bit k steers 2^k unit currents into v1 when t_k = 1, into vd when t_k = 0; full scale about 2 uA |
 | comparator | vddl vss inp inn clk out | StrongARM with SR latch on vddl; out goes high at a rising clk when inp > inn, and holds until the next rising clk |
 | lshift | vin vddl vss a y yb | vddl to vin, non-inverting y and inverting yb; fail-safe: y high only while a is high and vddl is present, weakly pulled low otherwise |
-| dshift | vddl vss a y | vin-level a (ok_h) to vddl-level y (ok), hv NMOS input against a long lv PMOS pull-up (ratioed, no latch: about 0.5 uA from vddl while a is high); y low whenever a is low or undriven (VIN absent), with a weak holder on a |
+| dshift | vddl vss a y | vin-level a (ok_h) to vddl-level y (ok), hv NMOS input against a long lv PMOS pull-up (0.15u/11u; ratioed, no latch: about 0.5 uA from vddl while a is high), 14 fF from the pull-up's drain to vddl so that vddl's return lifts it; y low whenever a is low or undriven (VIN absent), with a weak holder on a; y falls some 23 ns after a (tt) |
 | calsw | vin vss vref tap fb g v1 vd run_h ok_h eq | sel = run_h AND ok_h (VIN domain); fb = tap when sel, else vref; g held at vin by an hv PMOS unless sel (on by default with no vddl and no bias); lv NMOS equaliser v1 to vd while eq (vddl level) is high |
 | pgood | vin vddl vss pb vref pgt pgh pg | power-good window on vddl: two lv NMOS pairs, pgt against vref (under-trip) and pgh against vref with its inputs crossed (over-trip), vref through 100 kOhm and 0.2 pF, one tail mirror from half a pb unit on vin; either side out of band pulls pg low; hysteresis by a sink switched onto each pair's output while out of band; a current-limited second stage with a weak pull-up and a kit inverter (sg13g2_inv_1) to pg. pg = 1 needs the bias: pg is 0 with vin absent, the bias dead or starting, or pgt at 0 V |
 | discharge | vout en_hb vss | an hv NMOS of 2.5u/0.45u, about 2 kOhm, from vout to vss while en_hb is high (power-down, also with vddl absent) |
@@ -101,7 +101,10 @@ inversion, and on such edges it acts nearer 35 mV at fb than 16 (doc/failures.md
 Power-down is en low. en_h, from a second lshift (low while VDDL is absent), holds the bias in its
 zero-current state: pb at vin, and nb, cb and the flag's nodes x, a, hy and bd at vss, through
 switches driven by a local inverter. The start-up pull-ups are cut at their foot, and nb falls
-through a weak 0.3u/8u switch, so no floating node goes below vss. Everything in ea, pgood and the
+through a weak 0.3u/8u switch, so no floating node goes below vss. In ok_h's NOR the PMOS on x
+is at the top, on in power-down, so the node between the two stays at vin as VIN is removed; the
+replica tail's csr is held at vref, where none of the replica's devices conducts, so that pb's
+fall with vin does not take it below vss through the detector's gate. Everything in ea, pgood and the
 trim DAC stops with pb, nb and cb; ok_h is held low, so calsw holds g at vin. The discharge leaf
 (an hv NMOS of 2.5u/0.45u, about 2 kOhm, gate on en_hb) empties VOUT. On en rising the bias starts
 from zero in about 1 us (startup.bias_us_en) and ready follows as before, so the row ready now

@@ -788,3 +788,63 @@ blocks schematic). No attempt in the discharge path: it is not the cause.
 Mended by ea's light-load repair (Loop, above), with nothing changed in the discharge path: on
 the merged circuit the row reads 0.30 to 0.59 us at tt, slow and fast (`signoff sim
 signoff/ldo.toml discharge --corner tt,slow,fast`, ea extracted, other blocks schematic).
+
+### dshift and bias in the supplies run (supplies.lv_peak_v <= 1.3 V, supplies.node_low_v >= -0.3 V)
+
+Before, with por's fix (Power-on reset, above): lv_peak_v 1.706 / 1.722 / 1.680 V at tt / slow /
+fast on dshift's xmpu (vddl to n), node_low_v -0.776 V (bias np, tt), -0.596 V (dshift n, slow),
+-1.049 V (bias np, fast); bias csr at -0.420 V and rd also under -0.3 V (`signoff sim
+signoff/ldo.toml supplies --corner tt,slow,fast`, and a copy of the tt run that lists every net).
+
+- **dshift's n under vss as vddl returns.** During the 1 and 30 us losses en_h falls, so ok_h
+  and a are low and xmn1 is off when vddl comes back in 10 ns. The drain's share of the 0.3u/20u
+  pull-up's channel charge, as its channel forms, lands on n, which has only xmn1's drain
+  junction: n at -0.52 V, held by that junction, vddl to n 1.706 V (tt). The model's
+  quasi-static charge is part of it, but nothing held n. Fix: xmpu at 0.15u/11u (0.52 against
+  0.54 uA at tt, an operating point of each), a quarter of the gate and its charge; alone it left
+  n at -0.24 V (a copy of lshift, bias and dshift on the bench's edges, outside the project), so
+  14 fF of cap_cmim (3u x 3u) from n to vddl, whose 17 fC at vddl's return outweigh the channel's
+  share: with less charge than the model's, n is only lifted further toward vddl, never above it.
+  shift_blk at tt: ds_tpd_ns 23.4 (y's fall after a, n now charged through the cap by 0.5 uA;
+  7.0 before), 0.52 uA from vddl while a is high, ds_float_y_v 0.1 uV (`signoff sim
+  signoff/ldo.toml shift_blk --corner tt`).
+- **bias np under vss as VIN is removed.** In power-down x is held at vss and n1 at vin, so
+  xl3p, at the top of ok_h's NOR, was off and xl4p could pull np down only to a threshold above
+  ok_h: np floated at 0.67 V, and its junctions to the vin well took it 1.45 V down with vin, to
+  -0.776 V (tt) and -1.049 V (fast). Fix: the two PMOS swapped, x's at the top: on in
+  power-down, so np stays at vin down to the last few hundred mV; the same NOR.
+- **bias csr under vss as VIN is removed.** csr floated at about 0.7 V in power-down, and pb,
+  held at vin, fell with it; through xmc's 16u x 2u gate over its own well, which is csr, it
+  took csr to -0.420 V (tt), held there by xprp's drain junction to rd. Attempt 1: an hv NMOS
+  holding csr at vss in power-down (gate enb): -0.22 V at the removal, but csr then started
+  from 0 V at enable, where pb falls 1.5 V in some 60 ns: -0.50 V (the copy, tt). Attempt 2: a
+  second such holder gated by x, to hold csr through the start as well: bias_blk's ok_h rose at
+  VIN 0.608 V against 1.228 V (tt): x's fall released csr with a already high, the detector read
+  the uncharged csr as a saturated tail, e rose, ok_h rose and its hysteresis kept it. Attempt 3:
+  no holder, 160 fF of cap_cmim (10u x 10u) on csr: csr -0.153 V at worst (fast) in the supplies
+  run, every bias and dshift net above -0.17 V and every dshift pair under 1.27 V at every
+  corner, but bias_blk's ok_h again rose at VIN 0.606 V (tt), by the same race: csr charges
+  slower than a rises (6u x 6u left csr at -0.49 V at fast in the copy). Fix: csr held at vref
+  in power-down by an hv NMOS on enb (0.5u/0.45u), where xprt, xprp and xmc are all off, so no
+  current flows and csr starts at enable from about where it floated before; the switch lets go
+  as vin falls under vref plus a threshold, and csr is left at -0.17 / -0.22 / -0.15 V (the copy,
+  tt / slow / fast). bias_blk at tt: okh_rise_v 1.229 V, okh_fall_v 1.175 V, iq_bias_ua 4.74,
+  startup_release_v 0.604 V, all as before (`signoff sim signoff/ldo.toml bias_blk --corner tt`);
+  startup at tt: bias_us 0.982, bias_us_en 1.016 us, okh_ramp_v 1.229 V (0.606 V with the 160 fF).
+
+Afterwards (`signoff sim signoff/ldo.toml supplies --corner tt,slow,fast`), tt / slow / fast:
+lv_peak_v 1.524 / 1.415 / 1.539 V, now the trim DAC's switches (t0 to v1; xpa5 at slow) as v1
+falls under vss in the brown-out; node_low_v -0.410 V (ea cm1b) / -0.477 V (ea fl) / -0.602 V
+(ea xs); ready_after_vddl_mv 0.629 / 6.081 / 0.614, ready_after_brownout_mv 0.679 / 0.605 /
+0.697. In a copy of each run that lists every pair and net: bias's and dshift's lowest nets
+-0.169 / -0.224 / -0.172 V (csr, csr, bd), dshift's highest pair 1.207 / 1.148 / 1.266 V (vddl
+or ok to n, at enable), all of dshift's pairs within vddl. Still under -0.3 V there: ea's cm1b,
+fl, e and xs, v1 and the DAC's x0 to x3 (-0.32 V, tt, the brown-out), the logic's output
+buffers' inner nets (-0.36 V, slow, at vddl's 10 ns fall) and run_hb (-0.32 V, slow). Above
+their supply by more than 0.1 V: the bias's nodes that PMOS hold at vin (enb, n1, xu, xu2 up to
+0.38 V, e up to 0.55 V, pb 0.15 V) as vin reaches 0 V at the removal, ok 0.11 to 0.29 V over
+vddl during vddl's 10 ns fall, x 0.14 to 0.20 V over vin as it rises at enable, and csr, rd and
+bd up to 0.2 V at the run's first point, with vin at 0 V.
+  The shutdown bench at fast reads 11.0 uA (10.1 uA from VIN, 0.91 uA from VDDL) with these
+  changes and without them (copies of the fast run, the branch's committed bias and dshift
+  against the new ones): the rise from the 0.84 uA recorded above is not theirs.
