@@ -33,6 +33,9 @@ Rload vld 0 118.8
 .nodeset v(xdut.xea.t)={vdd} v(xdut.xea.xs)=1.0 v(xdut.xea.xd)=0.25 v(xdut.xea.ym)=0.24 v(xdut.xea.y)=0.35 v(xdut.xea.fa)=0.95 v(xdut.xea.fr)=0.33
 .nodeset v(xdut.xea.xa)={vdd-0.6} v(xdut.xea.xb)=0.21 v(xdut.xea.xn)=0.41 v(xdut.xea.ai)={vdd}
 .nodeset v(xdut.xea.awb)={vdd} v(xdut.xea.aw)=0 v(xdut.xea.fl)=0 v(xdut.xea.gl)=0 v(xdut.xea.gh)={vdd} v(xdut.xea.gc)=0.44 v(xdut.xea.gd)=0.04 v(xdut.xea.gm)=0.6
+.nodeset v(xdut.xea.s2g)=0 v(xdut.xea.s2a)=0 v(xdut.xea.s1g)={vdd}
+* ngspice stops an operating point at 100 iterations; this one took more at slow and tt
+.option itl1=1000
 
 .control
 optran 1 1 1 0 10u 0
@@ -53,7 +56,8 @@ if v(xdut.xcalsw.sel) < 0.95 * vdd_c
 end
 set op_ok_s = $&op_ok
 save vout vin i(vld)
-tran 20n 250u 0 100n
+* a 10 ns step at most: with 100 ns the run stopped at fast on a too small step as ok_h fell
+tran 20n 250u 0 10n
 meas tran vout_start_v find v(vout) at=49u
 meas tran t_do when v(vout)=1.188 fall=1 from=50u
 meas tran vin_do find v(vin) at=t_do

@@ -35,6 +35,7 @@ Rload vout 0 {1.2/iload}
 .nodeset v(xea.t)={vdd} v(xea.xs)=1.0 v(xea.xd)=0.25 v(xea.ym)=0.24 v(xea.y)=0.35 v(xea.fa)=0.95 v(xea.fr)=0.33
 .nodeset v(xea.xa)={vdd-0.6} v(xea.xb)=0.21 v(xea.xn)=0.41 v(xea.ai)={vdd}
 .nodeset v(xea.awb)={vdd} v(xea.aw)=0 v(xea.fl)=0 v(xea.gl)=0 v(xea.gh)={vdd} v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6
+.nodeset v(xea.s2g)=0 v(xea.s2a)=0 v(xea.s1g)={vdd}
 * 1 TOhm from every node to ground: the operating point at slow converges directly with it
 .option rshunt=1e12
 

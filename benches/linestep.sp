@@ -48,6 +48,7 @@ Rload vout 0 {rl}
 * detector's it failed at fast with no load
 .nodeset v(xdut.xea.e)=0
 .nodeset v(xdut.xea.awb)={vl} v(xdut.xea.aw)=0 v(xdut.xea.fl)=0 v(xdut.xea.gl)=0 v(xdut.xea.gh)={vl}
+.nodeset v(xdut.xea.s2g)=0 v(xdut.xea.s2a)=0 v(xdut.xea.s1g)={vl}
 .nodeset v(xdut.xea.gc)=0.44 v(xdut.xea.gd)=0.05 v(xdut.xea.gm)=0.58
 * ngspice stops an operating point at 100 iterations; the three-copy deck took up to 252
 .option itl1=1000

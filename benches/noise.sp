@@ -30,6 +30,7 @@ Rload vout 0 120 noisy=0
 .nodeset v(xdut.xea.t)={vdd} v(xdut.xea.xs)=1.0 v(xdut.xea.xd)=0.25 v(xdut.xea.ym)=0.24 v(xdut.xea.y)=0.35 v(xdut.xea.fa)=0.95 v(xdut.xea.fr)=0.33
 .nodeset v(xdut.xea.xa)={vdd-0.6} v(xdut.xea.xb)=0.21 v(xdut.xea.xn)=0.41 v(xdut.xea.ai)={vdd}
 .nodeset v(xdut.xea.awb)={vdd} v(xdut.xea.aw)=0 v(xdut.xea.fl)=0 v(xdut.xea.gl)=0 v(xdut.xea.gh)={vdd} v(xdut.xea.gc)=0.44 v(xdut.xea.gd)=0.04 v(xdut.xea.gm)=0.6
+.nodeset v(xdut.xea.s2g)=0 v(xdut.xea.s2a)=0 v(xdut.xea.s1g)={vdd}
 * 1 TOhm from every node to ground, a pA at most, as in the loop bench
 .option rshunt=1e12
 

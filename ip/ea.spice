@@ -187,14 +187,22 @@ XAC2 u awb vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 
 * load, where gmp is least
 XCM1 vout cm1b cap_cmim w=75u l=75u
 XCM1B vout cm1b cap_cmim w=50u l=50u
-* S1 isolates Cm1 from v1 while run_h is low
-XS1 cm1b run_h v1 vss sg13_hv_nmos w=4u l=0.45u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+* S1 isolates Cm1 from v1 unless run_h and ok_h: once ok_h falls, calsw holds g at vin and VOUT
+* collapses under the load, up to a microsecond before the logic lowers run
+XS1 cm1b s1g v1 vss sg13_hv_nmos w=4u l=0.45u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 * S2 holds the free plate at vss meanwhile; it carries Cm1 * dVOUT/dt, about 0.9 mA as VOUT
-* falls 1.2 V in 12 ns at disable under 10 mA, with the plate above -0.3 V
-XS2 cm1b run_hb vss vss sg13_hv_nmos w=10u l=0.45u ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-* run_hb for S2
-XIP run_hb run_h vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
-XIN run_hb run_h vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+* falls 1.2 V in 12 ns at disable under 10 mA, with the plate above -0.3 V; twice that width for
+* a brown-out, where its gate has only what is left of vin
+XS2 cm1b s2g vss vss sg13_hv_nmos w=20u l=0.45u ng=2 ad=6.8e-12 as=6.8e-12 pd=40.68e-6 ps=40.68e-6
+* s2g = not (run_h and ok_h), s1g its complement
+XSP1 s2g run_h vin vin sg13_hv_pmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XSP2 s2g ok_h vin vin sg13_hv_pmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XSN1 s2g run_h s2a vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XSN2 s2a ok_h vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+* s2a held while the output is high: between two off devices ok_h's fall took it to -0.33 V
+XSK s2a s2g vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
+XSIP s1g s2g vin vin sg13_hv_pmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XSIN s1g s2g vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 * Cm2, 6.3 pF: 4 to 6 times the pass device's Cg, damping the non-dominant pair
 XCM2 vout g cap_cmim w=65u l=65u
 .ends ea

@@ -27,7 +27,9 @@ set rows {
       {XOT   hv_pmos 8  2    oc     pb    vin}
       {XPSD  hv_pmos 4  0.5  fd     fd    vin}
       {XPSM  hv_pmos 4  0.5  e      fd    vin}
-      {XIP   hv_pmos 1  0.45 run_hb run_h vin}
+      {XSP1  hv_pmos 0.5 0.45 s2g  run_h vin}
+      {XSP2  hv_pmos 0.5 0.45 s2g  ok_h  vin}
+      {XSIP  hv_pmos 1  0.45 s1g    s2g   vin}
       {XAI2  hv_pmos 1  0.45 v1     awb   ai}
       {XAI1.1 hv_pmos 8 2    ai     pb    vin}
       {XAI1.2 hv_pmos 8 2    ai     pb    vin}
@@ -168,7 +170,10 @@ set rows {
       {XON3  hv_nmos 1   0.5  od2    od2    vss}
       {XOS.1 hv_nmos 8   0.5  nf     od2    vss}
       {XOS.2 hv_nmos 8   0.5  nf     od2    vss}
-      {XIN   hv_nmos 0.5 0.45 run_hb run_h  vss}
+      {XSN1  hv_nmos 1   0.45 s2g    run_h  s2a}
+      {XSN2  hv_nmos 1   0.45 s2a    ok_h   vss}
+      {XSK   hv_nmos 0.5 0.45 s2a    s2g    vss}
+      {XSIN  hv_nmos 1   0.45 s1g    s2g    vss}
       {XCD   hv_nmos 10  0.5  vcl    vcl    ncr}
       {XCF1  hv_nmos 10  0.5  fd     vcl    v1}
       {XC4   hv_nmos 4   1    g      cb     n4d}
@@ -179,8 +184,9 @@ set rows {
       {XCF.3 hv_nmos 10  1    vout   cb     nf}
       {XCF.4 hv_nmos 10  1    vout   cb     nf}
       {XCF.5 hv_nmos 10  1    vout   cb     nf}
-      {XS2   hv_nmos 10  0.45 cm1b   run_hb vss}
-      {XS1   hv_nmos 4   0.45 cm1b   run_h  v1}
+      {XS2.1 hv_nmos 10  0.45 cm1b   s2g    vss}
+      {XS2.2 hv_nmos 10  0.45 cm1b   s2g    vss}
+      {XS1   hv_nmos 4   0.45 cm1b   s1g    v1}
       {XAH   hv_nmos 2   0.45 v1     aw     vd}
     }}
     {p vss {
@@ -226,12 +232,12 @@ set rows {
 # tracks of each channel, top down: channel k lies above row k, the last one below the rows; a
 # net named twice has a track for the row above and one for the row below
 set channels {
-  {pb u d2 fd run_h awb gh ok_h fl gl xa en_hb}
-  {vin g u d2 s vcl oc fd e run_hb v1 ai fl gc gh gl awb aw xa fa y xs t cs wc ref fb n4d vss}
+  {pb u d2 fd run_h awb gh ok_h fl gl xa en_hb s2g}
+  {vin g u d2 s vcl oc fd e s2g s1g v1 ai fl gc gh gl awb aw xa fa y xs t cs wc ref fb n4d vss}
   {oc od1 od2 cs vd v1 wc gc fr y w1 wo gd xb vss vd v1 xd}
   {vd n6d n3d n4d vss v1 s xd ym xb xn w1 wo wi gd gm n5s n4s n3s n6s vss v1 s ncr cb vcl e nb
-   od1 od2 run_h run_hb xs fa gh ok_h fl gl awb aw en_hb}
-  {g u d2 n4d n3d n6d vout nf cm1b vss vd ncr vcl fd v1 s e od1 od2 run_hb xd y ym fa fr xa xn fl
+   od1 od2 run_h s2g s1g xs fa gh ok_h fl gl awb aw en_hb}
+  {g u d2 n4d n3d n6d vout nf cm1b vss vd ncr vcl fd v1 s e od1 od2 s2g s2a s1g xd y ym fa fr xa xn fl
    wi gh gm gl awb a1 a2 a3 aw xs}
 }
 

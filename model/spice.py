@@ -102,7 +102,8 @@ def regulator(header, netlist, iload, title):
               "v(xea.fa)=0.95 v(xea.fr)=0.33",
               ".nodeset v(xea.xa)={vdd-0.6} v(xea.xb)=0.21 v(xea.xn)=0.41 v(xea.ai)={vdd}",
               ".nodeset v(xea.awb)={vdd} v(xea.aw)=0 v(xea.fl)=0 v(xea.gl)=0 v(xea.gh)={vdd} "
-              "v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6"]
+              "v(xea.gc)=0.44 v(xea.gd)=0.04 v(xea.gm)=0.6",
+              ".nodeset v(xea.s2g)=0 v(xea.s2a)=0 v(xea.s1g)={vdd}"]
     # 1 TOhm from every node to ground: without it the operating point at 10 mA, slow, was
     # found only by the transient op, or not at all
     lines += [".option rshunt=1e12"]

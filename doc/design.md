@@ -30,7 +30,7 @@ devices only.
 
 | block | ports, in order | function |
 |---|---|---|
-| ea | vin vss ref fb vd v1 g vout pb nb cb run_h ok_h en_hb | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls, released while v1 is on its low clamp), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp (follower from a replica of stage 2's cut-off) and high clamp (lv PMOS from v1 to vss, gate on vd), overshoot catch (a second pair on fb and ref; once its ref side carries 1.3 times its fb side, fb about 9 mV above ref at tt, the excess times 16 sinks from vout through the feedforward's cascode, at most 64 uA; it never reaches g), pull-up boost (a fourth copy of the transconductor against 7 uA from pb; its excess, times 16, lifts g once v1 is about 50 mV high; off at the operating point), VIN-slope feed (0.73 pF of cap_cmim from VIN, switched off in power-down, into a stacked diode at 2 uA; its current less an equal reference, split class-AB at a few tenths of a uA standing, times 7 into g both ways: about 5 pF times dVIN/dt; no capacitor on g, no path from vout), dropout anti-windup (armed while run_h and ok_h are high, fb about 8 mV below ref on its own pair, and stage 2's sink cascode near vss; it holds v1 at vd, lifts v1 to the pull-up's trigger and cuts stage 2's mirror and the pull-up from g; it lets go as fb reaches ref; the feed stays on), power-down holds (xs, e and fl to vss on en_hb), Cm1 12.2 pF in two cap_cmim, 75u and 50u (vout to v1, isolated by S1 while run_h is low, its free plate then held at vss by S2), Cm2 6.3 pF (vout to g) |
+| ea | vin vss ref fb vd v1 g vout pb nb cb run_h ok_h en_hb | stage 1 (lv PMOS pair, well on source; hv PMOS tail of 10 uA; lv NMOS mirror, vd its diode side), stage 2 (degenerated lv NMOS transconductor with hv cascode, hv PMOS mirror onto g, sink a replica of the transconductor with its gate on vd, class-AB boost when v1 falls, released while v1 is on its low clamp), feedforward (lv NMOS gated by v1, width ratio to the mirror, hv cascode, drain on vout), v1 low clamp (follower from a replica of stage 2's cut-off) and high clamp (lv PMOS from v1 to vss, gate on vd), overshoot catch (a second pair on fb and ref; once its ref side carries 1.3 times its fb side, fb about 9 mV above ref at tt, the excess times 16 sinks from vout through the feedforward's cascode, at most 64 uA; it never reaches g), pull-up boost (a fourth copy of the transconductor against 7 uA from pb; its excess, times 16, lifts g once v1 is about 50 mV high; off at the operating point), VIN-slope feed (0.73 pF of cap_cmim from VIN, switched off in power-down, into a stacked diode at 2 uA; its current less an equal reference, split class-AB at a few tenths of a uA standing, times 7 into g both ways: about 5 pF times dVIN/dt; no capacitor on g, no path from vout), dropout anti-windup (armed while run_h and ok_h are high, fb about 8 mV below ref on its own pair, and stage 2's sink cascode near vss; it holds v1 at vd, lifts v1 to the pull-up's trigger and cuts stage 2's mirror and the pull-up from g; it lets go as fb reaches ref; the feed stays on), power-down holds (xs, e, fl and gh to vss on en_hb), Cm1 12.2 pF in two cap_cmim, 75u and 50u (vout to v1, isolated by S1 unless run_h and ok_h are both high, its free plate then held at vss by S2, 20u), Cm2 6.3 pF (vout to g) |
 | pass | vin g vout | sg13_hv_pmos pass device |
 | divider | vout fb pgt pgh vss | rppd R1 = R2, fb = vout/2; pgt a quarter unit above fb, vout × 8.25/16 (0.5159 with the contacts); pgh a quarter unit below fb (0.4844) |
 | bias | vin vss vref en_h pb nb cb it ok_h | beta multiplier on vin, start-up, ok_h as above; while en_h is low (power-down) pb is held at vin and nb, cb and the flag's nodes at vss, the start-up pull-ups are cut at their foot and ok_h is low |

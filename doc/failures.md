@@ -232,6 +232,26 @@ Attempts on a row that is still missed are numbered under that row.
   In the supplies bench (tt) the units' drains stay between -0.40 and 0.79 V through the three
   losses of vddl; the -0.40 V is v1's own low, below (the brown-out).
 
+## Supplies lost (ea, the supplies bench)
+
+- **xs, e and fl below -0.3 V as VIN is removed; 1 uA in power-down.** With en low the bias is
+  off, and the feed's diode node xs, the boost's e and the anti-windup's fl had no path: VIN's
+  fall in 1 us pulled xs to -0.60 V at fast, e to -0.45 V and fl to -0.39 V at tt (a copy of the
+  supplies run saving ea's nodes, ea extracted). gh floated too, and its inverter drew about 1 uA
+  from VIN: shutdown at fast read 1.949 uA (1038 nA from VIN; `signoff sim signoff/ldo.toml
+  shutdown --corner fast`). Fix: each held at vss by a 0.5u/0.45u hv NMOS on en_hb: xs -0.25 V,
+  e and fl above -0.2 V; shutdown at fast 0.938 uA.
+- **v1 and Cm1's plate dragged below vss in the brown-out.** VIN falling to 1.1 V at 10 mA drops
+  ok_h, so calsw holds g at VIN and VOUT collapses under the load, while run, and with it S1,
+  falls only when the logic next clocks, up to a microsecond later: Cm1 pulled v1 to -0.32 V and
+  cm1b to -0.40 V at tt, and the trim DAC's switches saw 1.52 V (lv_stress). Attempt 1: an hv
+  NMOS from VIN into v1 with its gate on ref, a clamp near vss that needs no bias: the loop
+  bench's operating point then failed at slow (schematic). Attempt 2, kept: S1's gate is run_h
+  AND ok_h and S2's its complement, from a NAND and an inverter in ea (the inverter that gave S2
+  run_hb is gone), and S2 twice as wide for the lower gate drive left in a brown-out. The dropout
+  bench, which ramps VIN through ok_h's fall, then stopped at fast on a too small step with its
+  100 ns maximum step; it runs at 10 ns.
+
 ## Logic (cal_ctrl, sim/cal_ctrl.spice)
 
 - **Unloaded buffer kick.** The d_cosim bridge's 1 ps edges into the kit's buffers rang the
