@@ -45,9 +45,14 @@ let load_reg_mv = (vo[0] - vo[n]) * 1000
 echo "vout_100u_v = $&vout_100u_v"
 echo "vout_10m_v = $&vout_10m_v"
 echo "load_reg_mv = $&load_reg_mv"
-* vout against vin at 10 mA
+* vout against vin at 10 mA, from the corner's vdd down to 1.4 V and up to 2.2 V: an operating
+* point at 1.2 or 1.25 V (dropout, ok_h near its threshold) or at 2.2 V (away from the hints) was
+* not found, and a sweep into dropout lost its way where the anti-windup arms (1.36 V at tt)
 alter Vctl dc = 8.3333e-3
-dc Vvin 1.2 2.2 0.01
-wrdata vout_vin.txt v(vout)
+dc Vvin $&vdd_c 1.4 -0.01
+wrdata vout_vin_lo.txt v(vout)
+dc Vvin $&vdd_c 2.2 0.01
+wrdata vout_vin_hi.txt v(vout)
 .endc
+.csparam vdd_c = {vdd}
 .end

@@ -252,7 +252,9 @@ def plots(doc):
 
     # dc curves, tt
     ld = np.loadtxt(need(f"{CURVES}/vout_load.txt"))
-    vi = np.loadtxt(need(f"{CURVES}/vout_vin.txt"))
+    vi = np.vstack([np.loadtxt(need(f"{CURVES}/vout_vin_lo.txt"), ndmin=2),
+                    np.loadtxt(need(f"{CURVES}/vout_vin_hi.txt"), ndmin=2)])
+    vi = vi[np.argsort(vi[:, 0])]
     fig, ax = plt.subplots(1, 2, figsize=(8, 3.2))
     ax[0].semilogx(ld[:, 3] * 1e3, ld[:, 1] * 1e3 - 1200)
     ax[0].set_xlabel("load (mA)")
@@ -264,7 +266,7 @@ def plots(doc):
     fig.tight_layout()
     fig.savefig(f"{doc}/ds_dc.png", dpi=80)
     plt.close(fig)
-    made.append(("ds_dc.png", "VOUT against load and against VIN at DC, tt, code 32",
+    made.append(("ds_dc.png", "VOUT against load and against VIN (1.4 to 2.2 V) at DC, tt, code 32",
                  "extracted core"))
     return made
 

@@ -97,10 +97,10 @@ From the run of 2026-12-25 18:11 UTC on commit ae3dcb5 (doc/datasheet.md says mo
 | bias_startup_en | en rising with VIN up, from the bias's zero-current state to its current within 10% | ≤ 10 us | 1.013 | 1.107 | 0.9506 | extracted core | met |
 <!-- end of datasheet table -->
 
-Not met, both on signoff/pending with their attempts in doc/failures.md: vout_peak_dip at every
-corner (1.326 to 1.473 V, six attempts; 1.306 to 1.335 V while the overshoot catch still pulled g
-up, which closed a relay loop at light load), and vout_peak_line at every corner (1.277 to
-1.288 V, five attempts; the catch acts too slowly on 1 us edges).
+Not met, on signoff/pending with its attempts in doc/failures.md: vout_low_release at fast (VOUT
+falls to about 1.13 V after the release from 10 mA; six attempts), and lv_stress_supplies and
+node_low_supplies where the supplies bench still finds them over their limits. The planted relay
+(catch_into_g) is not caught: the ring rows read 0 mV with it, and it stands on the list as a miss.
 
 The model (doc/design.md, "The model") takes each stage's values from admittances and .noise at
 ea's ports in the whole regulator at the corner, and agrees with the transistors' own .noise
@@ -117,14 +117,16 @@ times it at slow and fast with a 5% derate. Its KLayout deck runs without the ki
 rules (800 um windows over a chip with its fill): this block alone, with no Activ or GatPoly fill,
 meets none of the 15 and is counted without them; doc/design.md says so with the settings.
 
-Five planted faults, each caught: the start-up injector's gate on nb (row bias_startup), Cm1's
-larger cap drawn and netlisted at 45 um a side (row phase_margin), ready not cleared as ok falls
-(row logic_bench), the hv NMOS group drawn without its ring (LU.b, make core, in
-signoff/ea.toml), and the discharge device's drain on vin instead of vout (row shutdown).
+Eight planted faults: the start-up injector's gate on nb (row bias_startup), Cm1's larger cap
+drawn and netlisted at 45 um a side (row phase_margin), ready not cleared as ok falls (row
+logic_bench), the hv NMOS group drawn without its ring (LU.b, make core, in signoff/ea.toml), the
+discharge device's drain on vin instead of vout (row shutdown), the VIN feed's capacitor on vss
+(row vout_peak_line), por cut from the logic's reset (row ready_after_vddl), each caught, and the
+overshoot catch returned into g (row vout_ring), not caught.
 
-The drawn core: `signoff run signoff/ea.toml` ends in SIGNOFF PASS: DRC clean, LVS match (49
-devices), and ea's own row, the phase margin of ea with the pass device and divider at 0.1 mA,
-met at every corner. The project's own measurement of LU.b and the wide-metal spacing
+The drawn core: `signoff run signoff/ea.toml` ends in SIGNOFF PASS: DRC clean, LVS match (every
+device and the 14 ports), and ea's own row, the phase margin of ea with the pass device and
+divider at 0.1 mA, met at every corner. The project's own measurement of LU.b and the wide-metal spacing
 (layout/rules.py) finds no violation in it. The crossings of the corners are run outside CI
 (`make crossings`) and recorded in doc/crossings.md.
 
@@ -144,7 +146,7 @@ steps, the loop gain, the noise density, the DC curves and the layouts.
                     # signoff/ldo.toml and signoff/ea.toml (what .ci/run runs)
 
 Also: `make typ` (the regulator bench at tt and doc/typ.png; it exits non-zero while a row is
-missed at tt, today vout_peak_dip), `make corners` (the regulator bench at slow and fast, the line
+missed at tt), `make corners` (the regulator bench at slow and fast, the line
 step at every corner), `make mismatch` (10 samples at tt), `make crossings`, `make core` (draw
 ea, check LU.b and wide-metal spacing), `make core-plot`, `make loopfit` (poles and zeros of the
 loop gain at tt), `make model-mc` (the model's 10,000 samples at each corner), `make logic` (the
@@ -156,7 +158,7 @@ The project needs `signoff`, its sign-off tool, with ngspice (with d_cosim and I
 ivlng.so), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
 $FLOW_HOME and Yosys, and the IHP SG13G2 kit under $PDK_ROOT. The last line that `signoff run`
 prints is its verdict: only SIGNOFF PASS is signed off. signoff/ldo.toml ends in SIGNOFF OPEN
-while vout_peak_dip stands on signoff/pending, and signoff/ea.toml in SIGNOFF PASS.
+while rows stand on signoff/pending, and signoff/ea.toml in SIGNOFF PASS.
 
 ## Documents
 

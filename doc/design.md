@@ -332,7 +332,7 @@ at tt to 0.10, 1.01, 5.01 and 10.02 mA.
 | psrr | psrr_db (10 kHz), psrr_100_db, psrr_1m_db, vout_op_v |
 | dropout | vdo_mv, iload_ma, vout_start_v |
 
-The loop, noise, psrr and dropout benches, ea_loop and the model's decks turn ngspice's
+The loop, noise, psrr, dropout, linestep and release benches, ea_loop and the model's decks turn ngspice's
 transient fallback off (`optran`), so an operating point that gmin and source stepping cannot find
 is an error that voids the run; their nodesets cover the logic's levels, the shifters' latches,
 calsw's sel, the comparator's latch, pgood in band and v1, vd and g. Each takes an explicit op
@@ -345,9 +345,10 @@ least 0.95 of vin; VOUT is checked again on the analysis's own operating point.
 | headroom | tail_margin_mv, tail_vsd_mv, tail_vdsat_mv, vout_ss_v |
 | startup | bias_us_en, en rising through an lshift with VIN up, from the zero-current state (row bias_startup_en); bias_us, the worst of three cases: VIN at DC with the bias's nodes at their dead values under uic (timed from 0), a 1 ms ramp, and a dip to 0.3 V for 20 us and back (both timed from VIN at 90%); settled means a unit pb mirror's current within 10% of its final value |
 | ramp | vout_err_mv, okh_vin_v, ready_vin_v, code: en high through a 1 ms VIN ramp |
-| linestep | vout_peak_line_v, the worst peak of VIN 1.6 to 2.2 V and back (1 us edges) at 10 mA, 0.1 mA (resistors) and no load; printed: each load's peak deviation both ways |
+| linestep | vout_peak_line_v and vout_low_line_v, VOUT's peak and lowest through VIN 1.6 to 2.2 V and back (1 us edges), one run for each load (rl: 120 Ohm, 12 kOhm, 1e15 Ohm for none); printed: the peak deviation both ways; void unless the start is within 12 mV with the controls at their rails |
 | enable | vout_peak_enable_v (VOUT's peak after run rises), vout_ring_mv (peak-to-peak over 60-70 us, 26 us after run): VIN, then VDDL, then en through 1 kOhm, the logic through d_cosim, into no load, 0.1 or 1 mA (a resistor; iload = 0 is none); void if run never rises or VOUT ends more than 12 mV off |
-| release | vout_peak_release_v, the worst peak as hv NMOS mirror sinks fall in 1 us from 10 mA to 0.1 mA and to none (static controls); printed: vout_low_release_v, the undershoot that follows |
+| release | vout_peak_release_v and vout_low_release_v, VOUT's peak and its lowest after the peak as an hv NMOS mirror sink falls in 1 us from 10 mA to 0.1 mA or none, one run each (iref_after), static controls; void unless the start is within 12 mV with the controls at their rails |
+| supplies | ready_after_vddl_mv, ready_after_brownout_mv, lv_peak_v, node_low_v: en high, VDDL lost for 0.1, 1 and 30 us at 0.1 mA, VIN down to 1.1 V and back at 10 mA, then en low and VIN removed, the logic through d_cosim; printed: por_n's lowest and its level at each return, ready's return times |
 | ready_over | ready_over_us: ready's fall after VOUT is forced to 1.26 V (Power good, above) |
 | shutdown | shutdown_ua, and the VIN and VDDL currents apart: en low from power-up, VIN, VDDL and the 1 MHz clock present, the logic as the kit's transistor cells, over 15 to 20 us |
 | discharge | discharge_us: en falling at no load to VOUT at 0.1 V, the logic through d_cosim; void unless VOUT is within 12 mV of 1.2 V with ready high before en falls |
@@ -390,11 +391,11 @@ doc/ea_layout.png.
 
 | figure (`signoff run signoff/ea.toml` unless said) | value |
 |---|---|
-| area | 239.8 x 252.0 um, 60,430 um2 (206.6 x 204.4 um, 42,230 um2, before the feed and the anti-windup) |
-| LVS | 102 devices and 14 ports match ip/ea.spice |
-| wiring, extracted | 1602 fF in all; v1 141 fF, vd 84 fF, g 125 fF, fb 25 fF, ref 27 fF |
-| ea_loop phase margin, extracted, tt / slow / fast | 69.6 / 69.1 / 70.2 deg |
-| loop bench phase margin, extracted ea, fast, 0 / 0.1 / 10 mA (`signoff sim signoff/ldo.toml loop --corner fast`) | 49.8 / 60.2 / 64.2 deg |
+| area | 235.8 x 256.2 um, 60,414 um2 (206.6 x 204.4 um, 42,230 um2, before the feed and the anti-windup) |
+| LVS | 111 devices and 14 ports match ip/ea.spice |
+| wiring, extracted | 1724 fF in all; v1 147 fF, vd 84 fF, g 133 fF, fb 25 fF, ref 26 fF |
+| ea_loop phase margin, extracted, tt / slow / fast | 69.1 / 68.7 / 69.7 deg |
+| loop bench phase margin, extracted ea, fast, 0 / 0.1 / 10 mA (`signoff sim signoff/ldo.toml loop --corner fast`) | 49.2 / 59.6 / 63.8 deg |
 
 ## The logic's flow (flow/, make flow)
 

@@ -829,6 +829,24 @@ schematic (attempt 2) and 1.1309 V extracted. What a next attempt needs: a pull-
 tracks the transconductor without loading vd, or a feedforward whose excess current is limited
 above its operating point, with the light-load ring rows rerun over mismatch.
 
+### lv_stress_supplies and node_low_supplies (supplies.lv_peak_v <= 1.3 V, node_low_v >= -0.3 V, project rows)
+
+The supplies bench's first run read 8.94 V across one of por's charging devices and -7.74 V on
+its stack's inner node (tt). The repairs, each recorded under its block above: por's stack as one
+always-on device and 24 fF on sp (Power-on reset); dshift's pull-up at a quarter of its gate with
+14 fF from n to vddl, the bias's ok_h NOR reordered and csr held at vref in power-down (Shifters
+and switches, Bias); ea's power-down holds and S1 closed only with run_h and ok_h (Supplies lost).
+After them, `signoff sim signoff/ldo.toml supplies --corner tt,slow,fast` (ea extracted):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lv_peak_v, V | 1.266 (trimdac xsa0) | 1.332 (trimdac xsa1) | 1.291 (ready's buffer) |
+| node_low_v, V | -0.288 (run_hb) | -0.323 (run_hb) | -0.258 (ea y) |
+
+Both rows stay open at slow on signoff/pending with these best figures: the trim DAC's unit drains
+under their 40 um channels go below vss as the bias collapses in the brown-out, and run_hb, the
+run shifter's complement, at VDDL's fall.
+
 ### shutdown at fast (shutdown.shutdown_ua <= 1 uA, project row)
 
 The shutdown bench (en low from power-up, VIN, VDDL and the 1 MHz clock present, the logic as
