@@ -274,7 +274,8 @@ hand calculation). The ids below are theirs; the L and P of the table above are 
      - CI past its 30-minute aim
      - low
      - the shutdown bench at 20 us; linestep and release one copy a run, the load swept by the
-       rows; the new faults aimed at the linestep and supplies benches and vout_ring
+       rows; the new faults aimed at the linestep and supplies benches and vout_ring. Not met: the
+       new benches and faults took CI to 41 minutes on 8 cores
      - CI's own time line (README)
    * - L5
      - linestep and release started from the transient fallback

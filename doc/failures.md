@@ -567,9 +567,8 @@ Attempts on a row that is still missed are numbered under that row.
 
 - **The planted relay is not caught (design review, L3).** The fault catch_into_g returns the
   overshoot catch's output into g (through the pull-up's diode and mirror) as before the light-load
-  repair, for the ring rows to catch. With it the enable run at fast rings by 0 mV at no load, 0.1
-  and 1 mA (`signoff sim signoff/ldo.toml enable --corner fast --at iload=0,100u,1m` on a patched
-  copy, ea extracted), and the catch's old path itself (XO3 4u from od2 into a 2u diode, XO4 24u
+  repair, for the ring rows to catch. With it the enable run rings by 0 mV at every corner at no load,
+  0.1 and 1 mA (the enable deck on a patched copy, `signoff sim` at tt, slow and fast, ea extracted), and the catch's old path itself (XO3 4u from od2 into a 2u diode, XO4 24u
   into g, in place of XOS; schematic) rings by 0 mV at every corner and load. Enable peaks with
   the old path: 1.203 to 1.221 V. Cm1 at 12.2 pF and the feed's and pull-up's changes since have
   taken the relay away at these loads; the fault stays in as a listed miss on signoff/pending.
