@@ -275,7 +275,7 @@ hand calculation). The ids below are theirs; the L and P of the table above are 
      - low
      - the shutdown bench at 20 us; linestep and release one copy a run, the load swept by the
        rows; the new faults aimed at the linestep and supplies benches and vout_ring. Not met: the
-       new benches and faults took CI to 41 minutes on 8 cores
+       new benches and faults took CI to 41 and 43 minutes on 8 cores in its last two runs
      - CI's own time line (README)
    * - L5
      - linestep and release started from the transient fallback

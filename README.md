@@ -116,7 +116,8 @@ Not met, on signoff/pending with their attempts in doc/failures.md: vout_low_rel
 lv_stress_supplies (1.332 V across a trim DAC switch in the brown-out) and node_low_supplies
 (run_hb at -0.323 V as VDDL falls). vout_peak_line is met by 0.4 mV at slow with no load
 (1.2596 V). The planted relay (catch_into_g) is not caught: the ring rows read 0 mV with it, and
-it stands on the list as a miss. CI's run took 41 minutes on 8 cores, past its 30-minute aim.
+it stands on the list as a miss. CI took 41 and 43 minutes on 8 cores in its last two runs, past
+its 30-minute aim.
 
 The model (doc/design.md, "The model") takes each stage's values from admittances and .noise at
 ea's ports in the whole regulator at the corner, and agrees with the transistors' own .noise
