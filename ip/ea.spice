@@ -94,26 +94,26 @@ XCS t xs cap_cmim w=22u l=22u
 XFS xs pb vin vin sg13_hv_pmos w=8u l=4u ng=2 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 * the mirror's cascode takes its gate from the diode's own, so both lv devices stand at the same
 * drain voltage: a few percent between them would reach g times 7
-XFDC xs xs xd vss sg13_hv_nmos w=8u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-XFD xd xd vss vss sg13_lv_nmos w=8u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-XFM ym xd vss vss sg13_lv_nmos w=8u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-XFMC y xs ym vss sg13_hv_nmos w=8u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
+XFDC xs xs xd vss sg13_hv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XFD xd xd vss vss sg13_lv_nmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XFM ym xd vss vss sg13_lv_nmos w=8u l=2u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XFMC y xs ym vss sg13_hv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 XFR y pb vin vin sg13_hv_pmos w=7.8u l=4u ng=2 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
 * class-AB split at y, a small node: a pair of followers standing at about 60 nA, a sixteenth
 * of their replica's 0.25 uA, takes the signal's two signs apart; the lv pmos keeps y and the
 * replica low enough for vin at 1.6 V
 XFI fa pb vin vin sg13_hv_pmos w=0.5u l=4u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
 XFAR fa fa fr vss sg13_hv_nmos w=8u l=0.5u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
-XFBR vss vss fr fr sg13_lv_pmos w=2u l=0.5u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6
+XFBR vss vss fr fr sg13_lv_pmos w=2u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 XFA xa fa y vss sg13_hv_nmos w=2u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XFB xb vss y y sg13_lv_pmos w=0.5u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XFB xb vss y y sg13_lv_pmos w=0.5u l=0.5u ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6
 * vin rising: the nmos follower's current, times 7, into g
 XFPA xa xa vin vin sg13_hv_pmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 XFPS g xa vin vin sg13_hv_pmos w=7u l=0.5u ng=7 ad=2.38e-12 as=2.38e-12 pd=14.68e-6 ps=14.68e-6
 * vin falling: the pmos follower's current, times 7, out of g through a cascode; the lv diode
 * sits low enough to keep the follower saturated
-XFNB xb xb vss vss sg13_lv_nmos w=1u l=0.5u ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
-XFNS xn xb vss vss sg13_lv_nmos w=7u l=0.5u ng=7 ad=4.76e-12 as=4.76e-12 pd=28.68e-6 ps=28.68e-6
+XFNB xb xb vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XFNS xn xb vss vss sg13_lv_nmos w=7u l=0.5u ng=7 ad=2.38e-12 as=2.38e-12 pd=14.68e-6 ps=14.68e-6
 XFNC g cb xn vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 
 * power-down holds: xs, e, fl and gh have no path while pb and nb are off; vin's fall pulled the
