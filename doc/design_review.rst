@@ -232,6 +232,11 @@ of `signoff run signoff/ldo.toml` that the README's table reports.
        flow's final netlist as the kit's transistor cells (scripts/vlog2spice.py, compared by
        signoff's rebuilt check). The logic's own leakage at ff, 85 C is about 1.06 uA
      - row shutdown (every corner); the logic bench and reset test count gated clock edges
+   * - D5
+     - vref through 10 kOhm: at slow, as en rises, ea's XWM passes lv_stress's 1.3 V
+     - medium
+     - no circuit change; the source resistance is specified at most 1 kOhm, as every bench drives it
+     - a one-off run, not in CI
 
 Review of the light-load repair and of mode changes, and of the repair's plan
 -----------------------------------------------------------------------------
