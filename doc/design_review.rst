@@ -233,9 +233,10 @@ of `signoff run signoff/ldo.toml` that the README's table reports.
        signoff's rebuilt check). The logic's own leakage at ff, 85 C is about 1.06 uA
      - row shutdown (every corner); the logic bench and reset test count gated clock edges
    * - D5
-     - vref through 10 kOhm: at slow, as en rises, ea's XWM passes lv_stress's 1.3 V
+     - vref through 10 kOhm: at slow, as en rises, ea's XWM goes over lv_stress's 1.3 V
      - medium
-     - no circuit change; the source resistance is specified at most 1 kOhm, as every bench drives it
+     - no circuit change; source resistance specified at most 1 kOhm, as every regulator bench
+       drives it
      - a one-off run, not in CI
 
 Review of the light-load repair and of mode changes, and of the repair's plan

@@ -288,7 +288,7 @@ PINS = """| pin | domain | what |
 | vin | 1.6 to 2.2 V | input and the pass device's source |
 | vss | 0 V | ground |
 | vout | 1.2 V | output, up to 10 mA; 100 pF of on-chip cap_cmim on it |
-| vref | 0.6 V | reference input, driven from a source resistance of at most 1 kOhm, as in every bench. A 10 kOhm source fails lv_stress at the slow corner as en rises |
+| vref | 0.6 V | reference input, driven from a source resistance of at most 1 kOhm, as in every bench of the whole regulator. A 10 kOhm source fails lv_stress at the slow corner as en rises |
 | vddl | 1.2 V | supply of the comparator, the trim switches and the logic |
 | clk | vddl | 1 MHz clock of the calibration logic |
 | en | vddl | enable; low is power-down: the logic reset with its clock gated, the bias at zero current, the pass device off and VOUT discharged |

@@ -9,7 +9,7 @@ specification's limits are in signoff/ldo.limits.toml (a copy of the locked file
 |---|---|---|
 | vin | 1.6 to 2.2 V (1.5 V for the headroom row) | regulator input; the VIN domain (hv devices only where a node can reach VIN) |
 | vddl | 1.2 V (1.14 slow, 1.26 fast) | comparator, trim switches, logic; may be absent (0 V) while vin is up |
-| vref | 0.6 V | noiseless reference from the bench, through 1 kOhm, the highest source resistance that the figures hold for |
+| vref | 0.6 V | noiseless reference from the bench, through 1 kOhm in the whole regulator's benches, the highest source resistance that the figures hold for |
 | vout | 1.2 V | regulated output; 100 pF of cap_cmim and the load on it |
 
 No sg13_lv device may see more than 1.3 V between any two of its terminals at any moment of
